@@ -1,0 +1,25 @@
+halver mc bench
+* ------------------------------------------------------------------------------
+* mc.sp   Signed ratio error of one mismatch sample
+* ------------------------------------------------------------------------------
+
+.param vdd = 1.8
+
+xdut in outa outb ibias vdd vss halver
+
+vdd    vdd   0      {vdd}
+vss    vss   0      0
+iin    in    0      200u
+voa    outa  0      1.1
+vob    outb  0      1.1
+ibias  vdd   ibias  10u
+
+.options reltol=1e-7 abstol=1e-15
+
+.control
+op
+let ratio_dev_pct = (i(voa) / i(vob) - 1) * 100
+print ratio_dev_pct
+.endc
+
+.end

@@ -1,0 +1,233 @@
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------------
+* halver.sch   Cascoded current halver with its bias
+* ------------------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias} -880 -520 0 0 0.4 0.4 {}
+T {core and cascodes} -180 -400 0 0 0.4 0.4 {}
+T {dummies} 300 -400 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -860 -720 0 0 {name=p1 lab=IN}
+C {devices/iopin.sym} -860 -690 0 0 {name=p2 lab=OUTA}
+C {devices/iopin.sym} -860 -660 0 0 {name=p3 lab=OUTB}
+C {devices/iopin.sym} -860 -630 0 0 {name=p4 lab=IBIAS}
+C {devices/iopin.sym} -860 -600 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -860 -570 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -440 0 0 {name=MPD
+W="tcleval($halver_pfet_w)"
+L="tcleval($halver_pfet_l)"
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -680 -410 0 1 {name=l1 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} -720 -440 0 0 {name=l2 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} -680 -470 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 -440 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -460 -440 0 0 {name=MPF
+W="tcleval($halver_pfet_w)"
+L="tcleval($halver_pfet_l)"
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -440 -410 0 1 {name=l5 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} -480 -440 0 0 {name=l6 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} -440 -470 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -440 -440 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -460 -300 0 0 {name=MCR
+W="tcleval($halver_cas_w)"
+L="tcleval($halver_cas_l)"
+nf=1
+mult="tcleval($halver_cas_units)"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -440 -330 0 1 {name=l9 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} -480 -300 0 0 {name=l10 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} -440 -270 0 1 {name=l11 sig_type=std_logic lab=NAR}
+C {devices/lab_pin.sym} -440 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -440 -170 0 0 {name=RS[3:0]
+L="tcleval($halver_rs_l)"
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -440 -200 0 1 {name=lrs_top sig_type=std_logic lab=NAR,NRS[2:0]}
+C {devices/lab_pin.sym} -440 -140 0 1 {name=lrs_bottom sig_type=std_logic lab=NRS[2:0],INR}
+C {devices/lab_pin.sym} -460 -170 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -860 -170 0 0 {name=MVG
+W="tcleval($halver_unit_w)"
+L="tcleval($halver_unit_l)"
+nf=1
+mult="tcleval($halver_vg_units)"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -840 -200 0 1 {name=l16 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -880 -170 0 0 {name=l17 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -840 -140 0 1 {name=l18 sig_type=std_logic lab=INR}
+C {devices/lab_pin.sym} -840 -170 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -700 -170 0 0 {name=MMR
+W="tcleval($halver_unit_w)"
+L="tcleval($halver_unit_l)"
+nf=1
+mult="tcleval($halver_mirror_units)"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -680 -200 0 1 {name=l20 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} -720 -170 0 0 {name=l21 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -680 -140 0 1 {name=l22 sig_type=std_logic lab=INR}
+C {devices/lab_pin.sym} -680 -170 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -600 -40 0 0 {name=RIN[0:0]
+L="tcleval($halver_rin_l)"
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -600 -70 0 1 {name=lrin_top sig_type=std_logic lab=INR}
+C {devices/lab_pin.sym} -600 -10 0 1 {name=lrin_bottom sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -620 -40 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -160 -300 0 0 {name=MCA
+W="tcleval($halver_cas_w)"
+L="tcleval($halver_cas_l)"
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -140 -330 0 1 {name=l27 sig_type=std_logic lab=OUTA}
+C {devices/lab_pin.sym} -180 -300 0 0 {name=l28 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} -140 -270 0 1 {name=l29 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} -140 -300 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -160 -170 0 0 {name=MA
+W="tcleval($halver_unit_w)"
+L="tcleval($halver_unit_l)"
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -140 -200 0 1 {name=l31 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} -180 -170 0 0 {name=l32 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -140 -140 0 1 {name=l33 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} -140 -170 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -300 0 0 {name=MCB
+W="tcleval($halver_cas_w)"
+L="tcleval($halver_cas_l)"
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 100 -330 0 1 {name=l35 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 60 -300 0 0 {name=l36 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 100 -270 0 1 {name=l37 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 100 -300 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -170 0 0 {name=MB
+W="tcleval($halver_unit_w)"
+L="tcleval($halver_unit_l)"
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 100 -200 0 1 {name=l39 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 60 -170 0 0 {name=l40 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 100 -140 0 1 {name=l41 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 100 -170 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -300 0 0 {name=MDC
+W="tcleval($halver_cas_w)"
+L="tcleval($halver_cas_l)"
+nf=1
+mult=36
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 -330 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 -300 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 340 -270 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 340 -300 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -170 0 0 {name=MDU
+W="tcleval($halver_unit_w)"
+L="tcleval($halver_unit_l)"
+nf=1
+mult=36
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 -200 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 -170 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 340 -140 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 340 -170 0 1 {name=l50 sig_type=std_logic lab=VSS}

@@ -1,0 +1,320 @@
+# ------------------------------------------------------------------------------
+# halver.tcl   Halver layout from the koumat primitives
+# ------------------------------------------------------------------------------
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file normalize [file join $here .. .. koumat]]
+package require koumat
+source [file join $here sizes.tcl]
+
+namespace import koumat::draw::rect koumat::draw::text
+
+# ------------------------------------------------------------------------------
+# Routing helpers
+# ------------------------------------------------------------------------------
+set via_size {via1 0.40 via2 0.40 via3 0.40}
+set metals {metal1 metal2 metal3 metal4}
+
+# a square via stack centred on x y, from one metal to another
+proc stack {x y from to {pad 0.8}} {
+    global via_size metals
+    set p [expr {$pad / 2.0}]
+    set i0 [lsearch $metals $from]
+    set i1 [lsearch $metals $to]
+    for {set i $i0} {$i <= $i1} {incr i} {
+        rect [lindex $metals $i] [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    }
+    for {set i $i0} {$i < $i1} {incr i} {
+        set via [lindex {via1 via2 via3} $i]
+        set h [expr {[dict get $via_size $via] / 2.0}]
+        rect $via [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+# a straight wire of a given width between two points on one axis
+proc wire {layer x0 y0 x1 y1 {width 0.6}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
+        [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+}
+
+# x centre of a metal 3 slot strap of an array cell placed at ox
+proc slot_x {cell index side} {
+    set facts [koumat::facts $cell]
+    lassign [dict get $facts origin] ox
+    set edge $koumat::rules::edge
+    set step $koumat::rules::slot_step
+    if {$side eq "left"} {
+        return [expr {$ox + $edge + 0.3 + $index * $step + 0.3}]
+    }
+    return [expr {$ox + [dict get $facts width] - $edge - 0.3 - $index * $step - 0.3}]
+}
+
+# y of row r of an array cell: bottom of the gate strip
+proc row_y {cell r} {
+    set facts [koumat::facts $cell]
+    lassign [dict get $facts origin] ox oy
+    return [expr {$oy + $r * [dict get $facts pitch_y]}]
+}
+
+# Array with unequal groups, for the bias replicas. Same drawing as
+# koumat::unitarray, without its equal-count rule.
+proc replica {name device w l array buses slots straps} {
+    set groups [lsort -unique [concat {*}$array]]
+    set pitch [koumat::draw::least_pitch $l [expr {2 * [llength $groups]}]]
+    set spec [dict create device $device w $w l $l array $array dummies 1 \
+        pitch_x $pitch buses $buses slots $slots column_straps $straps]
+    set shape [koumat::drawing $name {koumat::draw::array $spec}]
+    koumat::register $name [dict merge $shape [dict create kind replica device $device \
+        w $w l $l array $array dummies 1 groups $groups origin {0 0} \
+        tie [dict get [koumat::rules::device $device] tie]]]
+}
+
+# interleaved row of two groups
+proc interleave {a na b nb} {
+    set row {}
+    set total [expr {$na + $nb}]
+    set placed_a 0
+    for {set i 0} {$i < $total} {incr i} {
+        if {$placed_a < $na && ($placed_a + 0.5) * $total / $na <= $i + 1} {
+            lappend row $a
+            incr placed_a
+        } else {
+            lappend row $b
+        }
+    }
+    return $row
+}
+
+# ------------------------------------------------------------------------------
+# Core, cascodes and bias devices
+# ------------------------------------------------------------------------------
+koumat::unitarray halver_core -device nfet_01v8 -w $halver_unit_w -l $halver_unit_l \
+    -pattern {A B B A B A A B} -rows 8 -dummies 1
+koumat::cascode halver_cas -device nfet_01v8 -match halver_core -w $halver_cas_w -l $halver_cas_l
+
+set core [koumat::facts halver_core]
+set core_w [dict get $core width]
+set core_h [dict get $core height]
+set gap 1.0
+
+# VG replica (R) and mirror (M) share the core's unit and pitch
+replica halver_vgbias nfet_01v8 $halver_unit_w $halver_unit_l \
+    [list [interleave R $halver_vg_units M $halver_mirror_units]] \
+    {{S source *} {D_R drain R} {D_M drain M}} {{D_R 0} {D_M 1}} S
+set vgbias [koumat::facts halver_vgbias]
+koumat::origin halver_vgbias 0 [expr {-$gap - [dict get $vgbias height]}]
+
+# cascode replica (C), right-aligned with the core
+set cas_row {}
+for {set i 0} {$i < $halver_cas_units} {incr i} {
+    lappend cas_row C
+}
+replica halver_casbias nfet_01v8 $halver_cas_w $halver_cas_l [list $cas_row] \
+    {{S_C source C} {D_C drain C}} {{S_C 0} {D_C 1}} ""
+set casbias [koumat::facts halver_casbias]
+koumat::origin halver_casbias [expr {$core_w - [dict get $casbias width]}] \
+    [expr {-$gap - [dict get $casbias height]}]
+if {[dict get $vgbias width] + 2.0 > $core_w - [dict get $casbias width]} {
+    error "bias replicas overlap: widen the core or narrow the replicas"
+}
+
+# pfet diode (A) and feeder (B) in their own ring
+koumat::unitarray halver_pfet -device pfet_01v8 -w $halver_pfet_w -l $halver_pfet_l \
+    -pattern {A B B A} -rows 1 -dummies 1
+set pfet [koumat::facts halver_pfet]
+set row2_top [expr {-$gap - [dict get $vgbias height] - 3.5}]
+set pfet_x [expr {$core_w - [dict get $pfet width] - 2.5}]
+set pfet_y [expr {$row2_top - [dict get $pfet height] - 2.2}]
+koumat::origin halver_pfet $pfet_x $pfet_y
+koumat::guardring halver_pring -type n -net VDD -cells halver_pfet
+
+# resistor segments, right to left: RS from NAR, then RIN down to VSS
+set segments {}
+for {set i 0} {$i < $halver_rs_segments} {incr i} {
+    lappend segments [list rs$i $halver_rs_l]
+}
+for {set i 0} {$i < $halver_rin_segments} {incr i} {
+    lappend segments [list rin$i $halver_rin_l]
+}
+set resistor_pitch 1.6
+set ring_left [lindex [koumat::extent halver_pring] 0]
+set resistor_x0 [expr {$ring_left - 2.0}]
+koumat::draw::open_cell halver_res
+set ends {}
+set res_bottom 0.0
+set index 0
+foreach segment $segments {
+    lassign $segment instance length
+    set x [expr {$resistor_x0 - $index * $resistor_pitch}]
+    box [koumat::draw::um [expr {$x - 0.175}]] 0 [koumat::draw::um [expr {$x - 0.175}]] 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $instance l $length guard 0 nx 1
+    select cell $instance
+    lassign [box values] u0 v0 u1 v1
+    set height [expr {($v1 - $v0) * 0.005}]
+    set bottom [expr {$row2_top - $height}]
+    move to [koumat::draw::um [expr {$x - 0.175}]] [koumat::draw::um $bottom]
+    select clear
+    lappend ends [list $x [expr {$bottom + 1.05}] [expr {$row2_top - 1.05}]]
+    set res_bottom [expr {min($res_bottom, $bottom)}]
+    incr index
+}
+set res_x1 [expr {$resistor_x0 + 0.5}]
+set res_x0 [expr {$resistor_x0 - ($index - 1) * $resistor_pitch - 0.5}]
+
+# series joints, alternately at the bottom and the top
+set joints {}
+for {set k 0} {$k < [llength $ends] - 1} {incr k} {
+    lassign [lindex $ends $k] xa ba ta
+    lassign [lindex $ends [expr {$k + 1}]] xb bb tb
+    if {$k % 2 == 0} {
+        set y [expr {max($ba, $bb)}]
+    } else {
+        set y [expr {min($ta, $tb)}]
+    }
+    rect metal1 [expr {$xb - 0.25}] [expr {$y - 0.7}] [expr {$xa + 0.25}] [expr {$y + 0.7}]
+    lappend joints [list [expr {($xa + $xb) / 2.0}] $y]
+}
+set res_box [list $res_x0 [expr {$res_bottom - 0.5}] $res_x1 [expr {$row2_top + 0.5}]]
+koumat::register halver_res [dict create kind resistors device "" tie "" origin {0 0} box $res_box]
+
+koumat::guardring halver_nring -type p -net VSS
+
+# ------------------------------------------------------------------------------
+# Top cell and routing
+# ------------------------------------------------------------------------------
+koumat::draw::open_cell halver
+koumat::draw::place halver_nring 0 0
+lassign [dict get [koumat::facts halver_nring] box] bx0 by0 bx1 by1
+set K 1
+set core_pitch_y [dict get $core pitch_y]
+set b $koumat::rules::bottom
+
+# IN: metal 4 bar across the core's source straps
+set mid_row [expr {$K + 4}]
+set in_y [expr {[row_y halver_core $mid_row] + $b + $halver_unit_w / 2.0}]
+set pitch_x [dict get $core pitch_x]
+set column_width [expr {$pitch_x - $koumat::rules::gap_x}]
+set first_x [expr {$koumat::rules::edge + $K * $pitch_x + $column_width / 2.0}]
+set last_x [expr {$first_x + 7 * $pitch_x}]
+for {set c 0} {$c < 8} {incr c} {
+    set x [expr {$first_x + $c * $pitch_x}]
+    rect via3 [expr {$x - 0.25}] [expr {$in_y - 0.25}] [expr {$x + 0.25}] [expr {$in_y + 0.25}]
+}
+wire metal4 $first_x $in_y $last_x $in_y 1.6
+text IN metal4 $first_x [expr {$in_y - 0.8}] $last_x [expr {$in_y + 0.8}]
+
+# OUTA and OUTB: cascode drain straps up through the ring
+set cas_top [expr {$core_h + [dict get [koumat::facts halver_cas] height]}]
+foreach {net index} {OUTA 2 OUTB 3} {
+    set x [slot_x halver_cas $index left]
+    rect metal3 [expr {$x - 0.3}] $cas_top [expr {$x + 0.3}] $by1
+    text $net metal3 [expr {$x - 0.3}] [expr {$by1 - 0.6}] [expr {$x + 0.3}] $by1
+}
+
+# VG: left gate rails of core and VG replica, and the replica drains
+set vg_rail_y [expr {[row_y halver_core $K] + 0.175}]
+set vgbias_rail_y [expr {[row_y halver_vgbias $K] + 0.175}]
+set vgbias_low [expr {[row_y halver_vgbias 0] + $b + $halver_unit_w / 2.0}]
+stack 0.6 $vg_rail_y metal1 metal2 0.6
+stack 0.6 $vgbias_rail_y metal1 metal2 0.6
+wire metal2 0.6 $vgbias_low 0.6 $vg_rail_y
+set dr_x [slot_x halver_vgbias 0 left]
+wire metal2 0.6 $vgbias_low $dr_x $vgbias_low
+stack $dr_x $vgbias_low metal2 metal3 0.6
+text IBIAS metal2 0.3 $vgbias_low 0.9 $vg_rail_y
+
+# VC: cascode right rail, replica cascode rails and drain, pfet feeder drain
+set vc_x [expr {$core_w + 0.6}]
+set cas_rail_y [expr {[row_y halver_cas $K] + 0.175}]
+set casbias_rail_y [expr {[row_y halver_casbias $K] + 0.175}]
+set casbias_x0 [lindex [dict get [koumat::facts halver_casbias] origin] 0]
+set casbias_low [expr {[row_y halver_casbias 0] + $b + $halver_cas_w / 2.0}]
+stack [expr {$core_w - 0.6}] $cas_rail_y metal1 metal2 0.6
+wire metal2 [expr {$core_w - 0.6}] $cas_rail_y $vc_x $cas_rail_y
+stack [expr {$core_w - 0.6}] $casbias_rail_y metal1 metal2 0.6
+stack [expr {$casbias_x0 + 0.6}] $casbias_rail_y metal1 metal2 0.6
+wire metal2 [expr {$casbias_x0 + 0.6}] $casbias_low [expr {$casbias_x0 + 0.6}] $casbias_rail_y
+set dc_x [slot_x halver_casbias 1 left]
+wire metal2 [expr {$casbias_x0 + 0.6}] $casbias_low $dc_x $casbias_low
+stack $dc_x $casbias_low metal2 metal3 0.6
+wire metal2 [expr {$core_w - 0.6}] $casbias_rail_y $vc_x $casbias_rail_y
+set feed_y [expr {[row_y halver_pfet $K] + $b + $halver_pfet_w / 2.0}]
+set feed_x [slot_x halver_pfet 1 right]
+wire metal2 $vc_x $feed_y $vc_x $cas_rail_y
+stack $vc_x $feed_y metal2 metal4
+stack $feed_x $feed_y metal3 metal4 0.6
+wire metal4 $feed_x $feed_y $vc_x $feed_y
+
+# PB: pfet rail and diode drain, mirror drains
+set pfet_rail_y [expr {[row_y halver_pfet $K] + 0.175}]
+set pfet_low [expr {[row_y halver_pfet 0] + $b + $halver_pfet_w / 2.0}]
+stack [expr {$pfet_x + 0.6}] $pfet_rail_y metal1 metal2 0.6
+wire metal2 [expr {$pfet_x + 0.6}] $pfet_low [expr {$pfet_x + 0.6}] $pfet_rail_y
+set da_x [slot_x halver_pfet 0 left]
+wire metal2 [expr {$pfet_x + 0.6}] $pfet_low $da_x $pfet_low
+stack $da_x $pfet_low metal2 metal3 0.6
+set dm_x [slot_x halver_vgbias 1 right]
+set pb_y [expr {[row_y halver_vgbias 0] + $b + 0.6}]
+stack $dm_x $pb_y metal3 metal4 0.6
+stack $da_x [expr {$pfet_low - 1.2}] metal3 metal4 0.6
+wire metal4 $dm_x $pb_y $dm_x [expr {$pfet_low - 1.2}]
+wire metal4 $dm_x [expr {$pfet_low - 1.2}] $da_x [expr {$pfet_low - 1.2}]
+
+# VDD: pfet source straps down to the n ring
+lassign [dict get [koumat::facts halver_pring] box] nx0 ny0 nx1 ny1
+set ring_y [expr {$ny0 + 0.2 + 0.285}]
+set pfet_pitch [dict get $pfet pitch_x]
+set pfet_column [expr {$pfet_pitch - $koumat::rules::gap_x}]
+for {set c $K} {$c < [dict get $pfet columns] - $K} {incr c} {
+    set x [expr {$pfet_x + $koumat::rules::edge + $c * $pfet_pitch + $pfet_column / 2.0}]
+    wire metal3 $x $ring_y $x [expr {[row_y halver_pfet $K] + $b + 0.3}] 1.0
+    stack $x $ring_y metal1 metal3
+}
+text VDD metal1 [expr {$nx0 + 0.34}] [expr {$ny0 + 0.34}] [expr {$nx0 + 0.63}] [expr {$ny1 - 0.34}]
+
+# NAR: first resistor's top end to the replica cascode sources
+lassign [lindex $ends 0] xr br tr
+set nar_y [expr {-$gap - 1.0}]
+set sc_x [slot_x halver_casbias 0 left]
+stack $xr $tr metal1 metal4
+wire metal4 $xr $tr $xr $nar_y
+wire metal4 $xr $nar_y $sc_x $nar_y
+stack $sc_x $nar_y metal3 metal4 0.6
+
+# INR: joint between RS and RIN to the replica sources
+lassign [lindex $joints [expr {$halver_rs_segments - 1}]] xj yj
+set inr_y [expr {[row_y halver_vgbias $K] + $b + $halver_unit_w / 2.0}]
+set vg_pitch [dict get $vgbias pitch_x]
+set vg_column [expr {$vg_pitch - $koumat::rules::gap_x}]
+set vg_count [expr {[dict get $vgbias columns] - 2 * $K}]
+set s_first [expr {$koumat::rules::edge + $K * $vg_pitch + $vg_column / 2.0}]
+stack $xj $yj metal1 metal4
+wire metal4 $xj $yj $xj $inr_y
+set s_last [expr {$s_first + ($vg_count - 1) * $vg_pitch}]
+wire metal4 [expr {min($s_first, $xj)}] $inr_y [expr {max($s_last, $xj)}] $inr_y 1.0
+for {set c 0} {$c < $vg_count} {incr c} {
+    set x [expr {$s_first + $c * $vg_pitch}]
+    rect via3 [expr {$x - 0.25}] [expr {$inr_y - 0.25}] [expr {$x + 0.25}] [expr {$inr_y + 0.25}]
+}
+
+# VSS: last resistor's free end down to the p ring
+lassign [lindex $ends end] xv bv tv
+if {([llength $ends] - 2) % 2 == 0} {
+    set yv $tv
+    wire metal1 $xv $yv [expr {$xv - 0.9}] $yv 0.5
+    wire metal1 [expr {$xv - 0.9}] $yv [expr {$xv - 0.9}] [expr {$by0 + 0.3}] 0.5
+} else {
+    wire metal1 $xv $bv $xv [expr {$by0 + 0.3}] 0.5
+}
+text VSS metal1 [expr {$bx0 + 0.14}] [expr {$by0 + 0.14}] [expr {$bx0 + 0.43}] [expr {$by1 - 0.14}]
+
+
+# inner nets that the benches probe
+set na_x [slot_x halver_core 0 left]
+set nb_x [slot_x halver_core 1 left]
+text NA metal3 [expr {$na_x - 0.3}] 1.0 [expr {$na_x + 0.3}] 2.0
+text NB metal3 [expr {$nb_x - 0.3}] 1.0 [expr {$nb_x + 0.3}] 2.0
+text VC metal2 [expr {$vc_x - 0.3}] $feed_y [expr {$vc_x + 0.3}] $cas_rail_y
+text NAR metal4 [expr {$xr - 0.3}] $nar_y [expr {$xr + 0.3}] $tr
+text INR metal4 [expr {$xj - 0.5}] $inr_y [expr {$xj + 0.5}] $yj
+text PB metal4 [expr {$dm_x - 0.3}] [expr {$pfet_low - 1.2}] [expr {$dm_x + 0.3}] $pb_y

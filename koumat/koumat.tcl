@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------
+# koumat.tcl   Package namespace, option parsing and the cell registry
+# ------------------------------------------------------------------------------
+namespace eval koumat {
+    # cell name to dict: kind, origin, width, height and the drawing facts
+    variable registry [dict create]
+
+    # cells drawn since the last guard ring, in drawing order
+    variable loose {}
+}
+
+# Parses "-key value" pairs against a dict of defaults; keys in required
+# must be given.
+proc koumat::options {command words defaults required} {
+    if {[llength $words] % 2} {
+        error "$command: options come in pairs, got '$words'"
+    }
+    set result $defaults
+    foreach {key value} $words {
+        if {![dict exists $defaults $key]} {
+            error "$key: unknown option of $command (known: [join [dict keys $defaults] {, }])"
+        }
+        dict set result $key $value
+    }
+    foreach key $required {
+        if {[dict get $result $key] eq ""} {
+            error "$key: required by $command"
+        }
+    }
+    return $result
+}
+
+proc koumat::check_name {name} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "NAME: '$name' is not a cell name (letters, digits and _)"
+    }
+    if {[koumat::draw::cell_exists $name]} {
+        error "NAME: cell '$name' exists already"
+    }
+}
+
+proc koumat::check_count {option value least} {
+    if {![string is integer -strict $value] || $value < $least} {
+        error "$option: must be a whole number of at least $least, got '$value'"
+    }
+    return $value
+}
+
+# Runs a drawing script in a new cell; on any error the cell is removed.
+proc koumat::drawing {name script} {
+    koumat::draw::open_cell $name
+    if {[catch {uplevel 1 $script} result options]} {
+        koumat::draw::drop_cell $name
+        return -options $options $result
+    }
+    return $result
+}
+
+proc koumat::register {name facts} {
+    variable registry
+    variable loose
+    dict set registry $name $facts
+    lappend loose $name
+}
+
+proc koumat::facts {name} {
+    variable registry
+    if {![dict exists $registry $name]} {
+        return {}
+    }
+    return [dict get $registry $name]
+}
+
+# Where a loose cell goes in the cell that encloses it
+proc koumat::origin {name x y} {
+    variable registry
+    if {![dict exists $registry $name]} {
+        error "NAME: '$name' was not drawn by koumat"
+    }
+    dict set registry $name origin [list $x $y]
+}
+
+# Bounding box of a drawn cell as placed, wells included
+proc koumat::extent {name} {
+    set facts [facts $name]
+    lassign [dict get $facts origin] ox oy
+    lassign [dict get $facts box] x0 y0 x1 y1
+    set over 0.0
+    set device [dict get $facts device]
+    if {$device ne "" && [dict get [koumat::rules::device $device] well] ne ""} {
+        set over $koumat::rules::well_over
+    }
+    return [list [expr {$ox + $x0 - $over}] [expr {$oy + $y0 - $over}] \
+        [expr {$ox + $x1 + $over}] [expr {$oy + $y1 + $over}]]
+}
