@@ -38,3 +38,6 @@ pex-halver: build/gds/halver.gds build/netlist/halver.spice
 
 signoff: build/gds/halver.gds build/netlist/halver.spice
 	signoff run signoff/halver.toml
+
+test:
+	bash tests/stages.sh

@@ -66,11 +66,17 @@ proc koumat::guardring {name args} {
             }
             lassign [dict get $facts origin] ox oy
             lassign $ring rx0 ry0 rx1 ry1
+            set right [expr {$ox + [dict get $facts width]}]
             foreach bar [dict get $facts ties] {
                 lassign $bar b0 b1
-                koumat::draw::rect metal1 [expr {$rx0 + 0.2}] [expr {$oy + $b0}] $ox [expr {$oy + $b1}]
-                koumat::draw::rect metal1 [expr {$ox + [dict get $facts width]}] [expr {$oy + $b0}] \
-                    [expr {$rx1 - 0.2}] [expr {$oy + $b1}]
+                set y0 [expr {$oy + $b0}]
+                set y1 [expr {$oy + $b1}]
+                if {[koumat::clear $inside $cell [expr {$rx0 + 0.2}] $y0 $ox $y1]} {
+                    koumat::draw::rect metal1 [expr {$rx0 + 0.2}] $y0 $ox $y1
+                }
+                if {[koumat::clear $inside $cell $right $y0 [expr {$rx1 - 0.2}] $y1]} {
+                    koumat::draw::rect metal1 $right $y0 [expr {$rx1 - 0.2}] $y1
+                }
             }
         }
         set ring

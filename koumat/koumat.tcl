@@ -93,3 +93,17 @@ proc koumat::extent {name} {
     return [list [expr {$ox + $x0 - $over}] [expr {$oy + $y0 - $over}] \
         [expr {$ox + $x1 + $over}] [expr {$oy + $y1 + $over}]]
 }
+
+# True when a box keeps 1 um away from every listed cell but one
+proc koumat::clear {cells except x0 y0 x1 y1} {
+    foreach cell $cells {
+        if {$cell eq $except} {
+            continue
+        }
+        lassign [extent $cell] a0 b0 a1 b1
+        if {$x0 < $a1 + 1.0 && $x1 > $a0 - 1.0 && $y0 < $b1 + 1.0 && $y1 > $b0 - 1.0} {
+            return 0
+        }
+    }
+    return 1
+}

@@ -88,6 +88,8 @@ proc interleave {a na b nb} {
 # ------------------------------------------------------------------------------
 # Core, cascodes and bias devices
 # ------------------------------------------------------------------------------
+# The bias sits in two rows under the core: the VG replica and the resistors,
+# then the pfet pair in its own ring and the cascode replica.
 koumat::unitarray halver_core -device nfet_01v8 -w $halver_unit_w -l $halver_unit_l \
     -pattern {A B B A B A A B} -rows 8 -dummies 1
 koumat::cascode halver_cas -device nfet_01v8 -match halver_core -w $halver_cas_w -l $halver_cas_l
@@ -97,38 +99,38 @@ set core_w [dict get $core width]
 set core_h [dict get $core height]
 set gap 1.0
 
-# VG replica (R) and mirror (M) share the core's unit and pitch
+# VG replica (R) and mirror (M), on the core's unit and pitch
 replica halver_vgbias nfet_01v8 $halver_unit_w $halver_unit_l \
     [list [interleave R $halver_vg_units M $halver_mirror_units]] \
     {{S source *} {D_R drain R} {D_M drain M}} {{D_R 0} {D_M 1}} S
 set vgbias [koumat::facts halver_vgbias]
-koumat::origin halver_vgbias 0 [expr {-$gap - [dict get $vgbias height]}]
+set row1_h [dict get $vgbias height]
+koumat::origin halver_vgbias 0 [expr {-$gap - $row1_h}]
 
-# cascode replica (C), right-aligned with the core
-set cas_row {}
-for {set i 0} {$i < $halver_cas_units} {incr i} {
-    lappend cas_row C
-}
+# cascode replica (C), right-aligned with the core in the second row
+set cas_row [lrepeat $halver_cas_units C]
 replica halver_casbias nfet_01v8 $halver_cas_w $halver_cas_l [list $cas_row] \
     {{S_C source C} {D_C drain C}} {{S_C 0} {D_C 1}} ""
 set casbias [koumat::facts halver_casbias]
-koumat::origin halver_casbias [expr {$core_w - [dict get $casbias width]}] \
-    [expr {-$gap - [dict get $casbias height]}]
-if {[dict get $vgbias width] + 2.0 > $core_w - [dict get $casbias width]} {
-    error "bias replicas overlap: widen the core or narrow the replicas"
-}
+set row2_top [expr {-$gap - $row1_h - 3.5}]
+set casbias_x0 [expr {$core_w - [dict get $casbias width]}]
+koumat::origin halver_casbias $casbias_x0 [expr {$row2_top - [dict get $casbias height]}]
 
-# pfet diode (A) and feeder (B) in their own ring
+# pfet diode (A) and feeder (B) in their own ring, left of the cascode replica
 koumat::unitarray halver_pfet -device pfet_01v8 -w $halver_pfet_w -l $halver_pfet_l \
     -pattern {A B B A} -rows 1 -dummies 1
 set pfet [koumat::facts halver_pfet]
-set row2_top [expr {-$gap - [dict get $vgbias height] - 3.5}]
-set pfet_x [expr {$core_w - [dict get $pfet width] - 2.5}]
-set pfet_y [expr {$row2_top - [dict get $pfet height] - 2.2}]
+set ring_room [expr {$koumat::rules::well_over + 1.0 + 0.57 + 0.2}]
+set pfet_x [expr {$casbias_x0 - 2.5 - $ring_room - [dict get $pfet width]}]
+set pfet_y [expr {$row2_top - $ring_room - [dict get $pfet height]}]
+if {$pfet_x - $ring_room < 0} {
+    error "pfet pair and cascode replica do not fit under the core"
+}
 koumat::origin halver_pfet $pfet_x $pfet_y
 koumat::guardring halver_pring -type n -net VDD -cells halver_pfet
 
-# resistor segments, right to left: RS from NAR, then RIN down to VSS
+# resistor segments, right to left from the core's right edge: RS from NAR,
+# then RIN down to VSS, tops level with the first bias row
 set segments {}
 for {set i 0} {$i < $halver_rs_segments} {incr i} {
     lappend segments [list rs$i $halver_rs_l]
@@ -137,8 +139,8 @@ for {set i 0} {$i < $halver_rin_segments} {incr i} {
     lappend segments [list rin$i $halver_rin_l]
 }
 set resistor_pitch 1.6
-set ring_left [lindex [koumat::extent halver_pring] 0]
-set resistor_x0 [expr {$ring_left - 2.0}]
+set resistor_x0 [expr {$core_w - 1.5}]
+set res_top [expr {-$gap - 0.5}]
 koumat::draw::open_cell halver_res
 set ends {}
 set res_bottom 0.0
@@ -151,15 +153,21 @@ foreach segment $segments {
     select cell $instance
     lassign [box values] u0 v0 u1 v1
     set height [expr {($v1 - $v0) * 0.005}]
-    set bottom [expr {$row2_top - $height}]
+    set bottom [expr {$res_top - $height}]
     move to [koumat::draw::um [expr {$x - 0.175}]] [koumat::draw::um $bottom]
     select clear
-    lappend ends [list $x [expr {$bottom + 1.05}] [expr {$row2_top - 1.05}]]
+    lappend ends [list $x [expr {$bottom + 1.05}] [expr {$res_top - 1.05}]]
     set res_bottom [expr {min($res_bottom, $bottom)}]
     incr index
 }
 set res_x1 [expr {$resistor_x0 + 0.5}]
 set res_x0 [expr {$resistor_x0 - ($index - 1) * $resistor_pitch - 0.5}]
+if {$res_x0 < [dict get $vgbias width] + 1.5} {
+    error "resistors overlap the VG replica"
+}
+if {$res_bottom < $row2_top + 1.0} {
+    error "resistors reach the second bias row"
+}
 
 # series joints, alternately at the bottom and the top
 set joints {}
@@ -174,8 +182,8 @@ for {set k 0} {$k < [llength $ends] - 1} {incr k} {
     rect metal1 [expr {$xb - 0.25}] [expr {$y - 0.7}] [expr {$xa + 0.25}] [expr {$y + 0.7}]
     lappend joints [list [expr {($xa + $xb) / 2.0}] $y]
 }
-set res_box [list $res_x0 [expr {$res_bottom - 0.5}] $res_x1 [expr {$row2_top + 0.5}]]
-koumat::register halver_res [dict create kind resistors device "" tie "" origin {0 0} box $res_box]
+koumat::register halver_res [dict create kind resistors device "" tie "" origin {0 0} \
+    box [list $res_x0 [expr {$res_bottom - 0.5}] $res_x1 [expr {$res_top + 0.5}]]]
 
 koumat::guardring halver_nring -type p -net VSS
 
@@ -186,12 +194,10 @@ koumat::draw::open_cell halver
 koumat::draw::place halver_nring 0 0
 lassign [dict get [koumat::facts halver_nring] box] bx0 by0 bx1 by1
 set K 1
-set core_pitch_y [dict get $core pitch_y]
 set b $koumat::rules::bottom
 
 # IN: metal 4 bar across the core's source straps
-set mid_row [expr {$K + 4}]
-set in_y [expr {[row_y halver_core $mid_row] + $b + $halver_unit_w / 2.0}]
+set in_y [expr {[row_y halver_core [expr {$K + 4}]] + $b + $halver_unit_w / 2.0}]
 set pitch_x [dict get $core pitch_x]
 set column_width [expr {$pitch_x - $koumat::rules::gap_x}]
 set first_x [expr {$koumat::rules::edge + $K * $pitch_x + $column_width / 2.0}]
@@ -223,21 +229,22 @@ wire metal2 0.6 $vgbias_low $dr_x $vgbias_low
 stack $dr_x $vgbias_low metal2 metal3 0.6
 text IBIAS metal2 0.3 $vgbias_low 0.9 $vg_rail_y
 
-# VC: cascode right rail, replica cascode rails and drain, pfet feeder drain
+# VC: cascode right rail down the core's right side to the replica cascode
 set vc_x [expr {$core_w + 0.6}]
 set cas_rail_y [expr {[row_y halver_cas $K] + 0.175}]
 set casbias_rail_y [expr {[row_y halver_casbias $K] + 0.175}]
-set casbias_x0 [lindex [dict get [koumat::facts halver_casbias] origin] 0]
 set casbias_low [expr {[row_y halver_casbias 0] + $b + $halver_cas_w / 2.0}]
 stack [expr {$core_w - 0.6}] $cas_rail_y metal1 metal2 0.6
 wire metal2 [expr {$core_w - 0.6}] $cas_rail_y $vc_x $cas_rail_y
 stack [expr {$core_w - 0.6}] $casbias_rail_y metal1 metal2 0.6
+wire metal2 [expr {$core_w - 0.6}] $casbias_rail_y $vc_x $casbias_rail_y
 stack [expr {$casbias_x0 + 0.6}] $casbias_rail_y metal1 metal2 0.6
 wire metal2 [expr {$casbias_x0 + 0.6}] $casbias_low [expr {$casbias_x0 + 0.6}] $casbias_rail_y
 set dc_x [slot_x halver_casbias 1 left]
 wire metal2 [expr {$casbias_x0 + 0.6}] $casbias_low $dc_x $casbias_low
 stack $dc_x $casbias_low metal2 metal3 0.6
-wire metal2 [expr {$core_w - 0.6}] $casbias_rail_y $vc_x $casbias_rail_y
+
+# VC to the pfet feeder drains, on metal 4 at the pfet's active row
 set feed_y [expr {[row_y halver_pfet $K] + $b + $halver_pfet_w / 2.0}]
 set feed_x [slot_x halver_pfet 1 right]
 wire metal2 $vc_x $feed_y $vc_x $cas_rail_y
@@ -245,9 +252,10 @@ stack $vc_x $feed_y metal2 metal4
 stack $feed_x $feed_y metal3 metal4 0.6
 wire metal4 $feed_x $feed_y $vc_x $feed_y
 
-# PB: pfet rail and diode drain, mirror drains
+# PB: pfet rail and diode drains, to the mirror drains of the VG replica
 set pfet_rail_y [expr {[row_y halver_pfet $K] + 0.175}]
 set pfet_low [expr {[row_y halver_pfet 0] + $b + $halver_pfet_w / 2.0}]
+set pfet_high [expr {[row_y halver_pfet [expr {$K + 1}]] + $b + $halver_pfet_w / 2.0}]
 stack [expr {$pfet_x + 0.6}] $pfet_rail_y metal1 metal2 0.6
 wire metal2 [expr {$pfet_x + 0.6}] $pfet_low [expr {$pfet_x + 0.6}] $pfet_rail_y
 set da_x [slot_x halver_pfet 0 left]
@@ -256,9 +264,9 @@ stack $da_x $pfet_low metal2 metal3 0.6
 set dm_x [slot_x halver_vgbias 1 right]
 set pb_y [expr {[row_y halver_vgbias 0] + $b + 0.6}]
 stack $dm_x $pb_y metal3 metal4 0.6
-stack $da_x [expr {$pfet_low - 1.2}] metal3 metal4 0.6
-wire metal4 $dm_x $pb_y $dm_x [expr {$pfet_low - 1.2}]
-wire metal4 $dm_x [expr {$pfet_low - 1.2}] $da_x [expr {$pfet_low - 1.2}]
+stack $da_x $pfet_high metal3 metal4 0.6
+wire metal4 $dm_x $pb_y $dm_x $pfet_high
+wire metal4 $dm_x $pfet_high $da_x $pfet_high
 
 # VDD: pfet source straps down to the n ring
 lassign [dict get [koumat::facts halver_pring] box] nx0 ny0 nx1 ny1
@@ -272,9 +280,9 @@ for {set c $K} {$c < [dict get $pfet columns] - $K} {incr c} {
 }
 text VDD metal1 [expr {$nx0 + 0.34}] [expr {$ny0 + 0.34}] [expr {$nx0 + 0.63}] [expr {$ny1 - 0.34}]
 
-# NAR: first resistor's top end to the replica cascode sources
+# NAR: first resistor's top end down to the replica cascode sources
 lassign [lindex $ends 0] xr br tr
-set nar_y [expr {-$gap - 1.0}]
+set nar_y [expr {$row2_top - 0.8}]
 set sc_x [slot_x halver_casbias 0 left]
 stack $xr $tr metal1 metal4
 wire metal4 $xr $tr $xr $nar_y
@@ -288,26 +296,29 @@ set vg_pitch [dict get $vgbias pitch_x]
 set vg_column [expr {$vg_pitch - $koumat::rules::gap_x}]
 set vg_count [expr {[dict get $vgbias columns] - 2 * $K}]
 set s_first [expr {$koumat::rules::edge + $K * $vg_pitch + $vg_column / 2.0}]
+set s_last [expr {$s_first + ($vg_count - 1) * $vg_pitch}]
 stack $xj $yj metal1 metal4
 wire metal4 $xj $yj $xj $inr_y
-set s_last [expr {$s_first + ($vg_count - 1) * $vg_pitch}]
 wire metal4 [expr {min($s_first, $xj)}] $inr_y [expr {max($s_last, $xj)}] $inr_y 1.0
 for {set c 0} {$c < $vg_count} {incr c} {
     set x [expr {$s_first + $c * $vg_pitch}]
     rect via3 [expr {$x - 0.25}] [expr {$inr_y - 0.25}] [expr {$x + 0.25}] [expr {$inr_y + 0.25}]
 }
 
-# VSS: last resistor's free end down to the p ring
+# VSS: last resistor's free end to the VG replica's bottom tie bar
 lassign [lindex $ends end] xv bv tv
+set bar [lindex [dict get $vgbias ties] 0]
+set bar_y [expr {[row_y halver_vgbias 0] + ([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
 if {([llength $ends] - 2) % 2 == 0} {
     set yv $tv
-    wire metal1 $xv $yv [expr {$xv - 0.9}] $yv 0.5
-    wire metal1 [expr {$xv - 0.9}] $yv [expr {$xv - 0.9}] [expr {$by0 + 0.3}] 0.5
 } else {
-    wire metal1 $xv $bv $xv [expr {$by0 + 0.3}] 0.5
+    set yv $bv
 }
+set vss_x [expr {$xv - 0.9}]
+wire metal1 $xv $yv $vss_x $yv 0.5
+wire metal1 $vss_x $yv $vss_x $bar_y 0.3
+wire metal1 $vss_x $bar_y [dict get $vgbias width] $bar_y 0.3
 text VSS metal1 [expr {$bx0 + 0.14}] [expr {$by0 + 0.14}] [expr {$bx0 + 0.43}] [expr {$by1 - 0.14}]
-
 
 # inner nets that the benches probe
 set na_x [slot_x halver_core 0 left]
@@ -317,4 +328,4 @@ text NB metal3 [expr {$nb_x - 0.3}] 1.0 [expr {$nb_x + 0.3}] 2.0
 text VC metal2 [expr {$vc_x - 0.3}] $feed_y [expr {$vc_x + 0.3}] $cas_rail_y
 text NAR metal4 [expr {$xr - 0.3}] $nar_y [expr {$xr + 0.3}] $tr
 text INR metal4 [expr {$xj - 0.5}] $inr_y [expr {$xj + 0.5}] $yj
-text PB metal4 [expr {$dm_x - 0.3}] [expr {$pfet_low - 1.2}] [expr {$dm_x + 0.3}] $pb_y
+text PB metal4 [expr {$dm_x - 0.3}] $pfet_high [expr {$dm_x + 0.3}] $pb_y

@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------------
+# readme.test   The README's Magic session, headless
+# ------------------------------------------------------------------------------
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# commands of the session block, the lines that start with "% "
+proc session {} {
+    global root
+    set handle [open [file join $root README.md]]
+    set text [read $handle]
+    close $handle
+    set commands {}
+    foreach line [split $text \n] {
+        if {[string match "% *" $line]} {
+            lappend commands [string range $line 2 end]
+        }
+    }
+    return $commands
+}
+
+test session-found {the README holds a session of four commands} -body {
+    llength [session]
+} -result 4
+
+test session-runs {the session runs in Magic with TCLLIBPATH at the clone} -body {
+    set script ""
+    foreach command [session] {
+        append script "if {\[catch {$command} message\]} {puts \"SESSION-ERROR: \$message\"}\n"
+    }
+    append script "puts \"SESSION-CELLS: \[lsort \[cellname list children halver\]\]\"\n"
+    append script "quit -noprompt\n"
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set ::env(TCLLIBPATH) $root
+    catch {exec -ignorestderr magic -dnull -noconsole -rcfile $rc << $script 2>@1} output
+    list [regexp -all {SESSION-ERROR[^\n]*} $output] [regexp -inline {SESSION-CELLS: [^\n]*} $output]
+} -result {0 {{SESSION-CELLS: halver_cas halver_core}}}
+
+cleanupTests

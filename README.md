@@ -1,0 +1,77 @@
+# koumat
+
+koumat is a Magic Tcl library of matched layout primitives for the SkyWater SKY130 process
+(sky130A under `PDK_ROOT`), and the blocks built from it. Each primitive is one Tcl file in the
+package `koumat` and writes one Magic cell. The first block is `halver`, a current divider that
+splits a 200 uA input into two matched 100 uA halves from 64 cascoded unit devices in common
+centroid, inside a ring of dummy units and a p+ guard ring.
+
+## 1 Set-up
+
+Two commands build and check everything from a fresh clone:
+
+```
+make          # every layout and netlist from source, then signoff run on each configuration
+make test     # the tcltest suites, every layout and netlist, then every signoff run
+```
+
+`make test` ends with a line `N passed, N failed`, prints `signoff/pending` and `tests/misses`,
+and fails when a sign-off run fails. `.ci/run` installs the packages that CI uses and runs
+`make test` with an empty HOME.
+
+## 2 Tools
+
+The flow needs Magic, Netgen, xschem, ngspice and KLayout with the sky130A kit under
+`PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs DRC
+(the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction, and every
+row of the specification on the extracted netlists over the corners. Only a run whose last line
+is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure on
+`signoff/pending`, the list of figures not met and parts not built yet.
+
+## 3 The library in Magic
+
+The package is found through `TCLLIBPATH`, which must name the clone's top folder:
+
+```
+TCLLIBPATH=$PWD magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+```
+
+A session that draws a unit array, its cascodes and a guard ring around both:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+% package require koumat
+% koumat::unitarray halver_core -device nfet_01v8 -w 4 -l 4 -pattern {A B B A B A A B} -rows 8 -dummies 1
+% koumat::cascode halver_cas -device nfet_01v8 -match halver_core
+% koumat::guardring halver -type p -net VSS
+```
+
+The primitives are listed below.
+
+| Command | Cell drawn |
+|---|---|
+| `koumat::unitarray NAME -device D -w W -l L -pattern P [-rows R] [-dummies K]` | Units grouped by letter, K rings of dummy units, a body tap between columns |
+| `koumat::cascode NAME -device D -match CORE [-w W] [-l L]` | Cascode array on the grid and pattern of CORE, placed above it |
+| `koumat::guardring NAME -type p\|n -net NET [-space S] [-cells LIST]` | The cells drawn since the last ring, inside a closed tap ring |
+
+A flat pattern is the first row. Its length is the column count, and it repeats over `-rows`
+with every second row reversed, so the session above draws an 8 by 8 array. A list of lists is
+the whole array, one list for each row. Every group must have the same unit count and the same
+centroid, and `-dummies` is at least 1. Every argument is checked before drawing, and a refused
+call raises an error that names the argument and leaves no cell behind.
+
+In a unit array, units share the gate (label `G`) and the source (`S`, on metal 3 straps over
+each column), and the drains of group X join on `D_X`. In a cascode array the sources of group
+X are `S_X`, on straps that continue the core's `D_X` straps, and the drains are `D_X`. Dummy
+units have gate, source and drain on the tie net (`VSS` for nfet, `VDD` for pfet), which the
+guard ring reaches on metal 1. Supported devices are `nfet_01v8` and `pfet_01v8`.
+
+## 4 Blocks
+
+| Block | Sources | Status |
+|---|---|---|
+| halver | blocks/halver: sizing script, layout script, xschem schematic; benches/halver | Core, cascodes and a first tracking bias; see `signoff/pending` |
+| fuseread | not built yet | |
+
+The halver's sizes come from `blocks/halver/sizing.tcl`, which writes `blocks/halver/sizes.tcl`
+for the layout script and the schematic (`make sizes`).
