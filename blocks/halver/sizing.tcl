@@ -1,0 +1,1771 @@
+# ------------------------------------------------------------------------------
+# sizing.tcl   Halver unit, cascode and bias sizing
+# ------------------------------------------------------------------------------
+
+namespace eval sizing {
+    variable here  [file dirname [file normalize [info script]]]
+    variable root  [file dirname [file dirname $here]]
+    variable build [file join $root build sizing]
+
+    # specification and budgets
+    variable input_currents   {200e-6 100e-6}
+    variable unit_count       64
+    variable half_units       32
+    variable bias_current     10e-6
+    variable bias_budget      50e-6
+    variable in_steps         {0.18 0.17 0.16 0.15}
+    variable vds_steps        {0.27 0.26 0.25 0.24}
+    variable out_points       {0.7 1.1 1.5}
+    variable out_low          0.7
+    variable out_nominal      1.1
+    variable out_high         1.5
+    variable local_step       0.02
+    variable headroom_margin  0.05
+    variable feeder_margin    0.05
+    variable sigma_target     0.2
+    variable sigma_limit      0.3
+    variable swing_target     0.05
+    variable swing_limit      0.1
+    variable rout_target      40e6
+    variable local_rout_limit 5e6
+    variable tie_fraction     0.05
+    variable solve_tolerance  0.002
+    variable resolution       1e-6
+
+    # candidates
+    variable unit_sizes       {{4 4} {5 5} {6 6} {7 7} {8 8} {6 3} {7 3.5} {8 4} {9 4.5}}
+    variable cascode_widths   {6.0}
+    variable cascode_lengths  {1.0 1.5 2.0 3.0}
+    variable pfet_widths      {8 16 32 64}
+    variable pfet_length      1.0
+    variable pfet_pair        2
+
+    # area, from the unitarray pitch and the drawn 6/6 block
+    variable grid_size        10
+    variable pitch_extra_x    1.67
+    variable pitch_extra_y    1.5
+    variable area_drawn       16700.0
+    variable area_reference   {6 6 6}
+    variable area_budget      18000.0
+
+    # drawn diffusion, as in the schematic
+    variable diffusion_length 0.29
+
+    # resistor
+    variable sheet_nominal    319.8
+    variable resistor_width   0.35
+    variable segment_min      2.0
+    variable segment_max      20.0
+    variable probe_lengths    {5.0 15.0}
+
+    # monte carlo
+    variable mc_samples       100
+    variable mc_seed          4127
+
+    # runs
+    variable copies_per_deck  40
+    variable parallel_runs    2
+    variable batch            {}
+    variable output
+
+    # kit
+    variable nfet     sky130_fd_pr__nfet_01v8
+    variable pfet     sky130_fd_pr__pfet_01v8
+    variable resistor sky130_fd_pr__res_high_po_0p35
+    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable library  [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+    variable library_text [dict create]
+
+    variable size_names {
+        unit_w unit_l cas_w cas_l vg_units mirror_units cas_units
+        pfet_w pfet_l rin_l rin_segments rs_l rs_segments
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+proc sizing::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc sizing::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc sizing::read_corners {path} {
+    set corners {}
+    set current {}
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {[string match {\[*} $line]} {
+            if {$inside} {
+                lappend corners $current
+            }
+            set inside [expr {$line eq {[[corner]]}}]
+            set current {}
+            continue
+        }
+        if {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+            dict set current $key [string trim $value]
+        }
+    }
+    if {$inside} {
+        lappend corners $current
+    }
+
+    set checked {}
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "corner without $key in $path: $corner"
+            }
+        }
+        if {![dict exists $corner res]} {
+            dict set corner res typical
+        }
+        if {[dict get $corner res] ni {typical low high}} {
+            error "corner [dict get $corner name]: unknown resistor corner [dict get $corner res]"
+        }
+        lappend checked $corner
+    }
+    if {[llength $checked] == 0} {
+        error "no corners in $path"
+    }
+    return $checked
+}
+
+# ------------------------------------------------------------------------------
+# Model sections
+# ------------------------------------------------------------------------------
+
+proc sizing::section_lines {path section} {
+    variable library_text
+    set path [file normalize $path]
+    if {![dict exists $library_text $path]} {
+        dict set library_text $path [read_text $path]
+    }
+    set folder [file dirname $path]
+    set lines {}
+    set inside 0
+    set found 0
+    foreach line [split [dict get $library_text $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $section} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$keyword eq ".endl"} {
+            break
+        }
+        switch -- $keyword {
+            .include {
+                set target [string trim [lindex $words 1] {"'}]
+                lappend lines ".include [file normalize [file join $folder $target]]"
+            }
+            .lib {
+                set target [string trim [lindex $words 1] {"'}]
+                lappend lines {*}[section_lines [file join $folder $target] [lindex $words 2]]
+            }
+            default {
+                lappend lines $line
+            }
+        }
+    }
+    if {!$found} {
+        error "no section $section in $path"
+    }
+    return $lines
+}
+
+# The kit pairs resistor corners with tt only, so the ss and ff sections are
+# given their passive corner here by swapping the included files.
+proc sizing::model_lines {section passive} {
+    variable library
+    set lines [section_lines $library $section]
+    if {$passive eq "typical"} {
+        return $lines
+    }
+    set swap [list \
+        parameters_res_nom       parameters_res_$passive \
+        parameters_cap_nom       parameters_cap_$passive \
+        res_typical__cap_typical res_${passive}__cap_${passive}]
+    set swapped {}
+    set count 0
+    foreach line $lines {
+        set changed [string map $swap $line]
+        if {$changed ne $line} {
+            incr count
+            set target [lindex $changed 1]
+            if {![file exists $target]} {
+                error "model file $target is missing"
+            }
+        }
+        lappend swapped $changed
+    }
+    if {$count < 3} {
+        error "section $section: found $count of the passive files to swap for $passive"
+    }
+    return $swapped
+}
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+proc sizing::ngspice_command {} {
+    if {[info exists ::env(NGSPICE)] && $::env(NGSPICE) ne ""} {
+        return $::env(NGSPICE)
+    }
+    return ngspice
+}
+
+proc sizing::run_slots {} {
+    variable parallel_runs
+    set slots $parallel_runs
+    if {[info exists ::env(SIZING_JOBS)] && $::env(SIZING_JOBS) ne ""} {
+        set slots $::env(SIZING_JOBS)
+    }
+    if {![string is integer -strict $slots] || $slots < 1} {
+        error "SIZING_JOBS must be a whole number of at least 1, got '$slots'"
+    }
+    return $slots
+}
+
+proc sizing::prepare_run {name deck} {
+    variable build
+    set folder [file join $build $name]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] \
+        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    write_text [file join $folder deck.sp] $deck
+    return $folder
+}
+
+proc sizing::start_run {name folder} {
+    variable batch
+    set start [pwd]
+    set saved [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : ""}]
+    set ::env(SPICE_USERINIT_DIR) $folder
+    cd $folder
+    try {
+        set channel [open |[list {*}[ngspice_command] -b deck.sp 2>errors.txt] r]
+    } finally {
+        cd $start
+        if {$saved eq ""} {
+            unset -nocomplain ::env(SPICE_USERINIT_DIR)
+        } else {
+            set ::env(SPICE_USERINIT_DIR) $saved
+        }
+    }
+    fconfigure $channel -blocking 0
+    set ::sizing::output($name) ""
+    dict incr batch running
+    fileevent $channel readable [list sizing::collect_run $name $folder $channel]
+}
+
+proc sizing::collect_run {name folder channel} {
+    variable batch
+    if {[catch {
+        append ::sizing::output($name) [read $channel]
+        set finished [eof $channel]
+    } message]} {
+        set finished 1
+        dict lappend batch failures "$folder: $message"
+    }
+    if {!$finished} {
+        return
+    }
+    fileevent $channel readable {}
+    fconfigure $channel -blocking 1
+    set text $::sizing::output($name)
+    unset ::sizing::output($name)
+    dict incr batch running -1
+    write_text [file join $folder output.txt] $text
+    if {[catch {close $channel} message]} {
+        dict lappend batch failures "$folder: $message"
+    } elseif {[catch {parse_output $text} blocks]} {
+        dict lappend batch failures "$folder: $blocks"
+    } else {
+        dict set batch results $name $blocks
+    }
+    set ::sizing::batch_done 1
+}
+
+# At most run_slots decks run at once, each ngspice on one thread in its own
+# folder, and the batch fails as a whole when any run fails. No run is started
+# after the first failure.
+proc sizing::run_batch {jobs} {
+    variable batch
+    set slots [run_slots]
+    set batch [dict create running 0 results {} failures {}]
+    set waiting [dict keys $jobs]
+    while {[llength $waiting] > 0 || [dict get $batch running] > 0} {
+        while {[llength $waiting] > 0 && [dict get $batch running] < $slots && \
+                [llength [dict get $batch failures]] == 0} {
+            set waiting [lassign $waiting name]
+            set folder [prepare_run $name [dict get $jobs $name]]
+            if {[catch {start_run $name $folder} message]} {
+                dict lappend batch failures "$folder: $message"
+            }
+        }
+        if {[llength [dict get $batch failures]] > 0} {
+            set waiting {}
+        }
+        if {[dict get $batch running] > 0} {
+            vwait ::sizing::batch_done
+        }
+    }
+    set failures [dict get $batch failures]
+    set results [dict get $batch results]
+    set batch {}
+    if {[llength $failures] > 0} {
+        error "ngspice failed in [join $failures {; }]"
+    }
+    return $results
+}
+
+proc sizing::run_ngspice {name deck} {
+    return [dict get [run_batch [dict create $name $deck]] $name]
+}
+
+# Values are grouped under the last "block NAME" line that the deck echoed.
+proc sizing::parse_output {text} {
+    set blocks [dict create]
+    set block ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^block\s+(\S+)$} $line -> block]} {
+            dict set blocks $block [dict create]
+            continue
+        }
+        if {[regexp -nocase {^error\M} $line]} {
+            error "ngspice reported: $line"
+        }
+        if {$block ne "" && [regexp {^(\S+)\s+=\s+(\S+)$} $line -> name value]} {
+            dict set blocks $block [string tolower $name] $value
+        }
+    }
+    return $blocks
+}
+
+# "print all" names a node voltage by the node alone and a source current
+# as SOURCE#branch, so v() and i() probes are also looked up by those names.
+proc sizing::printed_name {name} {
+    if {[regexp {^v\(([^(),]+)\)$} $name -> node]} {
+        return $node
+    }
+    if {[regexp {^i\(([^(),]+)\)$} $name -> source]} {
+        return "$source#branch"
+    }
+    return ""
+}
+
+proc sizing::value {blocks block name} {
+    set name [string tolower $name]
+    if {![dict exists $blocks $block]} {
+        error "ngspice output has no block $block"
+    }
+    set key $name
+    if {![dict exists $blocks $block $key]} {
+        set key [printed_name $name]
+        if {$key eq "" || ![dict exists $blocks $block $key]} {
+            error "ngspice output has no $name in block $block"
+        }
+    }
+    set text [dict get $blocks $block $key]
+    if {![string is double -strict $text] || [regexp -nocase {nan|inf} $text]} {
+        error "ngspice output gives $name in block $block as '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+proc sizing::device {instance kind parameter} {
+    return "@m.$instance.m$kind\[$parameter\]"
+}
+
+# Printing probes one by one takes time that grows with the square of the
+# deck, so every deck saves its device probes and prints them all at once.
+proc sizing::save_lines {probes} {
+    set lines [list ".save all"]
+    foreach probe $probes {
+        if {[string match @* $probe]} {
+            lappend lines ".save $probe"
+        }
+    }
+    return $lines
+}
+
+proc sizing::split_copies {copies} {
+    variable copies_per_deck
+    set names [dict keys $copies]
+    set count [expr {max(1, ([llength $names] + $copies_per_deck - 1) / $copies_per_deck)}]
+    set parts {}
+    for {set i 0} {$i < $count} {incr i} {
+        set part [dict create]
+        foreach name [lrange $names [expr {$i * [llength $names] / $count}] \
+                [expr {($i + 1) * [llength $names] / $count - 1}]] {
+            dict set part $name [dict get $copies $name]
+        }
+        lappend parts $part
+    }
+    return $parts
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# The benches hold Ia + Ib with an ideal sink, so they read twice the
+# resistance of one half with IN held.
+proc sizing::rout_bench {half_ohms} {
+    return [expr {2.0 * $half_ohms}]
+}
+
+proc sizing::half_resistance {cas_gm cas_gmbs cas_gds unit_gds} {
+    set cascode [expr {1.0 / $cas_gds}]
+    set unit [expr {1.0 / $unit_gds}]
+    return [expr {$cascode + $unit + ($cas_gm + $cas_gmbs) * $cascode * $unit}]
+}
+
+# Rout in the bench's terms from the change of Ia between two OUTA voltages
+# with the sink and OUTB held. A change below the resolution is an error
+# rather than a large figure.
+proc sizing::slope_rout {low_v high_v low_i high_i} {
+    variable resolution
+    foreach number [list $low_v $high_v $low_i $high_i] {
+        if {![string is double -strict $number]} {
+            error "Rout: '$number' is not a number"
+        }
+    }
+    if {$high_v <= $low_v} {
+        error [format "Rout: OUTA steps from %.3f to %.3f V, not upwards" $low_v $high_v]
+    }
+    set change [expr {$high_i - $low_i}]
+    if {$change <= $resolution * abs($low_i)} {
+        error [format "Rout: Ia changes by %.3g A from %.2f to %.2f V, within the resolution of %.3g A" \
+            $change $low_v $high_v [expr {$resolution * abs($low_i)}]]
+    }
+    return [expr {($high_v - $low_v) / $change}]
+}
+
+# The outputs 0.8 V apart move Ia - Ib by 0.8 V over the half resistance,
+# which is 1.6 V over the bench Rout.
+proc sizing::expected_swing {rout} {
+    variable out_low
+    variable out_high
+    variable input_currents
+    set half [expr {[lindex $input_currents 0] / 2.0}]
+    return [expr {100.0 * 2.0 * ($out_high - $out_low) / ($rout * $half)}]
+}
+
+proc sizing::ratio_sigma {unit_sigma units} {
+    return [expr {2.0 * $unit_sigma / sqrt($units)}]
+}
+
+proc sizing::expected_sigma {gm_id constant width length} {
+    variable unit_count
+    set unit_sigma [expr {$gm_id * $constant / sqrt($width * $length)}]
+    return [expr {100.0 * [ratio_sigma $unit_sigma $unit_count]}]
+}
+
+proc sizing::headroom_margin {cas_vds cas_vdsat} {
+    variable headroom_margin
+    return [expr {$cas_vds - $cas_vdsat - $headroom_margin}]
+}
+
+proc sizing::least {cases key} {
+    if {[llength $cases] == 0} {
+        error "no cases to search for the least $key"
+    }
+    set lowest {}
+    foreach case $cases {
+        if {$lowest eq {} || [dict get $case $key] < [dict get $lowest $key]} {
+            set lowest $case
+        }
+    }
+    return $lowest
+}
+
+proc sizing::headroom_worst {cases} {
+    set marked {}
+    foreach case $cases {
+        dict set case margin [headroom_margin [dict get $case cas_vds] [dict get $case cas_vdsat]]
+        lappend marked $case
+    }
+    return [least $marked margin]
+}
+
+proc sizing::describe_case {case} {
+    set text [dict get $case corner]
+    if {[dict exists $case res]} {
+        append text " res " [dict get $case res]
+    }
+    if {[dict exists $case iin]} {
+        append text [format " %.0f uA" [expr {[dict get $case iin] * 1e6}]]
+    }
+    if {[dict exists $case vout]} {
+        append text [format " %.1f V" [dict get $case vout]]
+    }
+    return $text
+}
+
+proc sizing::headroom_check {cases} {
+    variable out_low
+    variable headroom_margin
+    set worst [headroom_worst $cases]
+    if {[dict get $worst margin] < 0} {
+        error [format "headroom: %s: cascode Vds at OUT = %.2f V is %.3f V, below Vdsat %.3f V + %.3f V" \
+            [describe_case [dict remove $worst vout]] $out_low [dict get $worst cas_vds] \
+            [dict get $worst cas_vdsat] $headroom_margin]
+    }
+    return $worst
+}
+
+proc sizing::segments {total_ohms head_ohms ohms_per_um} {
+    variable segment_min
+    variable segment_max
+    for {set count 1} {$count <= 64} {incr count} {
+        set length [expr {($total_ohms / $count - $head_ohms) / $ohms_per_um}]
+        if {$length <= $segment_max} {
+            break
+        }
+    }
+    set length [expr {round($length * 100.0) / 100.0}]
+    if {$length < $segment_min || $length > $segment_max} {
+        error [format "resistor of %.0f ohm needs %.2f um segments, outside %.0f to %.0f um" \
+            $total_ohms $length $segment_min $segment_max]
+    }
+    return [list $count $length]
+}
+
+# ------------------------------------------------------------------------------
+# Area
+# ------------------------------------------------------------------------------
+
+# Core and cascode arrays share the column pitch of the unit, L + 1.67 um.
+# Their rows are W + 1.5 um high, on a 10 by 10 grid with the dummies.
+proc sizing::arrays_area {unit_w unit_l cas_w} {
+    variable grid_size
+    variable pitch_extra_x
+    variable pitch_extra_y
+    foreach {label number} [list "unit W" $unit_w "unit L" $unit_l "cascode W" $cas_w] {
+        if {![string is double -strict $number] || $number <= 0} {
+            error "area: $label '$number' is not a positive number"
+        }
+    }
+    set columns [expr {$grid_size * ($unit_l + $pitch_extra_x)}]
+    set rows [expr {$grid_size * ($unit_w + $cas_w + 2.0 * $pitch_extra_y)}]
+    return [expr {$columns * $rows}]
+}
+
+proc sizing::block_area {unit_w unit_l cas_w} {
+    variable area_drawn
+    variable area_reference
+    return [expr {$area_drawn + [arrays_area $unit_w $unit_l $cas_w] - [arrays_area {*}$area_reference]}]
+}
+
+proc sizing::unit_verdict {area sigma} {
+    variable area_budget
+    variable sigma_limit
+    set reasons {}
+    if {$area > $area_budget} {
+        lappend reasons area
+    }
+    if {$sigma > $sigma_limit} {
+        lappend reasons sigma
+    }
+    if {[llength $reasons] == 0} {
+        return kept
+    }
+    return "over [join $reasons { and }]"
+}
+
+# ------------------------------------------------------------------------------
+# Candidate choice
+# ------------------------------------------------------------------------------
+
+# IN is lowered before NA - IN, because IN only costs the upstream sink room
+# while the unit loses output resistance quickly below its Vds budget.
+proc sizing::target_steps {} {
+    variable in_steps
+    variable vds_steps
+    set steps {}
+    foreach vds_target $vds_steps {
+        foreach in_target $in_steps {
+            lappend steps [list $in_target $vds_target]
+        }
+    }
+    return $steps
+}
+
+# The first entry, in step order, that keeps the headroom; otherwise the one
+# that comes closest.
+proc sizing::first_passing {entries} {
+    if {[llength $entries] == 0} {
+        error "no target steps to search for headroom"
+    }
+    set closest {}
+    foreach entry $entries {
+        if {[dict get $entry margin] >= 0} {
+            return $entry
+        }
+        if {$closest eq {} || [dict get $entry margin] > [dict get $closest margin]} {
+            set closest $entry
+        }
+    }
+    return $closest
+}
+
+# The largest least swing Rout wins. Candidates within tie_fraction of it
+# count as a tie, which the smaller area takes.
+proc sizing::best_candidate {entries} {
+    variable sigma_limit
+    variable area_budget
+    variable tie_fraction
+    set eligible {}
+    foreach entry $entries {
+        if {[dict get $entry margin] >= 0 && [dict get $entry sigma] <= $sigma_limit && \
+                [dict get $entry area] <= $area_budget} {
+            lappend eligible $entry
+        }
+    }
+    if {[llength $eligible] == 0} {
+        error "candidates: none keeps the cascode headroom, $sigma_limit % sigma at every corner and $area_budget um2"
+    }
+
+    # Within a near tie of the largest Rout the lower sigma wins, then the
+    # smaller area, because the mismatch row has less margin than the area row.
+    set top [tcl::mathfunc::max {*}[lmap entry $eligible {dict get $entry rout}]]
+    set best {}
+    foreach entry $eligible {
+        if {[dict get $entry rout] < (1.0 - $tie_fraction) * $top} {
+            continue
+        }
+        if {$best eq {}} {
+            set best $entry
+            continue
+        }
+        set key [list [dict get $entry sigma] [dict get $entry area] [expr {-[dict get $entry rout]}]]
+        set held [list [dict get $best sigma] [dict get $best area] [expr {-[dict get $best rout]}]]
+        foreach a $key b $held {
+            if {$a < $b} {
+                set best $entry
+                break
+            }
+            if {$a > $b} {
+                break
+            }
+        }
+    }
+    return $best
+}
+
+# ------------------------------------------------------------------------------
+# Halver decks
+# ------------------------------------------------------------------------------
+
+proc sizing::deck_head {title section passive temp} {
+    set lines [list $title]
+    lappend lines "* models $section, passives $passive"
+    lappend lines {*}[model_lines $section $passive]
+    lappend lines ".temp $temp"
+    return $lines
+}
+
+proc sizing::resistor_chain {name from to length count} {
+    variable resistor
+    set lines {}
+    set node $from
+    for {set i 1} {$i <= $count} {incr i} {
+        set next [expr {$i == $count ? $to : "${name}_$i"}]
+        lappend lines "x${name}_$i $node $next 0 $resistor l=$length"
+        set node $next
+    }
+    return $lines
+}
+
+proc sizing::geometry {w l} {
+    variable diffusion_length
+    set area [expr {$w * $diffusion_length}]
+    set perimeter [expr {2.0 * ($w + $diffusion_length)}]
+    set squares [expr {$diffusion_length / $w}]
+    return [format "w=%s l=%s ad=%.6g as=%.6g pd=%.6g ps=%.6g nrd=%.6g nrs=%.6g" \
+        $w $l $area $area $perimeter $perimeter $squares $squares]
+}
+
+proc sizing::halver_lines {copy sizes} {
+    variable nfet
+    variable pfet
+    variable half_units
+    variable bias_current
+    variable out_low
+    variable pfet_pair
+    set unit [geometry [dict get $sizes unit_w] [dict get $sizes unit_l]]
+    set cascode [geometry [dict get $sizes cas_w] [dict get $sizes cas_l]]
+    set pfet_size [geometry [dict get $sizes pfet_w] [dict get $sizes pfet_l]]
+
+    set vg_units "m=[dict get $sizes vg_units]"
+    set mirror_units "m=[dict get $sizes mirror_units]"
+    set cas_units "m=[dict get $sizes cas_units]"
+    set pair "m=$pfet_pair"
+    set half "m=$half_units"
+
+    # core and cascodes
+    set template {
+        x@ua  @na   @vg @in  0   $nfet $unit    $half
+        x@ub  @nb   @vg @in  0   $nfet $unit    $half
+        x@ca  @outa @vc @na  0   $nfet $cascode $half
+        x@cb  @outb @vc @nb  0   $nfet $cascode $half
+    }
+
+    # bias
+    # The pfet diode and feeder are drawn as a common-centroid pair, so each
+    # is two devices of the given size.
+    append template {
+        x@rep @vg   @vg @inr 0   $nfet $unit      $vg_units
+        x@mir @pb   @vg @inr 0   $nfet $unit      $mirror_units
+        x@pd  @pb   @pb vdd  vdd $pfet $pfet_size $pair
+        x@pf  @vc   @pb vdd  vdd $pfet $pfet_size $pair
+        x@rc  @vc   @vc @nar 0   $nfet $cascode   $cas_units
+        v@rin @inr  @rin 0
+        v@rs  @nar  @rs  0
+        i@bias vdd  @vg $bias_current
+        i@in  @in   0   200u
+        v@outa @outa 0  $out_low
+        v@outb @outb 0  $out_low
+    }
+
+    set lines [list "* halver copy $copy"]
+    foreach line [split [subst -nobackslashes -nocommands $template] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] > 0} {
+            lappend lines [string map [list @ ${copy}_] [join $words]]
+        }
+    }
+    lappend lines {*}[resistor_chain ${copy}_rin ${copy}_rin 0 \
+        [dict get $sizes rin_l] [dict get $sizes rin_segments]]
+    lappend lines {*}[resistor_chain ${copy}_rs ${copy}_rs ${copy}_inr \
+        [dict get $sizes rs_l] [dict get $sizes rs_segments]]
+    return $lines
+}
+
+proc sizing::halver_probes {copy} {
+    variable nfet
+    variable pfet
+    set probes {}
+    foreach node {in na nb vg vc inr nar pb} {
+        lappend probes "v(${copy}_$node)"
+    }
+    lappend probes "i(v${copy}_rin)" "i(v${copy}_rs)" "i(v${copy}_outa)" "i(v${copy}_outb)"
+    foreach parameter {id gm gds gmbs vdsat} {
+        lappend probes [device x${copy}_ua $nfet $parameter]
+        lappend probes [device x${copy}_ca $nfet $parameter]
+    }
+    lappend probes [device x${copy}_mir $nfet id] [device x${copy}_mir $nfet vdsat]
+    lappend probes [device x${copy}_pd $pfet id]
+    lappend probes [device x${copy}_pf $pfet id] [device x${copy}_pf $pfet vdsat]
+    return $probes
+}
+
+# A condition is {Iin OUTA} with both outputs at OUTA, or {Iin OUTA OUTB}.
+proc sizing::condition_name {iin vout {vout_b {}}} {
+    set name [format "op_%.0fu_%.0fm" [expr {$iin * 1e6}] [expr {$vout * 1e3}]]
+    if {$vout_b ne "" && $vout_b != $vout} {
+        append name [format "_%.0fm" [expr {$vout_b * 1e3}]]
+    }
+    return $name
+}
+
+proc sizing::halver_conditions {} {
+    variable input_currents
+    variable out_points
+    set conditions {}
+    foreach iin $input_currents {
+        foreach vout $out_points {
+            lappend conditions [list $iin $vout]
+        }
+    }
+    return $conditions
+}
+
+proc sizing::headroom_conditions {} {
+    variable input_currents
+    variable out_low
+    return [lmap iin $input_currents {list $iin $out_low}]
+}
+
+proc sizing::local_point {} {
+    variable out_low
+    variable local_step
+    return [expr {$out_low + $local_step}]
+}
+
+# As on the dc bench, the sink takes the full input current and OUTB stays
+# at its nominal voltage while OUTA moves.
+proc sizing::swing_conditions {} {
+    variable input_currents
+    variable out_low
+    variable out_high
+    variable out_nominal
+    set iin [lindex $input_currents 0]
+    return [lmap vout [list $out_low [local_point] $out_high] {list $iin $vout $out_nominal}]
+}
+
+# One deck holds a halver for every candidate copy and solves each input
+# current and output voltage in turn with alter.
+proc sizing::halver_deck {corner passive copies conditions {extra {}} {extra_probes {}}} {
+    set lines [deck_head "halver sizing [dict get $corner name] $passive" \
+        [dict get $corner process] $passive [dict get $corner temp]]
+    lappend lines ".option reltol=1e-7 abstol=1e-15 vntol=1e-9"
+    lappend lines "vdd vdd 0 [dict get $corner vdd]"
+    set probes {}
+    dict for {copy sizes} $copies {
+        lappend lines {*}[halver_lines $copy $sizes]
+        lappend probes {*}[halver_probes $copy]
+    }
+    lappend lines {*}$extra
+    lappend probes {*}$extra_probes
+    lappend lines {*}[save_lines $probes]
+    lappend lines .control
+    foreach condition $conditions {
+        lassign $condition iin vout vout_b
+        if {$vout_b eq ""} {
+            set vout_b $vout
+        }
+        foreach copy [dict keys $copies] {
+            lappend lines "alter i${copy}_in $iin"
+            lappend lines "alter v${copy}_outa $vout"
+            lappend lines "alter v${copy}_outb $vout_b"
+        }
+        lappend lines op
+        lappend lines "echo block [condition_name $iin $vout $vout_b]"
+        lappend lines "print all"
+    }
+    lappend lines .endc .end
+    return "[join $lines \n]\n"
+}
+
+proc sizing::halver_results {blocks copy corner passive conditions} {
+    variable nfet
+    variable pfet
+    variable bias_current
+    variable feeder_margin
+    set vdd [dict get $corner vdd]
+    set cases {}
+    foreach condition $conditions {
+        lassign $condition iin vout vout_b
+        if {$vout_b eq ""} {
+            set vout_b $vout
+        }
+        set block [condition_name $iin $vout $vout_b]
+        foreach node {in na nb vg vc inr nar pb} {
+            set $node [value $blocks $block v(${copy}_$node)]
+        }
+        foreach parameter {id gm gds gmbs vdsat} {
+            set unit_$parameter [value $blocks $block [device x${copy}_ua $nfet $parameter]]
+            set cas_$parameter [value $blocks $block [device x${copy}_ca $nfet $parameter]]
+        }
+        set mirror_id [value $blocks $block [device x${copy}_mir $nfet id]]
+        set mirror_vdsat [value $blocks $block [device x${copy}_mir $nfet vdsat]]
+        set diode_id [expr {abs([value $blocks $block [device x${copy}_pd $pfet id]])}]
+        set feeder_id [expr {abs([value $blocks $block [device x${copy}_pf $pfet id]])}]
+        set feeder_vdsat [expr {abs([value $blocks $block [device x${copy}_pf $pfet vdsat]])}]
+        set rin_current [value $blocks $block i(v${copy}_rin)]
+        set rs_current [value $blocks $block i(v${copy}_rs)]
+        set outa [expr {-[value $blocks $block i(v${copy}_outa)]}]
+        set outb [expr {-[value $blocks $block i(v${copy}_outb)]}]
+
+        set half [half_resistance $cas_gm $cas_gmbs $cas_gds $unit_gds]
+        set feeder [expr {$vdd - $vc - $feeder_vdsat - $feeder_margin}]
+        set mirror [expr {$pb - $inr - $mirror_vdsat - $feeder_margin}]
+        lappend cases [dict create \
+            corner [dict get $corner name] res $passive \
+            own [expr {$passive eq [dict get $corner res]}] \
+            iin $iin vout $vout vout_b $vout_b \
+            in $in na $na nb $nb vg $vg vc $vc inr $inr nar $nar pb $pb \
+            unit_vgs [expr {$vg - $in}] unit_vds [expr {$na - $in}] unit_vdsat $unit_vdsat \
+            unit_gm_id [expr {$unit_gm / $unit_id}] unit_gds $unit_gds \
+            cas_vgs [expr {$vc - $na}] cas_vsb $na cas_vds [expr {$vout - $na}] \
+            cas_vdsat $cas_vdsat cas_gm $cas_gm cas_gmbs $cas_gmbs cas_gds $cas_gds \
+            half_ohms $half rout [rout_bench $half] \
+            mirror_id $mirror_id feeder_id $feeder_id feeder_vdsat $feeder_vdsat \
+            feeder_room [expr {$vdd - $vc}] ibias_room [expr {$vdd - $vg}] \
+            bias_margin [expr {min($feeder, $mirror)}] \
+            bias_draw [expr {$bias_current + $diode_id + $feeder_id}] \
+            rin_current $rin_current rs_current $rs_current \
+            outa $outa outb $outb]
+    }
+    return $cases
+}
+
+proc sizing::operating_point {corner passive sizes {conditions {}}} {
+    if {$conditions eq {}} {
+        set conditions [halver_conditions]
+    }
+    set name "op_[dict get $corner name]_$passive"
+    set blocks [run_ngspice $name [halver_deck $corner $passive [dict create c1 $sizes] $conditions]]
+    return [halver_results $blocks c1 $corner $passive $conditions]
+}
+
+proc sizing::find_corner {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "no corner $name"
+}
+
+# all: the corner's own passives and both resistor extremes; extremes: low
+# and high only; own: the corner's own passives only
+proc sizing::passive_settings {corner {mode all}} {
+    set own [dict get $corner res]
+    switch -- $mode {
+        all {
+            set settings {low high}
+            if {$own ni $settings} {
+                set settings [linsert $settings 0 $own]
+            }
+        }
+        extremes {
+            set settings {low high}
+        }
+        own {
+            set settings [list $own]
+        }
+        default {
+            error "unknown passive setting '$mode'"
+        }
+    }
+    return $settings
+}
+
+proc sizing::sweep {corners copies label {conditions {}} {mode all}} {
+    if {$conditions eq {}} {
+        set conditions [halver_conditions]
+    }
+    set parts [split_copies $copies]
+    set jobs [dict create]
+    set runs {}
+    foreach corner $corners {
+        foreach passive [passive_settings $corner $mode] {
+            set index 0
+            foreach part $parts {
+                set name "${label}_[dict get $corner name]_${passive}_[incr index]"
+                dict set jobs $name [halver_deck $corner $passive $part $conditions]
+                lappend runs $name $corner $passive [dict keys $part]
+            }
+        }
+    }
+    set outputs [run_batch $jobs]
+    set cases [dict create]
+    foreach copy [dict keys $copies] {
+        dict set cases $copy {}
+    }
+    foreach {name corner passive names} $runs {
+        foreach copy $names {
+            dict lappend cases $copy {*}[halver_results [dict get $outputs $name] \
+                $copy $corner $passive $conditions]
+        }
+    }
+    return $cases
+}
+
+proc sizing::select {cases args} {
+    set chosen {}
+    foreach case $cases {
+        set keep 1
+        foreach {key value} $args {
+            if {[dict get $case $key] != $value} {
+                set keep 0
+                break
+            }
+        }
+        if {$keep} {
+            lappend chosen $case
+        }
+    }
+    return $chosen
+}
+
+proc sizing::symmetric {cases} {
+    set chosen {}
+    foreach case $cases {
+        if {![dict exists $case vout_b] || [dict get $case vout_b] == [dict get $case vout]} {
+            lappend chosen $case
+        }
+    }
+    return $chosen
+}
+
+proc sizing::headroom_cases {cases} {
+    variable out_low
+    set chosen {}
+    foreach case [select [symmetric $cases] vout $out_low] {
+        if {[dict get $case res] ne "typical"} {
+            lappend chosen $case
+        }
+    }
+    return $chosen
+}
+
+proc sizing::swing_case {cases vout} {
+    set found [select $cases vout $vout]
+    if {[llength $found] != 1} {
+        error [format "swing: %d cases at OUTA = %.2f V, not one" [llength $found] $vout]
+    }
+    return [lindex $found 0]
+}
+
+# Swing and local Rout for every corner and passive setting in the cases,
+# with the unit gm/Id of half A at the lowest OUTA.
+proc sizing::swing_figures {cases} {
+    variable input_currents
+    variable out_low
+    variable out_high
+    variable out_nominal
+    set settings {}
+    foreach case $cases {
+        set setting [list [dict get $case corner] [dict get $case res]]
+        if {$setting ni $settings} {
+            lappend settings $setting
+        }
+    }
+    set figures {}
+    foreach setting $settings {
+        lassign $setting corner res
+        set group [select $cases corner $corner res $res \
+            iin [lindex $input_currents 0] vout_b $out_nominal]
+        set low [swing_case $group $out_low]
+        set step [swing_case $group [local_point]]
+        set high [swing_case $group $out_high]
+        set swing [slope_rout $out_low $out_high [dict get $low outa] [dict get $high outa]]
+        set local [slope_rout $out_low [local_point] [dict get $low outa] [dict get $step outa]]
+        lappend figures [dict create corner $corner res $res own [dict get $low own] \
+            swing_rout $swing swing_pct [expected_swing $swing] local_rout $local \
+            unit_gm_id [dict get $low unit_gm_id]]
+    }
+    if {[llength $figures] == 0} {
+        error "swing: no cases"
+    }
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
+# Unit size
+# ------------------------------------------------------------------------------
+
+proc sizing::size_label {size} {
+    lassign $size width length
+    return [format %g/%g $width $length]
+}
+
+proc sizing::unit_tag {size} {
+    lassign $size width length
+    return [string map {. p} [format %gx%g $width $length]]
+}
+
+proc sizing::unit_deck {corner} {
+    variable nfet
+    variable unit_sizes
+    variable input_currents
+    variable unit_count
+    variable in_steps
+    set lines [deck_head "halver unit candidates [dict get $corner name]" \
+        [dict get $corner process] [dict get $corner res] [dict get $corner temp]]
+    lappend lines "vsource source 0 [lindex $in_steps 0]"
+    set probes {}
+    foreach size $unit_sizes {
+        lassign $size width length
+        foreach iin $input_currents {
+            set tag [format "%s_%.0f" [unit_tag $size] [expr {$iin * 1e6}]]
+            lappend lines "iunit_$tag 0 g_$tag [expr {$iin / $unit_count}]"
+            lappend lines "xunit_$tag g_$tag g_$tag source 0 $nfet w=$width l=$length"
+            lappend probes "v(g_$tag)" [device xunit_$tag $nfet gm] \
+                [device xunit_$tag $nfet id] [device xunit_$tag $nfet vdsat]
+        }
+    }
+    lappend lines {*}[save_lines $probes]
+    lappend lines .control op "echo block unit" "print all" .endc .end
+    return "[join $lines \n]\n"
+}
+
+proc sizing::unit_figures {blocks} {
+    variable nfet
+    variable unit_sizes
+    variable input_currents
+    variable in_steps
+    set figures [dict create]
+    foreach size $unit_sizes {
+        foreach iin $input_currents {
+            set tag [format "%s_%.0f" [unit_tag $size] [expr {$iin * 1e6}]]
+            set gm [value $blocks unit [device xunit_$tag $nfet gm]]
+            set id [value $blocks unit [device xunit_$tag $nfet id]]
+            dict set figures $size $iin [dict create \
+                vgs [expr {[value $blocks unit v(g_$tag)] - [lindex $in_steps 0]}] \
+                gm_id [expr {$gm / $id}] \
+                vdsat [value $blocks unit [device xunit_$tag $nfet vdsat]]]
+        }
+    }
+    return $figures
+}
+
+# The expected sigma comes from a Pelgrom constant measured here, not read
+# from the kit. Every candidate is forced to Iin/64 in mc_samples copies at
+# tt_mm with a fixed seed, so the spread of Vgs is the threshold mismatch.
+# The constant pooled over the candidates gives the sigma at every corner
+# through that corner's gm/Id.
+proc sizing::mismatch_deck {} {
+    variable nfet
+    variable unit_sizes
+    variable mc_samples
+    variable mc_seed
+    variable unit_count
+    variable input_currents
+    set current [expr {[lindex $input_currents 0] / $unit_count}]
+    set lines [deck_head "halver unit mismatch" tt_mm typical 27]
+    lappend lines ".option seed=$mc_seed"
+    foreach size $unit_sizes {
+        lassign $size width length
+        set tag [unit_tag $size]
+        for {set k 1} {$k <= $mc_samples} {incr k} {
+            lappend lines "i${tag}_$k 0 g${tag}_$k $current"
+            lappend lines "x${tag}_$k g${tag}_$k g${tag}_$k 0 0 $nfet w=$width l=$length"
+        }
+    }
+    lappend lines .control op "echo block mismatch" "print all" .endc .end
+    return "[join $lines \n]\n"
+}
+
+proc sizing::pelgrom_constant {blocks} {
+    variable unit_sizes
+    variable mc_samples
+    set pooled 0.0
+    set spreads [dict create]
+    foreach size $unit_sizes {
+        lassign $size width length
+        set tag [unit_tag $size]
+        set values {}
+        for {set k 1} {$k <= $mc_samples} {incr k} {
+            lappend values [value $blocks mismatch v(g${tag}_$k)]
+        }
+        set mean [expr {[tcl::mathop::+ {*}$values] / $mc_samples}]
+        set squares 0.0
+        foreach value $values {
+            set squares [expr {$squares + ($value - $mean) ** 2}]
+        }
+        set spread [expr {sqrt($squares / ($mc_samples - 1))}]
+        if {$spread <= 0} {
+            error "mismatch run shows no spread of Vgs at [size_label $size]"
+        }
+        dict set spreads $size $spread
+        set pooled [expr {$pooled + $spread ** 2 * $width * $length}]
+    }
+    return [dict create constant [expr {sqrt($pooled / [llength $unit_sizes])}] spreads $spreads]
+}
+
+proc sizing::characterize_units {corners} {
+    set jobs [dict create mismatch [mismatch_deck]]
+    foreach corner $corners {
+        dict set jobs "unit_[dict get $corner name]" [unit_deck $corner]
+    }
+    set outputs [run_batch $jobs]
+    set result [pelgrom_constant [dict get $outputs mismatch]]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set result figures $name [unit_figures [dict get $outputs unit_$name]]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------------------
+
+# The replicas run at the density of a unit at 200 uA. The mirror is the
+# largest that keeps the bias draw within half its budget, so an IBIAS of up
+# to twice nominal still fits.
+proc sizing::bias_counts {} {
+    variable bias_current
+    variable bias_budget
+    variable input_currents
+    variable unit_count
+    set density [expr {[lindex $input_currents 0] / $unit_count}]
+    set vg_units [expr {max(1, round($bias_current / $density))}]
+    set mirror_units 1
+    while {$bias_current * (1.0 + 2.0 * ($mirror_units + 1) / $vg_units) <= $bias_budget / 2.0} {
+        incr mirror_units
+    }
+    return [dict create vg_units $vg_units mirror_units $mirror_units cas_units $mirror_units]
+}
+
+proc sizing::first_resistors {sizes in_target vds_target} {
+    variable bias_current
+    variable sheet_nominal
+    variable resistor_width
+    set mirror [expr {$bias_current * [dict get $sizes mirror_units] / [dict get $sizes vg_units]}]
+    set per_um [expr {$sheet_nominal / $resistor_width}]
+    lassign [segments [expr {$in_target / ($bias_current + 2.0 * $mirror)}] 0.0 $per_um] count length
+    dict set sizes rin_segments $count
+    dict set sizes rin_l $length
+    lassign [segments [expr {$vds_target / $mirror}] 0.0 $per_um] count length
+    dict set sizes rs_segments $count
+    dict set sizes rs_l $length
+    return $sizes
+}
+
+# Two lone segments of different length give the head and the body
+# resistance of one segment at the corner.
+proc sizing::probe_lines {} {
+    variable resistor
+    variable probe_lengths
+    set lines {}
+    set i 0
+    foreach length $probe_lengths {
+        incr i
+        lappend lines "vprobe_$i probe_$i 0 1"
+        lappend lines "xprobe_$i probe_$i 0 0 $resistor l=$length"
+    }
+    return $lines
+}
+
+# Every copy carries its own in_target and vds_target. All copies that have
+# not settled are solved together in each pass.
+proc sizing::solve_batch {corner copies} {
+    variable probe_lengths
+    variable solve_tolerance
+    variable out_nominal
+    variable input_currents
+    set passive [dict get $corner res]
+    set conditions [list [list [lindex $input_currents 0] $out_nominal]]
+    set block [condition_name {*}[lindex $conditions 0]]
+    dict for {copy sizes} $copies {
+        dict set copies $copy [first_resistors $sizes \
+            [dict get $sizes in_target] [dict get $sizes vds_target]]
+    }
+    set open [dict keys $copies]
+    for {set pass 1} {$pass <= 4 && [llength $open] > 0} {incr pass} {
+        set part [dict create]
+        foreach copy $open {
+            dict set part $copy [dict get $copies $copy]
+        }
+        set jobs [dict create]
+        set runs {}
+        set index 0
+        foreach chunk [split_copies $part] {
+            set name "resistors_${pass}_[incr index]"
+            dict set jobs $name [halver_deck $corner $passive $chunk $conditions \
+                [probe_lines] {i(vprobe_1) i(vprobe_2)}]
+            lappend runs $name [dict keys $chunk]
+        }
+        set outputs [run_batch $jobs]
+
+        set still {}
+        foreach {name names} $runs {
+            set blocks [dict get $outputs $name]
+            lassign $probe_lengths short long
+            set short_ohms [expr {-1.0 / [value $blocks $block i(vprobe_1)]}]
+            set long_ohms [expr {-1.0 / [value $blocks $block i(vprobe_2)]}]
+            set per_um [expr {($long_ohms - $short_ohms) / ($long - $short)}]
+            set head [expr {$short_ohms - $per_um * $short}]
+            foreach copy $names {
+                set sizes [dict get $copies $copy]
+                set in_target [dict get $sizes in_target]
+                set vds_target [dict get $sizes vds_target]
+                set figures [lindex [halver_results $blocks $copy $corner $passive $conditions] 0]
+                set in [dict get $figures in]
+                set vds [dict get $figures unit_vds]
+                if {abs($in - $in_target) < $solve_tolerance && abs($vds - $vds_target) < $solve_tolerance} {
+                    continue
+                }
+                lappend still $copy
+
+                set in_offset [expr {$in - [dict get $figures inr]}]
+                set na_offset [expr {$vds - ([dict get $figures nar] - [dict get $figures inr])}]
+                set rin [expr {($in_target - $in_offset) / [dict get $figures rin_current]}]
+                set rs [expr {($vds_target - $na_offset) / [dict get $figures rs_current]}]
+                lassign [segments $rin $head $per_um] count length
+                dict set sizes rin_segments $count
+                dict set sizes rin_l $length
+                lassign [segments $rs $head $per_um] count length
+                dict set sizes rs_segments $count
+                dict set sizes rs_l $length
+                dict set sizes last [format "IN %.3f V, unit Vds %.3f V" $in $vds]
+                dict set copies $copy $sizes
+            }
+        }
+        set open $still
+    }
+    if {[llength $open] > 0} {
+        set copy [lindex $open 0]
+        error "resistors do not settle at tt for [llength $open] copies, $copy at\
+            [dict get $copies $copy last] against IN [dict get $copies $copy in_target] V and\
+            NA - IN [dict get $copies $copy vds_target] V"
+    }
+    dict for {copy sizes} $copies {
+        dict set copies $copy [dict remove $sizes last]
+    }
+    return $copies
+}
+
+proc sizing::solve_resistors {corner sizes in_target vds_target} {
+    dict set sizes in_target $in_target
+    dict set sizes vds_target $vds_target
+    return [dict get [solve_batch $corner [dict create c1 $sizes]] c1]
+}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+proc sizing::table {title header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set i 0
+        foreach cell $row {
+            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
+            incr i
+        }
+    }
+    puts ""
+    puts $title
+    foreach row [linsert $rows 0 $header] {
+        set i 0
+        set line ""
+        foreach cell $row {
+            set width [lindex $widths $i]
+            if {$i == 0} {
+                append line [format "%-*s  " $width $cell]
+            } else {
+                append line [format "%*s  " $width $cell]
+            }
+            incr i
+        }
+        puts [string trimright $line]
+    }
+}
+
+proc sizing::millivolts {value} {
+    return [format %.0f [expr {$value * 1e3}]]
+}
+
+proc sizing::volts {value} {
+    return [format %.3f $value]
+}
+
+proc sizing::megohms {value} {
+    return [format %.1f [expr {$value / 1e6}]]
+}
+
+proc sizing::microamps {value} {
+    return [format %.1f [expr {$value * 1e6}]]
+}
+
+# ------------------------------------------------------------------------------
+# Sizes file
+# ------------------------------------------------------------------------------
+
+proc sizing::size_text {name value} {
+    if {[string match *_units $name] || [string match *_segments $name]} {
+        return [format %d $value]
+    }
+    set text [format %.2f $value]
+    regsub {0$} $text {} text
+    return $text
+}
+
+proc sizing::write_sizes {path sizes} {
+    variable size_names
+    set rule "# [string repeat - 78]"
+    set lines [list $rule "# sizes.tcl   Halver device sizes, generated by sizing.tcl" $rule]
+    foreach name $size_names {
+        lappend lines [format "set %-20s %s" halver_$name [size_text $name [dict get $sizes $name]]]
+    }
+    write_text $path "[join $lines \n]\n"
+}
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# A unit is kept when its expected sigma stays within the limit at every
+# corner and the block stays within the area budget with its narrowest cascode.
+proc sizing::choose_units {corners units} {
+    variable unit_sizes
+    variable input_currents
+    variable mc_samples
+    variable sigma_limit
+    variable area_budget
+    set nominal [lindex $input_currents 0]
+    set constant [dict get $units constant]
+    set rows {}
+    set kept {}
+    foreach size $unit_sizes {
+        lassign $size width length
+        set area [block_area $width $length [narrowest_cascode $width]]
+        set row [list [size_label $size] [format %.0f $area] \
+            [format %.2f [expr {1e3 * [dict get $units spreads $size]}]]]
+        set worst 0.0
+        foreach corner $corners {
+            set gm_id [dict get $units figures [dict get $corner name] $size $nominal gm_id]
+            set sigma [expected_sigma $gm_id $constant $width $length]
+            set worst [expr {max($worst, $sigma)}]
+            lappend row [format %.3f $sigma]
+        }
+        set verdict [unit_verdict $area $worst]
+        lappend row $verdict
+        if {$verdict eq "kept"} {
+            lappend kept $size
+        }
+        lappend rows $row
+    }
+    set header {unit "area (um2)" "sigma Vt (mV)"}
+    foreach corner $corners {
+        lappend header "[dict get $corner name] (%)"
+    }
+    lappend header verdict
+    table [format "Unit candidates: block area with the narrowest cascode, expected sigma(Ia/Ib) at 200 uA (Pelgrom constant %.2f mV um from %d fixed-seed tt_mm samples per size); kept within %.1f %% and %.0f um2" \
+        [expr {$constant * 1e3}] $mc_samples $sigma_limit $area_budget] $header $rows
+    if {[llength $kept] == 0} {
+        error "unit: no candidate keeps $sigma_limit % at every corner within $area_budget um2"
+    }
+    return $kept
+}
+
+# Cascodes as wide as the unit or narrower, from the candidate widths
+proc sizing::cascode_choices {unit_w} {
+    variable cascode_widths
+    set widths [list $unit_w]
+    foreach width $cascode_widths {
+        if {$width < $unit_w} {
+            lappend widths $width
+        }
+    }
+    return [lsort -real -unique $widths]
+}
+
+proc sizing::narrowest_cascode {unit_w} {
+    return [lindex [cascode_choices $unit_w] 0]
+}
+
+# Every kept unit is tried with every cascode width and length that fits its
+# column pitch, at every target step.
+proc sizing::candidate_copies {units base} {
+    variable cascode_lengths
+    set copies [dict create]
+    set index 0
+    foreach size $units {
+        lassign $size width length
+        foreach cas_w [cascode_choices $width] {
+            foreach cas_l $cascode_lengths {
+                if {$cas_l > $length} {
+                    continue
+                }
+                foreach step [target_steps] {
+                    lassign $step in_target vds_target
+                    dict set copies k[incr index] [dict merge $base [dict create \
+                        unit_w $width unit_l $length cas_w $cas_w cas_l $cas_l \
+                        in_target $in_target vds_target $vds_target]]
+                }
+            }
+        }
+    }
+    return $copies
+}
+
+# Groups the copies by unit and cascode, each with its entries in step order
+# and the least headroom margin of each entry.
+proc sizing::headroom_entries {copies cases} {
+    set groups [dict create]
+    dict for {copy sizes} $copies {
+        set key [list [dict get $sizes unit_w] [dict get $sizes unit_l] [dict get $sizes cas_w] \
+            [dict get $sizes cas_l]]
+        set worst [headroom_worst [headroom_cases [dict get $cases $copy]]]
+        dict lappend groups $key [dict create copy $copy sizes $sizes \
+            margin [dict get $worst margin] worst $worst]
+    }
+    return $groups
+}
+
+proc sizing::candidate_figures {entry cases constant} {
+    set sizes [dict get $entry sizes]
+    set figures [swing_figures $cases]
+    set sigma 0.0
+    foreach figure $figures {
+        set value [expected_sigma [dict get $figure unit_gm_id] $constant \
+            [dict get $sizes unit_w] [dict get $sizes unit_l]]
+        set sigma [expr {max($sigma, $value)}]
+    }
+    set swing [least $figures swing_rout]
+    set local [least $figures local_rout]
+    return [dict merge $entry [dict create sigma $sigma \
+        rout [dict get $swing swing_rout] rout_at [dict get $swing corner] \
+        swing_pct [dict get $swing swing_pct] local_rout [dict get $local local_rout] \
+        local_at [dict get $local corner]]]
+}
+
+proc sizing::choose_candidate {corners units constant} {
+    variable pfet_widths
+    variable pfet_length
+    set tt [find_corner $corners tt]
+
+    # headroom at every target step
+    set base [dict merge [dict create pfet_w [lindex $pfet_widths end] pfet_l $pfet_length] \
+        [bias_counts]]
+    set copies [solve_batch $tt [candidate_copies $units $base]]
+    set cases [sweep $corners $copies headroom [headroom_conditions] extremes]
+    set groups [headroom_entries $copies $cases]
+
+    # swing at the first step that keeps the headroom
+    set passing [dict create]
+    set firsts [dict create]
+    dict for {key entries} $groups {
+        set first [first_passing $entries]
+        dict set firsts $key $first
+        if {[dict get $first margin] >= 0} {
+            dict set passing [dict get $first copy] [dict get $first sizes]
+        }
+    }
+    set swings [dict create]
+    if {[dict size $passing] > 0} {
+        set swings [sweep $corners $passing swing [swing_conditions] own]
+    }
+
+    set entries {}
+    set rows {}
+    dict for {key first} $firsts {
+        lassign $key width length cas_w cas_l
+        set sizes [dict get $first sizes]
+        set area [block_area $width $length $cas_w]
+        set entry [dict merge $first [dict create area $area]]
+        set row [list [size_label [list $width $length]] [size_label [list $cas_w $cas_l]]]
+        if {[dict get $first margin] >= 0} {
+            set entry [candidate_figures $entry [dict get $swings [dict get $first copy]] $constant]
+            lappend row [format %.2f [dict get $sizes in_target]] [format %.2f [dict get $sizes vds_target]] \
+                [millivolts [dict get $entry margin]] [describe_case [dict remove [dict get $entry worst] vout]] \
+                [format %.3f [dict get $entry sigma]] \
+                [megohms [dict get $entry rout]] [dict get $entry rout_at] \
+                [format %.3f [dict get $entry swing_pct]] [megohms [dict get $entry local_rout]] \
+                [format %.0f $area]
+        } else {
+            lappend row - - [millivolts [dict get $entry margin]] \
+                [describe_case [dict remove [dict get $entry worst] vout]] - - - - - [format %.0f $area]
+        }
+        lappend entries $entry
+        lappend rows $row
+    }
+    set failed [catch {best_candidate $entries} best]
+    set rows [lmap row $rows entry $entries {
+        linsert $row end [expr {!$failed && $entry eq $best ? "chosen" : ""}]
+    }]
+    table "Candidates at the first IN and NA - IN step that keeps the cascode headroom (margin over both resistor extremes and currents at OUT = 0.7 V; \"-\" where no step does); sigma is the largest over the corners, swing Rout (2R) and Rout 0.70-0.72 V the least at the corners' own passives" \
+        {unit cascode "IN (V)" "NA-IN (V)" "margin (mV)" at "sigma (%)" "swing Rout (MOhm)" at \
+         "swing err (%)" "Rout 0.70-0.72 (MOhm)" "area (um2)" ""} $rows
+    if {$failed} {
+        error $best
+    }
+    return $best
+}
+
+proc sizing::choose_pfet {corners sizes} {
+    variable pfet_widths
+    variable pfet_length
+    variable pfet_pair
+    set copies [dict create]
+    foreach width $pfet_widths {
+        dict set copies p$width [dict merge $sizes [dict create pfet_w $width pfet_l $pfet_length]]
+    }
+    set cases [sweep $corners $copies pfet]
+    set rows {}
+    set chosen {}
+    foreach width $pfet_widths {
+        set worst [least [dict get $cases p$width] bias_margin]
+        lappend rows [list "$pfet_pair x $width/$pfet_length" [millivolts [dict get $worst bias_margin]] \
+            [describe_case [dict remove $worst vout]]]
+        if {$chosen eq {} && [dict get $worst bias_margin] >= 0} {
+            set chosen $width
+        }
+    }
+    table "Pfet candidates: least room over the feeder and mirror, each Vds - Vdsat - 50 mV" \
+        {pfet "room (mV)" at} $rows
+    if {$chosen eq {}} {
+        error "pfet: no candidate leaves the feeder and mirror saturated"
+    }
+    return $chosen
+}
+
+proc sizing::main {} {
+    variable root
+    variable here
+    variable input_currents
+    variable out_nominal
+    variable out_low
+    variable sigma_target
+    variable sigma_limit
+    variable swing_target
+    variable swing_limit
+    variable rout_target
+    variable local_rout_limit
+    variable bias_budget
+    variable size_names
+    variable pfet_length
+
+    set started [clock milliseconds]
+    set corners [read_corners [file join $root signoff halver.limits.toml]]
+    set nominal [lindex $input_currents 0]
+    set tt [find_corner $corners tt]
+
+    # units
+    set units [characterize_units $corners]
+    set kept [choose_units $corners $units]
+
+    # unit, cascode and targets
+    set best [choose_candidate $corners $kept [dict get $units constant]]
+    set sizes [dict get $best sizes]
+    set in_target [dict get $sizes in_target]
+    set vds_target [dict get $sizes vds_target]
+
+    # pfet
+    dict set sizes pfet_w [choose_pfet $corners $sizes]
+    dict set sizes pfet_l $pfet_length
+    set sizes [solve_resistors $tt $sizes $in_target $vds_target]
+
+    # final corners
+    set conditions [concat [halver_conditions] [swing_conditions]]
+    set cases [dict get [sweep $corners [dict create c1 $sizes] final $conditions] c1]
+    set swings [swing_figures $cases]
+    set levels [symmetric $cases]
+    set rows {}
+    set rout_rows {}
+    set notes {}
+    set corner_sigma [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set figures [lindex [select $levels corner $name own 1 iin $nominal vout $out_nominal] 0]
+        set sigma [expected_sigma [dict get $figures unit_gm_id] [dict get $units constant] \
+            [dict get $sizes unit_w] [dict get $sizes unit_l]]
+        dict set corner_sigma $name $sigma
+        lappend rows [list $name [dict get $corner res] \
+            [volts [dict get $figures unit_vgs]] [volts [dict get $figures unit_vdsat]] \
+            [format %.1f [dict get $figures unit_gm_id]] \
+            [volts [dict get $figures cas_vgs]] [volts [dict get $figures cas_vsb]] \
+            [volts [dict get $figures vg]] [volts [dict get $figures vc]] \
+            [volts [dict get $figures ibias_room]] [volts [dict get $figures feeder_room]] \
+            [volts [dict get $figures feeder_vdsat]] [microamps [dict get $figures bias_draw]]]
+
+        set own [lindex [select $swings corner $name own 1] 0]
+        set other [least [select $swings corner $name own 0] swing_rout]
+        set small [lindex [select $levels corner $name own 1 iin $nominal vout $out_low] 0]
+        lappend rout_rows [list $name [dict get $corner res] \
+            [megohms [dict get $own swing_rout]] [format %.3f [dict get $own swing_pct]] \
+            [dict get $other res] [megohms [dict get $other swing_rout]] [format %.3f [dict get $other swing_pct]] \
+            [megohms [dict get $own local_rout]] [megohms [dict get $small rout]] \
+            [format %.3f $sigma]]
+
+        if {$sigma > $sigma_target} {
+            lappend notes [format "%s: expected sigma %.3f %% misses the %.1f %% target (limit %.1f %%)" \
+                $name $sigma $sigma_target $sigma_limit]
+        }
+        foreach figure [list $own $other] label {"own passives" "resistor extreme"} {
+            set text [format "%s, %s (res %s): swing Rout %.1f MOhm, expected swing_err %.3f %%" \
+                $name $label [dict get $figure res] [expr {[dict get $figure swing_rout] / 1e6}] \
+                [dict get $figure swing_pct]]
+            if {[dict get $figure swing_pct] > $swing_limit} {
+                lappend notes "$text, above the $swing_limit % limit"
+            } elseif {[dict get $figure swing_pct] > $swing_target} {
+                lappend notes "$text, above the $swing_target % line"
+            } elseif {[dict get $figure swing_rout] < $rout_target} {
+                lappend notes [format "%s, below the %.0f MOhm target" $text [expr {$rout_target / 1e6}]]
+            }
+        }
+        if {[dict get $own local_rout] < $local_rout_limit} {
+            lappend notes [format "%s: Rout 0.70-0.72 V %.1f MOhm below the %.0f MOhm limit" \
+                $name [expr {[dict get $own local_rout] / 1e6}] [expr {$local_rout_limit / 1e6}]]
+        }
+    }
+    table "Operating point at 200 uA, outputs at $out_nominal V, corner passives" \
+        {corner res "unit Vgs" "Vdsat" "gm/Id" "cas Vgs" "cas Vsb" VG VC "IBIAS room" \
+         "VDD-VC" "pfet Vdsat" "bias (uA)"} $rows
+    table "Output resistance (2R) at 200 uA: swing Rout is 0.8 V over the change of Ia from OUTA = 0.7 to 1.5 V with OUTB at 1.1 V, swing err its expected dc swing_err_pct; Rout 0.70-0.72 V from the same change over 20 mV, small-signal at 0.7 V with both outputs there" \
+        {corner res "swing Rout (MOhm)" "swing err (%)" "other res" "swing Rout (MOhm)" "swing err (%)" \
+         "Rout 0.70-0.72 (MOhm)" "small-signal (MOhm)" "sigma (%)"} $rout_rows
+
+    set headroom [headroom_cases $cases]
+    set rows {}
+    foreach case $headroom {
+        lappend rows [list [dict get $case corner] [dict get $case res] \
+            [format %.0f [expr {[dict get $case iin] * 1e6}]] \
+            [volts [dict get $case in]] [volts [dict get $case unit_vds]] \
+            [volts [dict get $case unit_vdsat]] [volts [dict get $case na]] \
+            [volts [dict get $case cas_vds]] [volts [dict get $case cas_vdsat]] \
+            [millivolts [headroom_margin [dict get $case cas_vds] [dict get $case cas_vdsat]]]]
+    }
+    table "Headroom stack at OUT = 0.7 V; margin is cascode Vds - Vdsat - 50 mV" \
+        {corner res "Iin (uA)" "V(IN)" "unit Vds" "unit Vdsat" "V(NA)" "cas Vds" "cas Vdsat" "margin (mV)"} $rows
+
+    set rows {}
+    foreach name $size_names {
+        lappend rows [list halver_$name [size_text $name [dict get $sizes $name]]]
+    }
+    table [format "Sizes (IN %.2f V, NA - IN %.2f V at tt and 200 uA, block about %.0f um2)" \
+        $in_target $vds_target [block_area [dict get $sizes unit_w] [dict get $sizes unit_l] \
+        [dict get $sizes cas_w]]] {variable value} $rows
+
+    set worst_sigma [tcl::mathfunc::max {*}[dict values $corner_sigma]]
+    if {$worst_sigma > $sigma_target} {
+        puts [format "\nThe expected sigma(Ia/Ib) misses the %.1f %% target, at up to %.3f %%." \
+            $sigma_target $worst_sigma]
+    } else {
+        puts [format "\nThe expected sigma(Ia/Ib) meets the %.1f %% target at every corner, at up to %.3f %%." \
+            $sigma_target $worst_sigma]
+    }
+    if {[llength $notes] > 0} {
+        puts "\nMisses against targets"
+        foreach note $notes {
+            puts "  $note"
+        }
+    }
+
+    # checks
+    headroom_check $headroom
+    dict for {name sigma} $corner_sigma {
+        if {$sigma > $sigma_limit} {
+            error [format "sigma: %s: expected sigma(Ia/Ib) %.3f %% above %.1f %%" $name $sigma $sigma_limit]
+        }
+    }
+    set draw [tcl::mathfunc::max {*}[lmap case $cases {dict get $case bias_draw}]]
+    if {$draw > $bias_budget} {
+        error [format "bias: %.1f uA from VDD above %.0f uA" [expr {$draw * 1e6}] [expr {$bias_budget * 1e6}]]
+    }
+    set room [least $cases bias_margin]
+    if {[dict get $room bias_margin] < 0} {
+        error [format "bias: %s: feeder or mirror room short by %.0f mV" \
+            [describe_case $room] [expr {-1e3 * [dict get $room bias_margin]}]]
+    }
+
+    write_sizes [file join $here sizes.tcl] $sizes
+    puts [format "\nWrote blocks/halver/sizes.tcl in %.1f s" [expr {([clock milliseconds] - $started) / 1e3}]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {sizing::main} message]} {
+        puts stderr "\nsizing: $message"
+        exit 1
+    }
+}

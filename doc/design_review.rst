@@ -1,0 +1,109 @@
+=============================
+Halver design review findings
+=============================
+
+1 Findings on the plan
+======================
+
+The plan of the halver was read against its specification before design work, and eleven
+findings came out of it. The table below gives each finding, its severity, the change it
+caused and the test or run that covers it in this project. A covering item that is not built
+yet says so, and its row stays on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - VC was set from IN twice, so the cascode left saturation at OUT = 0.7 V.
+     - high
+     - VC from a replica cascode on a replica of NA. The sizing script stops when the cascode
+       Vds at 0.7 V is below Vdsat + 50 mV at either input current or resistor extreme.
+     - tcltest ``sizing.test`` (headroom cases just inside and outside the margin); dc bench
+       prints V(NA) and the least cascode Vds (``cas_vds_min_v``) at every corner.
+   * - R2
+     - The bench Rout is twice the half resistance that sets the swing error.
+     - high
+     - Rout stated in bench terms (2R), target 40 MOhm.
+     - tcltest ``sizing.test`` (Rout reported as 2R). The comparison of swing_err with
+       1.6 V / (Rout x 100 uA) waits for the rout bench.
+   * - R3
+     - The trim step window was too narrow for a 0.9 % span in seven steps.
+     - high
+     - Step window 0.129 to 0.2 %, signed steps, one trim cell copied.
+     - Not built yet (trim section and bench).
+   * - R4
+     - The settling model used the wrong capacitance and an ideal sink could pull IN below
+       ground.
+     - medium
+     - Model on C(IN) and C(NA), row settle_in_min.
+     - Not built yet (settle bench).
+   * - R5
+     - The CI time budget did not close with 200 long Monte Carlo runs.
+     - high
+     - A separate one-point mc bench, the swing pairs as one nested .dc sweep, model files
+       included directly, stage times printed.
+     - ``benches/halver/mc.sp`` and ``dc.sp``; ``tests/stages.sh`` prints each stage's time.
+   * - R6
+     - Area and settling were budgeted at a smaller unit than the mismatch target needed.
+     - medium
+     - One nominal unit chosen by the sizing script, area taken from the drawn layout.
+     - Row area on the extracted layout in ``signoff run signoff/halver.toml``.
+   * - R7
+     - The DC-slope Rout sampled outside the output range and could not resolve large values.
+     - medium
+     - One-sided 20 mV differences inside the range, a resolution guard.
+     - Not built yet (rout bench and its 10 MOhm fixture).
+   * - R8
+     - The settling figure was undefined for a normal waveform and passed a drift.
+     - medium
+     - Last sample outside the band, the stop time when the last sample is outside.
+     - Not built yet (settle bench and its extractor tests).
+   * - R9
+     - Primitive argument checks accepted patterns that the drawing cannot honour.
+     - medium
+     - A flat pattern is the first row, a list of lists the whole array, at least one dummy
+       ring.
+     - tcltest ``pattern.test`` and ``unitarray.test`` (each refused call leaves no cell).
+       The pnparray and resarray cases are not built yet.
+   * - R10
+     - The VC feeder and the IBIAS pin had less room than stated.
+     - medium
+     - Row ibias_room, feeder room checked in the sizing script.
+     - dc bench (``ibias_room_v``) at every corner.
+   * - R11
+     - The square-root slope estimate was too noisy at 40 samples.
+     - low
+     - 200 samples for each size in CI, 1,000 in ``make sqrtn``.
+     - Not built yet (square-root study).
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan raised two more cases. Both concern parts that are not built yet,
+so each is held as a rule in the description of its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Case
+     - Failing case
+     - Rule for the part when it is built
+   * - S1
+     - The trim limits hold at both input currents, but the trim bench named no input current and
+       the sizing script printed the step at 200 uA only. A trim cell whose threshold sits 30 mV
+       above the unit's loses about 10 % of its current against the unit at 100 uA, which
+       takes a 0.945 % span at 200 uA to 0.85 %.
+     - The trim bench runs all 16 codes at 100 and 200 uA and prints the worst step and span
+       of both under the same figure names. The sizing script prints the step at both currents.
+   * - S2
+     - The crossings ran only the shortest bench (mc), whose equal outputs at 1.1 V cannot show a
+       failure of headroom, bias or IN level at a crossing.
+     - The crossings run the dc, rout, settle and trim benches once, outside CI, and compare
+       every figure with the locked limits.

@@ -1,0 +1,564 @@
+# ------------------------------------------------------------------------------
+# sizing.test   Halver sizing checks and operating point
+# ------------------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+
+namespace eval sizing_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable script [file join $root blocks halver sizing.tcl]
+    variable scratch [file join $root build sizing tests]
+}
+source $sizing_test::script
+
+proc sizing_test::case {corner res iin cas_vds cas_vdsat} {
+    return [dict create corner $corner res $res iin $iin vout 0.7 \
+        cas_vds $cas_vds cas_vdsat $cas_vdsat]
+}
+
+proc sizing_test::sizes_file {} {
+    variable root
+    set child [interp create]
+    $child eval [list source [file join $root blocks halver sizes.tcl]]
+    set sizes [dict create]
+    foreach name $sizing::size_names {
+        dict set sizes $name [$child eval [list set halver_$name]]
+    }
+    interp delete $child
+    return $sizes
+}
+
+proc sizing_test::fake_ngspice {name body} {
+    variable scratch
+    set folder [file join $scratch fake]
+    file mkdir $folder
+    set path [file join $folder $name]
+    sizing::write_text $path "#!/bin/sh\n$body\n"
+    file attributes $path -permissions 0755
+    return $path
+}
+
+proc sizing_test::with_ngspice {command body} {
+    set saved [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : ""}]
+    set ::env(NGSPICE) $command
+    try {
+        uplevel 1 $body
+    } finally {
+        if {$saved eq ""} {
+            unset -nocomplain ::env(NGSPICE)
+        } else {
+            set ::env(NGSPICE) $saved
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Headroom
+# ------------------------------------------------------------------------------
+
+test headroom-1.1 {a cascode left with 0.05 V at 0.7 V stops the sizing} -body {
+    sizing::headroom_check [list \
+        [sizing_test::case tt low 200e-6 0.250 0.063] \
+        [sizing_test::case ss_cold high 200e-6 0.050 0.050]]
+} -returnCodes error -match glob -result {headroom: ss_cold res high 200 uA: cascode Vds at OUT = 0.70 V is 0.050 V, below Vdsat 0.050 V + 0.050 V}
+
+test headroom-1.2 {1 mV inside Vdsat + 50 mV passes} -body {
+    set worst [sizing::headroom_check [list [sizing_test::case ff_hot high 100e-6 0.124 0.073]]]
+    format %.4f [dict get $worst margin]
+} -result 0.0010
+
+test headroom-1.3 {1 mV outside Vdsat + 50 mV stops} -body {
+    sizing::headroom_check [list [sizing_test::case ff_hot high 100e-6 0.122 0.073]]
+} -returnCodes error -match glob -result {headroom: ff_hot res high 100 uA: *0.122 V*}
+
+test headroom-1.4 {the worst failing case is named when it comes first} -body {
+    sizing::headroom_check [list \
+        [sizing_test::case ss_cold low 200e-6 0.100 0.080] \
+        [sizing_test::case ff_hot high 100e-6 0.120 0.080]]
+} -returnCodes error -match glob -result {headroom: ss_cold res low 200 uA:*}
+
+test headroom-1.5 {the worst failing case is named when it comes last} -body {
+    sizing::headroom_check [list \
+        [sizing_test::case ff_hot high 100e-6 0.120 0.080] \
+        [sizing_test::case ss_cold low 200e-6 0.100 0.080]]
+} -returnCodes error -match glob -result {headroom: ss_cold res low 200 uA:*}
+
+test headroom-1.6 {the least passing margin is found in either order} -body {
+    set cases [list \
+        [sizing_test::case tt high 200e-6 0.300 0.060] \
+        [sizing_test::case ss_hot high 100e-6 0.160 0.070] \
+        [sizing_test::case ff_cold low 100e-6 0.250 0.050]]
+    set forward [sizing::headroom_worst $cases]
+    set backward [sizing::headroom_worst [lreverse $cases]]
+    list [dict get $forward corner] [dict get $backward corner] \
+        [format %.3f [dict get $forward margin]]
+} -result {ss_hot ss_hot 0.040}
+
+test headroom-1.7 {the check covers both resistor extremes and both currents at 0.7 V only} -body {
+    set cases {}
+    foreach res {typical low high} {
+        foreach iin {200e-6 100e-6} {
+            foreach vout {0.7 1.1} {
+                lappend cases [dict create corner tt res $res iin $iin vout $vout \
+                    cas_vds 0.2 cas_vdsat 0.06]
+            }
+        }
+    }
+    lmap case [sizing::headroom_cases $cases] {
+        list [dict get $case res] [dict get $case iin] [dict get $case vout]
+    }
+} -result {{low 200e-6 0.7} {low 100e-6 0.7} {high 200e-6 0.7} {high 100e-6 0.7}}
+
+test headroom-1.8 {a case with the other output elsewhere is left out of the headroom stack} -body {
+    set cases [list \
+        [dict create corner tt res low iin 200e-6 vout 0.7 vout_b 0.7 cas_vds 0.2 cas_vdsat 0.06] \
+        [dict create corner tt res low iin 200e-6 vout 0.7 vout_b 1.1 cas_vds 0.1 cas_vdsat 0.06]]
+    lmap case [sizing::headroom_cases $cases] {dict get $case vout_b}
+} -result 0.7
+
+# ------------------------------------------------------------------------------
+# Rout and sigma
+# ------------------------------------------------------------------------------
+
+test rout-1.1 {Rout is reported as twice the half resistance} -body {
+    sizing::rout_bench 12.5e6
+} -result 25000000.0
+
+test rout-1.2 {half resistance of a cascoded unit} -body {
+    format %.4g [sizing::half_resistance 1e-3 2e-4 1e-5 1e-5]
+} -result 1.22e+07
+
+test rout-1.3 {the operating point reports Rout as 2R of the parsed devices} -body {
+    set corner [dict create name tt res typical vdd 1.8 temp 27]
+    set text "block [sizing::condition_name 200e-6 0.7]\n"
+    foreach probe [sizing::halver_probes c1] {
+        switch -glob -- $probe {
+            {*_ca.*\[gm\]} {set v 1e-3}
+            {*_ca.*\[gmbs\]} {set v 2e-4}
+            {*_ca.*\[gds\]} {set v 1e-5}
+            {*_ua.*\[gds\]} {set v 1e-5}
+            {*\[id\]} {set v 1e-4}
+            default {set v 0.5}
+        }
+        append text "$probe = $v\n"
+    }
+    set blocks [sizing::parse_output $text]
+    set case [lindex [sizing::halver_results $blocks c1 $corner typical {{200e-6 0.7}}] 0]
+    list [format %.4g [dict get $case half_ohms]] [format %.4g [dict get $case rout]]
+} -result {1.22e+07 2.44e+07}
+
+test sigma-1.1 {sigma of Ia/Ib is twice the unit sigma over the root of 64} -body {
+    format %.4f [sizing::ratio_sigma 0.008 64]
+} -result 0.0020
+
+test sigma-1.2 {a unit of unequal W and L is judged by its gate area} -body {
+    format %.4f [sizing::expected_sigma 15.0 3.5e-3 8 4]
+} -result 0.2320
+
+# ------------------------------------------------------------------------------
+# Swing
+# ------------------------------------------------------------------------------
+
+proc sizing_test::swing_case {corner res vout outa {gm_id 15.0}} {
+    return [dict create corner $corner res $res own [expr {$res ne "low"}] iin 200e-6 \
+        vout $vout vout_b 1.1 outa $outa unit_gm_id $gm_id]
+}
+
+test swing-1.1 {32 MOhm gives the 0.05 % line of the swing row} -body {
+    format %.4f [sizing::expected_swing 32e6]
+} -result 0.0500
+
+test swing-1.2 {16 MOhm gives the 0.1 % limit} -body {
+    format %.4f [sizing::expected_swing 16e6]
+} -result 0.1000
+
+test swing-1.3 {Rout is 0.8 V over the change of Ia} -body {
+    format %.4g [sizing::slope_rout 0.7 1.5 100e-6 [expr {100e-6 + 20e-9}]]
+} -result 4e+07
+
+test swing-1.4 {a change just outside the resolution is measured} -body {
+    format %.4g [sizing::slope_rout 0.7 0.72 100e-6 [expr {100e-6 + 150e-12}]]
+} -result 1.333e+08
+
+test swing-1.5 {a change just inside the resolution fails} -body {
+    sizing::slope_rout 0.7 0.72 100e-6 [expr {100e-6 + 50e-12}]
+} -returnCodes error -match glob -result {Rout: Ia changes by 5e-11 A from 0.70 to 0.72 V, within the resolution*}
+
+test swing-1.6 {a current that falls as OUTA rises fails} -body {
+    sizing::slope_rout 0.7 1.5 100e-6 [expr {100e-6 - 20e-9}]
+} -returnCodes error -match glob -result {Rout: Ia changes by -2e-08 A*}
+
+test swing-1.7 {a garbled current fails} -body {
+    sizing::slope_rout 0.7 1.5 100e-6 1.0e-0x4
+} -returnCodes error -result {Rout: '1.0e-0x4' is not a number}
+
+test swing-1.8 {swing and local Rout of each corner, least found in either order} -body {
+    set cases [list \
+        [sizing_test::swing_case tt typical 0.7 100.000e-6] \
+        [sizing_test::swing_case tt typical 0.72 100.001e-6] \
+        [sizing_test::swing_case tt typical 1.5 100.020e-6] \
+        [sizing_test::swing_case ff_hot low 0.7 100.000e-6] \
+        [sizing_test::swing_case ff_hot low 0.72 100.002e-6] \
+        [sizing_test::swing_case ff_hot low 1.5 100.050e-6]]
+    set figures [sizing::swing_figures $cases]
+    set forward [sizing::least $figures swing_rout]
+    set backward [sizing::least [lreverse $figures] swing_rout]
+    list [lmap figure $figures {format %.3g [dict get $figure swing_rout]}] \
+        [lmap figure $figures {format %.3g [dict get $figure local_rout]}] \
+        [dict get $forward corner] [dict get $backward corner] \
+        [format %.3f [dict get $forward swing_pct]]
+} -result {{4e+07 1.6e+07} {2e+07 1e+07} ff_hot ff_hot 0.100}
+
+test swing-1.9 {a corner without its OUTA = 1.5 V case fails} -body {
+    sizing::swing_figures [list \
+        [sizing_test::swing_case tt typical 0.7 100.000e-6] \
+        [sizing_test::swing_case tt typical 0.72 100.001e-6]]
+} -returnCodes error -result {swing: 0 cases at OUTA = 1.50 V, not one}
+
+test swing-1.10 {the swing conditions hold OUTB at 1.1 V with the full input current} -body {
+    sizing::swing_conditions
+} -result {{200e-6 0.7 1.1} {200e-6 0.72 1.1} {200e-6 1.5 1.1}}
+
+# ------------------------------------------------------------------------------
+# Area and unit candidates
+# ------------------------------------------------------------------------------
+
+test area-1.1 {the 6/6 reference gives the drawn block area} -body {
+    format %.0f [sizing::block_area 6 6 6]
+} -result 16700
+
+test area-1.2 {8/4 units with 8 um cascodes take a shorter pitch} -body {
+    format %.0f [sizing::block_area 8 4 8]
+} -result 15968
+
+test area-1.3 {a garbled size fails} -body {
+    sizing::block_area 8 4x 8
+} -returnCodes error -result {area: unit L '4x' is not a positive number}
+
+test area-1.4 {a missing size fails} -body {
+    sizing::block_area 8 4 ""
+} -returnCodes error -result {area: cascode W '' is not a positive number}
+
+test units-1.1 {a unit at the area budget and the sigma limit is kept} -body {
+    sizing::unit_verdict 18000.0 0.3
+} -result kept
+
+test units-1.2 {a unit just over the area budget is dropped} -body {
+    sizing::unit_verdict 18000.1 0.2
+} -result {over area}
+
+test units-1.3 {a unit just over the sigma limit is dropped} -body {
+    sizing::unit_verdict 15000.0 0.3001
+} -result {over sigma}
+
+test units-1.4 {both reasons are named} -body {
+    sizing::unit_verdict 18000.1 0.3001
+} -result {over area and sigma}
+
+test units-1.5 {unit labels and deck tags of a half-micron length} -body {
+    list [sizing::size_label {7 3.5}] [sizing::unit_tag {7 3.5}] [sizing::size_label {6 6}]
+} -result {7/3.5 7x3p5 6/6}
+
+test units-1.5b {cascodes are as wide as the unit or narrower} -body {
+    list [sizing::cascode_choices 9.0] [sizing::cascode_choices 5.0] [sizing::narrowest_cascode 9.0]
+} -result {{6.0 9.0} 5.0 6.0}
+
+test units-1.6 {a cascode longer than the unit does not fit its column pitch} -body {
+    set copies [sizing::candidate_copies {{4 2}} [dict create pfet_w 64]]
+    set lengths [lsort -unique -real [lmap {name sizes} $copies {dict get $sizes cas_l}]]
+    list [expr {[dict size $copies] / [llength [sizing::target_steps]]}] $lengths
+} -result {3 {1.0 1.5 2.0}}
+
+# ------------------------------------------------------------------------------
+# Candidate choice
+# ------------------------------------------------------------------------------
+
+proc sizing_test::entry {name margin sigma rout area} {
+    return [dict create name $name margin $margin sigma $sigma rout $rout area $area]
+}
+
+test steps-1.1 {IN is lowered before NA - IN} -body {
+    set steps [sizing::target_steps]
+    list [lrange $steps 0 1] [lindex $steps 3] [lindex $steps 4]
+} -result {{{0.18 0.27} {0.17 0.27}} {0.15 0.27} {0.18 0.26}}
+
+test steps-1.2 {the first step that keeps the headroom is taken, not the widest margin} -body {
+    dict get [sizing::first_passing [list \
+        [dict create step 1 margin -0.004] \
+        [dict create step 2 margin 0.001] \
+        [dict create step 3 margin 0.020]]] step
+} -result 2
+
+test steps-1.3 {with no step passing the closest is returned, in either order} -body {
+    set entries [list [dict create step 1 margin -0.030] [dict create step 2 margin -0.002] \
+        [dict create step 3 margin -0.010]]
+    list [dict get [sizing::first_passing $entries] step] \
+        [dict get [sizing::first_passing [lreverse $entries]] step]
+} -result {2 2}
+
+test steps-1.4 {an entry without a margin fails} -body {
+    sizing::first_passing [list [dict create step 1]]
+} -returnCodes error -match glob -result {*margin*}
+
+test choose-1.1 {the largest least swing Rout wins in either order} -body {
+    set entries [list [sizing_test::entry a 0.004 0.28 16.4e6 15968] \
+        [sizing_test::entry b 0.010 0.24 8.2e6 13866]]
+    list [dict get [sizing::best_candidate $entries] name] \
+        [dict get [sizing::best_candidate [lreverse $entries]] name]
+} -result {a a}
+
+test choose-1.2 {a near tie goes to the lower sigma in either order} -body {
+    set entries [list [sizing_test::entry a 0.004 0.28 30.0e6 15968] \
+        [sizing_test::entry b 0.004 0.20 28.5e6 16700]]
+    set near [list [sizing_test::entry a 0.004 0.28 28.5e6 15968] \
+        [sizing_test::entry b 0.004 0.20 30.0e6 16700]]
+    list [dict get [sizing::best_candidate $entries] name] \
+        [dict get [sizing::best_candidate [lreverse $entries]] name] \
+        [dict get [sizing::best_candidate $near] name] \
+        [dict get [sizing::best_candidate [lreverse $near]] name]
+} -result {b b b b}
+
+test choose-1.2b {a near tie of equal sigma goes to the smaller area in either order} -body {
+    set entries [list [sizing_test::entry a 0.004 0.25 30.0e6 15968] \
+        [sizing_test::entry b 0.004 0.25 28.5e6 16700]]
+    list [dict get [sizing::best_candidate $entries] name] \
+        [dict get [sizing::best_candidate [lreverse $entries]] name]
+} -result {a a}
+
+test choose-1.3 {just past the tie the larger Rout wins over the lower sigma} -body {
+    set entries [list [sizing_test::entry a 0.004 0.28 30.0e6 15968] \
+        [sizing_test::entry b 0.004 0.20 28.49e6 16700]]
+    list [dict get [sizing::best_candidate $entries] name] \
+        [dict get [sizing::best_candidate [lreverse $entries]] name]
+} -result {a a}
+
+test choose-1.3b {a candidate just over the area budget is left out} -body {
+    dict get [sizing::best_candidate [list \
+        [sizing_test::entry a 0.010 0.20 40e6 18000.5] \
+        [sizing_test::entry b 0.010 0.20 20e6 18000.0]]] name
+} -result b
+
+test choose-1.4 {a candidate 1 mV short of the headroom is left out} -body {
+    dict get [sizing::best_candidate [list \
+        [sizing_test::entry a -0.001 0.20 40e6 15000] \
+        [sizing_test::entry b 0.000 0.20 20e6 15000]]] name
+} -result b
+
+test choose-1.5 {a candidate just over the sigma limit is left out} -body {
+    dict get [sizing::best_candidate [list \
+        [sizing_test::entry a 0.010 0.3001 40e6 15000] \
+        [sizing_test::entry b 0.010 0.3000 20e6 15000]]] name
+} -result b
+
+test choose-1.6 {no eligible candidate stops the sizing} -body {
+    sizing::best_candidate [list [sizing_test::entry a -0.001 0.20 40e6 15000]]
+} -returnCodes error -match glob -result {candidates: none keeps the cascode headroom*}
+
+test choose-1.7 {an entry without its Rout fails} -body {
+    sizing::best_candidate [list [dict create name a margin 0.01 sigma 0.2 area 15000]]
+} -returnCodes error -match glob -result {*rout*}
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+
+test output-1.1 {an empty output fails} -body {
+    sizing::value [sizing::parse_output ""] core v(in)
+} -returnCodes error -result {ngspice output has no block core}
+
+test output-1.2 {a missing value fails} -body {
+    sizing::value [sizing::parse_output "block core\nv(vg) = 9.1e-01\n"] core v(in)
+} -returnCodes error -result {ngspice output has no v(in) in block core}
+
+test output-1.3 {a garbled value fails} -body {
+    sizing::value [sizing::parse_output "block core\nv(in) = 2.0e-0x1\n"] core v(in)
+} -returnCodes error -result {ngspice output gives v(in) in block core as '2.0e-0x1'}
+
+test output-1.4 {a nan fails} -body {
+    sizing::value [sizing::parse_output "block core\nv(in) = nan\n"] core v(in)
+} -returnCodes error -match glob -result {*as 'nan'}
+
+test output-1.5 {an ngspice error line fails} -body {
+    sizing::parse_output "block core\nError: no such vector v(in)\n"
+} -returnCodes error -match glob -result {ngspice reported: Error: no such vector*}
+
+test output-1.6 {garbage from ngspice fails the run} -body {
+    sizing_test::with_ngspice [sizing_test::fake_ngspice garbage {echo "block core"; echo "v(in) = ?"}] {
+        set blocks [sizing::run_ngspice tests_garbage "title\n.end\n"]
+        sizing::value $blocks core v(in)
+    }
+} -returnCodes error -match glob -result {*as '?'}
+
+test output-1.7 {an ngspice that exits with an error fails the run} -body {
+    sizing_test::with_ngspice [sizing_test::fake_ngspice crash {echo "block core"; exit 3}] {
+        sizing::run_ngspice tests_crash "title\n.end\n"
+    }
+} -returnCodes error -match glob -result {ngspice failed in *tests_crash*}
+
+test output-1.8 {a missing ngspice fails the run} -body {
+    sizing_test::with_ngspice [file join $sizing_test::scratch fake absent] {
+        sizing::run_ngspice tests_absent "title\n.end\n"
+    }
+} -returnCodes error -match glob -result {ngspice failed in *tests_absent*}
+
+test output-1.10 {print all names are found for v() and i() probes} -body {
+    set blocks [sizing::parse_output "block op\nc1_na = 4.2e-01\nvc1_outa#branch = -1.0e-04\n"]
+    list [sizing::value $blocks op v(c1_na)] [sizing::value $blocks op i(vc1_outa)]
+} -result {0.42 -0.0001}
+
+test output-1.11 {a missing branch current fails} -body {
+    set blocks [sizing::parse_output "block op\nc1_na = 4.2e-01\n"]
+    sizing::value $blocks op i(vc1_outb)
+} -returnCodes error -result {ngspice output has no i(vc1_outb) in block op}
+
+test output-1.12 {more decks than run slots all finish} -body {
+    set fake [sizing_test::fake_ngspice slow {sleep 0.2; echo "block core"; echo "v(in) = 0.2"}]
+    set saved [expr {[info exists ::env(SIZING_JOBS)] ? $::env(SIZING_JOBS) : ""}]
+    set ::env(SIZING_JOBS) 2
+    try {
+        sizing_test::with_ngspice $fake {
+            set jobs [dict create]
+            foreach i {1 2 3 4 5} {
+                dict set jobs tests_slots_$i "title\n.end\n"
+            }
+            set results [sizing::run_batch $jobs]
+        }
+    } finally {
+        if {$saved eq ""} {
+            unset -nocomplain ::env(SIZING_JOBS)
+        } else {
+            set ::env(SIZING_JOBS) $saved
+        }
+    }
+    lmap name [dict keys $results] {sizing::value [dict get $results $name] core v(in)}
+} -result {0.2 0.2 0.2 0.2 0.2}
+
+test output-1.13 {a garbled SIZING_JOBS fails} -body {
+    set saved [expr {[info exists ::env(SIZING_JOBS)] ? $::env(SIZING_JOBS) : ""}]
+    set ::env(SIZING_JOBS) two
+    try {
+        sizing::run_slots
+    } finally {
+        if {$saved eq ""} {
+            unset -nocomplain ::env(SIZING_JOBS)
+        } else {
+            set ::env(SIZING_JOBS) $saved
+        }
+    }
+} -returnCodes error -result {SIZING_JOBS must be a whole number of at least 1, got 'two'}
+
+test output-1.14 {copies are split into decks of at most 40, in order} -body {
+    set copies [dict create]
+    for {set i 1} {$i <= 85} {incr i} {
+        dict set copies k$i {}
+    }
+    set parts [sizing::split_copies $copies]
+    list [lmap part $parts {dict size $part}] \
+        [expr {[concat {*}[lmap part $parts {dict keys $part}]] eq [dict keys $copies]}]
+} -result {{28 28 29} 1}
+
+test output-1.9 {the script exits non-zero on garbled ngspice output} -body {
+    set fake [sizing_test::fake_ngspice silent {echo "block mismatch"; echo "v(g4_1) = x"}]
+    sizing_test::with_ngspice $fake {
+        set code [catch {exec [info nameofexecutable] $sizing_test::script 2>@1} message]
+    }
+    list $code [string match "*sizing: *" $message]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+test deck-1.1 {the pfet diode and feeder are each two devices of the given size} -body {
+    set sizes [dict create unit_w 8 unit_l 4 cas_w 8 cas_l 1 vg_units 3 mirror_units 2 \
+        cas_units 2 pfet_w 8.0 pfet_l 1.0 rin_l 6.78 rin_segments 1 rs_l 17.55 rs_segments 2]
+    set lines [sizing::halver_lines c1 $sizes]
+    lmap line $lines {
+        if {![regexp {^xc1_p[df] } $line]} continue
+        list [lindex $line 0] [lsearch -inline [lrange $line 6 end] w=*] [lindex $line end]
+    }
+} -result {{xc1_pd w=8.0 m=2} {xc1_pf w=8.0 m=2}}
+
+test deck-1.2 {an output pair gets its own block name} -body {
+    list [sizing::condition_name 200e-6 0.7 1.1] [sizing::condition_name 200e-6 0.7 0.7] \
+        [sizing::condition_name 200e-6 0.7]
+} -result {op_200u_700m_1100m op_200u_700m op_200u_700m}
+
+test deck-1.3 {the deck sets OUTB apart from OUTA} -body {
+    set sizes [dict create unit_w 8 unit_l 4 cas_w 8 cas_l 1 vg_units 3 mirror_units 2 \
+        cas_units 2 pfet_w 8.0 pfet_l 1.0 rin_l 6.78 rin_segments 1 rs_l 17.55 rs_segments 2]
+    set corner [dict create name tt process tt res typical vdd 1.8 temp 27]
+    set deck [sizing::halver_deck $corner typical [dict create c1 $sizes] {{200e-6 1.5 1.1}}]
+    regexp -all -inline {alter vc1_out[ab] \S+} $deck
+} -result {{alter vc1_outa 1.5} {alter vc1_outb 1.1}}
+
+test deck-1.4 {an unknown passive setting fails} -body {
+    sizing::passive_settings [dict create name tt res typical] nominal
+} -returnCodes error -result {unknown passive setting 'nominal'}
+
+# ------------------------------------------------------------------------------
+# Models and resistors
+# ------------------------------------------------------------------------------
+
+test models-1.1 {ss with high resistors swaps every passive file} -body {
+    set lines [join [sizing::model_lines ss high] \n]
+    list [string match *parameters_res_high.spice* $lines] \
+        [string match *parameters_cap_high.spice* $lines] \
+        [string match *res_high__cap_high.spice* $lines] \
+        [string match *_nom.spice* $lines] [string match *parameters_fet_ss.spice* $lines]
+} -result {1 1 1 0 1}
+
+test models-1.2 {an unknown section fails} -body {
+    sizing::model_lines xx typical
+} -returnCodes error -match glob -result {no section xx in *}
+
+test resistor-1.1 {a long chain is split into segments of at most 20 um} -body {
+    sizing::segments [expr {45.0 * 913.7}] 0.0 913.7
+} -result {3 15.0}
+
+test resistor-1.2 {a chain shorter than 2 um fails} -body {
+    sizing::segments 1000.0 0.0 913.7
+} -returnCodes error -match glob -result {resistor of 1000 ohm needs 1.09 um segments*}
+
+# ------------------------------------------------------------------------------
+# Second simulation
+# ------------------------------------------------------------------------------
+
+# Halving the unit current moves its Vgs by about 6 %, so the tolerance is 2 %.
+test operating-1.1 {unit Vgs at tt and 200 uA agrees with a plain core netlist} -body {
+    set sizes [sizing_test::sizes_file]
+    set corners [sizing::read_corners [file join $sizing_test::root signoff halver.limits.toml]]
+    set tt [sizing::find_corner $corners tt]
+    set case [lindex [sizing::operating_point $tt typical $sizes {{200e-6 1.1}}] 0]
+
+    set folder [file join $sizing_test::scratch core]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $sizing_test::root tests cases halver_core_op.sp] [file join $folder deck.sp]
+    sizing::write_text [file join $folder models.spice] \
+        "[join [sizing::model_lines tt typical] \n]\n"
+    sizing::write_text [file join $folder params.spice] [format \
+        ".param vg_volts=%.6f drain_volts=%.6f unit_w=%s unit_l=%s\n" \
+        [dict get $case vg] [dict get $case na] [dict get $sizes unit_w] [dict get $sizes unit_l]]
+    sizing::write_text [file join $folder .spiceinit] \
+        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    set start [pwd]
+    set ::env(SPICE_USERINIT_DIR) $folder
+    cd $folder
+    try {
+        exec ngspice -b deck.sp >output.txt 2>errors.txt
+    } finally {
+        cd $start
+        unset ::env(SPICE_USERINIT_DIR)
+    }
+    set blocks [sizing::parse_output [sizing::read_text [file join $folder output.txt]]]
+    set plain [sizing::value $blocks core unit_vgs]
+    set sized [dict get $case unit_vgs]
+    set difference [expr {abs($sized - $plain) / $plain}]
+    if {$difference > 0.02} {
+        error [format "unit Vgs %.4f V from sizing, %.4f V from the plain core" $sized $plain]
+    }
+    list [expr {$plain > 0.5 && $plain < 1.0}] [format %.1f [expr {-1e6 * [sizing::value $blocks core halves]}]]
+} -result {1 200.0}
+
+cleanupTests

@@ -74,4 +74,5 @@ guard ring reaches on metal 1. Supported devices are `nfet_01v8` and `pfet_01v8`
 | fuseread | not built yet | |
 
 The halver's sizes come from `blocks/halver/sizing.tcl`, which writes `blocks/halver/sizes.tcl`
-for the layout script and the schematic (`make sizes`).
+for the layout script and the schematic (`make sizes`). It runs two ngspice decks at a time, or
+as many as `SIZING_JOBS` gives.
