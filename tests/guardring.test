@@ -67,5 +67,19 @@ test ring-drawn {the ring holds the core and the cascode and passes Magic DRC} -
     list [lsort [cellname list children t_ring]] [drc list count total]
 } -result {{t_cas t_core} 0}
 
+# keep-out between enclosed cells, for the ties to the ring
+test keepout {a box 1.01 um from another cell is clear, 0.99 um away is blocked, from either side} -body {
+    dict set koumat::registry t_left [dict create box {0 0 10 10} origin {0 0} device ""]
+    dict set koumat::registry t_right [dict create box {0 0 10 10} origin {20 0} device ""]
+    set cells {t_left t_right}
+    list [koumat::clear $cells t_left 10 2 18.99 3] [koumat::clear $cells t_left 10 2 19.01 3] \
+        [koumat::clear $cells t_right 11.01 2 20 3] [koumat::clear $cells t_right 10.99 2 20 3]
+} -result {1 0 1 0}
+
+test keepout-well {a pfet array's extent includes its well overhang} -body {
+    dict set koumat::registry t_well [dict create box {0 0 10 10} origin {5 5} device pfet_01v8]
+    koumat::extent t_well
+} -result {4.6 4.6 15.4 15.4}
+
 cleanupTests
 quit -noprompt

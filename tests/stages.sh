@@ -20,7 +20,8 @@ stage() {
 # tcltest suites
 stage tests tclsh tests/all.tcl | tee build/tests/summary.txt
 [ "${PIPESTATUS[0]}" -eq 0 ] || status=1
-summary=$(tail -n 1 build/tests/summary.txt)
+summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/tests/summary.txt | tail -n 1)
+[ -n "$summary" ] || { summary="0 passed, 1 failed"; status=1; }
 
 # layouts and netlists from source
 rm -rf build/gds build/netlist

@@ -2,7 +2,7 @@
 # netlist.mk   Halver schematic netlist rule
 # ------------------------------------------------------------------------------
 
-HALVER_XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HALVER_XSCHEMRC = blocks/xschemrc
 
 .PHONY: halver.spice
 halver.spice: build/netlist/halver.spice
@@ -11,7 +11,7 @@ halver.spice: build/netlist/halver.spice
 # xschem also writes '?' for a tcleval() attribute that it cannot evaluate, so
 # the netlist is checked before it is kept.
 build/netlist/halver.spice: blocks/halver/halver.sch blocks/halver/halver.sym \
-                            blocks/halver/sizes.tcl blocks/halver/netlist.tcl
+                            blocks/halver/sizes.tcl blocks/halver/netlist.tcl blocks/xschemrc
 	mkdir -p "$(HOME)/.xschem" build/netlist
 	rm -f $@
 	xschem -s -q -x -r --rcfile $(HALVER_XSCHEMRC) \

@@ -75,4 +75,20 @@ guard ring reaches on metal 1. Supported devices are `nfet_01v8` and `pfet_01v8`
 
 The halver's sizes come from `blocks/halver/sizing.tcl`, which writes `blocks/halver/sizes.tcl`
 for the layout script and the schematic (`make sizes`). It runs two ngspice decks at a time, or
-as many as `SIZING_JOBS` gives.
+as many as `SIZING_JOBS` gives. Its last run chose 9/4.5 um units, 6/1.5 um cascodes and an IN
+level of 0.15 V at tt, because no candidate kept the cascode headroom at OUT = 0.7 V with IN at
+0.18 V or more and still met the swing row at ff_hot.
+
+The table below gives the worst corner of each halver row that is signed off so far, from
+`signoff run signoff/halver.toml` on the rc-extracted layout at the five corners of
+`signoff/halver.limits.toml`.
+
+| Row | Worst figure | Corner | Limit |
+|---|---|---|---|
+| ratio_err | 7e-6 % | ff_hot | at most 0.1 % |
+| swing_err | 0.065 % | ff_hot | at most 0.1 % |
+| ibias_room | 0.73 V | ss_cold | at least 0.3 V |
+| mc_sigma (40 seeds) | 0.269 % | ff_cold | at most 0.3 % |
+| area | 17,187 um2 | | at most 20,000 um2 |
+
+A whole `make test` took 3 min 25 s on two cores (`taskset -c 0,1 make test` on this machine).
