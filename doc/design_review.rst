@@ -30,8 +30,10 @@ yet says so, and its row stays on ``signoff/pending``.
      - The bench Rout is twice the half resistance that sets the swing error.
      - high
      - Rout stated in bench terms (2R), target 40 MOhm.
-     - tcltest ``sizing.test`` (Rout reported as 2R). The comparison of swing_err with
-       1.6 V / (Rout x 100 uA) waits for the rout bench.
+     - tcltest ``sizing.test`` (Rout reported as 2R). The sizing script's expected swing_err,
+       1.6 V / (Rout x 100 uA) with its swing Rout, lies within 5 % of the dc bench on the
+       extracted layout at every corner. The comparison with the rout bench waits for that
+       bench.
    * - R3
      - The trim step window was too narrow for a 0.9 % span in seven steps.
      - high
@@ -107,3 +109,22 @@ so each is held as a rule in the description of its pending row.
        failure of headroom, bias or IN level at a crossing.
      - The crossings run the dc, rout, settle and trim benches once, outside CI, and compare
        every figure with the locked limits.
+
+3 Departures from the plan's budgets
+====================================
+
+The plan's nominal unit (6/6 um) and its IN budget of 0.20 V did not survive the sizing. With
+IN at 0.20 V no unit and cascode pair kept the cascode Vds 50 mV above Vdsat at OUT = 0.7 V
+(finding R1) at ff_hot with high resistors and 100 uA. At 0.18 V the pairs that kept it left
+the unit 0.24 V of Vds, and the best of them (8/4 um units, 8/1 um cascodes) had an expected
+swing_err of 0.097 % at ff_hot against the 0.1 % row. The sizing script now tries the larger
+unit Vds first and lowers IN before NA - IN, and the pairs that pass do so at IN 0.15 V. There
+the 6/6 unit still sits only about 40 mV above its own Vdsat at the hot corners and its expected
+swing_err at ff_hot is 0.107 %. The script chose 9/4.5 um units (expected sigma of Ia/Ib at
+most 0.248 % against the 0.2 % target and the 0.3 % row) with 6/1.5 um cascodes, IN at 0.15 V
+and NA - IN at 0.26 V at tt. The upstream sink keeps about 0.13 V at the lowest corner (ff_cold,
+dc bench ``in_v``) instead of 0.20 V, and the settle bench must show that IN stays above 0.05 V
+during the input step (row settle_in_min).
+
+The figures above come from ``tclsh blocks/halver/sizing.tcl`` and from
+``signoff run signoff/halver.toml`` on the rc-extracted layout.

@@ -76,8 +76,8 @@ guard ring reaches on metal 1. Supported devices are `nfet_01v8` and `pfet_01v8`
 The halver's sizes come from `blocks/halver/sizing.tcl`, which writes `blocks/halver/sizes.tcl`
 for the layout script and the schematic (`make sizes`). It runs two ngspice decks at a time, or
 as many as `SIZING_JOBS` gives. Its last run chose 9/4.5 um units, 6/1.5 um cascodes and an IN
-level of 0.15 V at tt, because no candidate kept the cascode headroom at OUT = 0.7 V with IN at
-0.18 V or more and still met the swing row at ff_hot.
+level of 0.15 V at tt. `doc/design_review.rst` says why the plan's 6/6 unit and 0.20 V IN
+level were left.
 
 The table below gives the worst corner of each halver row that is signed off so far, from
 `signoff run signoff/halver.toml` on the rc-extracted layout at the five corners of
