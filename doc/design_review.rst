@@ -116,7 +116,7 @@ so each is held as a rule in the description of its pending row.
 The plan's nominal unit (6/6 um) and its IN budget of 0.20 V did not survive the sizing. With
 IN at 0.20 V no unit and cascode pair kept the cascode Vds 50 mV above Vdsat at OUT = 0.7 V
 (finding R1) at ff_hot with high resistors and 100 uA. At 0.18 V the pairs that kept it left
-the unit 0.24 V of Vds, and the best of them (8/4 um units, 8/1 um cascodes) had an expected
+the unit 0.24 V of Vds or less, and the best of them (8/4 um units, 8/1 um cascodes) had an expected
 swing_err of 0.097 % at ff_hot against the 0.1 % row. The sizing script now tries the larger
 unit Vds first and lowers IN before NA - IN, and the pairs that pass do so at IN 0.15 V. There
 the 6/6 unit still sits only about 40 mV above its own Vdsat at the hot corners and its expected

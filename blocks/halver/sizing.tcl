@@ -630,7 +630,8 @@ proc sizing::first_passing {entries} {
 }
 
 # The largest least swing Rout wins. Candidates within tie_fraction of it
-# count as a tie, which the smaller area takes.
+# count as a tie, which the lower sigma takes and then the smaller area,
+# because the mismatch row has less margin than the area row.
 proc sizing::best_candidate {entries} {
     variable sigma_limit
     variable area_budget
@@ -646,8 +647,6 @@ proc sizing::best_candidate {entries} {
         error "candidates: none keeps the cascode headroom, $sigma_limit % sigma at every corner and $area_budget um2"
     }
 
-    # Within a near tie of the largest Rout the lower sigma wins, then the
-    # smaller area, because the mismatch row has less margin than the area row.
     set top [tcl::mathfunc::max {*}[lmap entry $eligible {dict get $entry rout}]]
     set best {}
     foreach entry $eligible {
