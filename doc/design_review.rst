@@ -126,5 +126,10 @@ and NA - IN at 0.26 V at tt. The upstream sink keeps about 0.13 V at the lowest 
 dc bench ``in_v``) instead of 0.20 V, and the settle bench must show that IN stays above 0.05 V
 during the input step (row settle_in_min).
 
+The chosen pair keeps 1 mV of the R1 margin at its worst case (ff_hot, high resistors,
+100 uA), which is a crossing rather than a signed-off corner, so the crossing runs must show
+the rout rows there. The 40-seed figure of the mc row at ff_cold is 0.269 %, 8 % above the
+script's expected 0.248 %, inside the 11 % standard error of a 40-sample sigma.
+
 The figures above come from ``tclsh blocks/halver/sizing.tcl`` and from
 ``signoff run signoff/halver.toml`` on the rc-extracted layout.

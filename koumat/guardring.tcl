@@ -67,16 +67,22 @@ proc koumat::guardring {name args} {
             lassign [dict get $facts origin] ox oy
             lassign $ring rx0 ry0 rx1 ry1
             set right [expr {$ox + [dict get $facts width]}]
+            set drawn 0
             foreach bar [dict get $facts ties] {
                 lassign $bar b0 b1
                 set y0 [expr {$oy + $b0}]
                 set y1 [expr {$oy + $b1}]
                 if {[koumat::clear $inside $cell [expr {$rx0 + 0.2}] $y0 $ox $y1]} {
                     koumat::draw::rect metal1 [expr {$rx0 + 0.2}] $y0 $ox $y1
+                    incr drawn
                 }
                 if {[koumat::clear $inside $cell $right $y0 [expr {$rx1 - 0.2}] $y1]} {
                     koumat::draw::rect metal1 $right $y0 [expr {$rx1 - 0.2}] $y1
+                    incr drawn
                 }
+            }
+            if {$drawn == 0} {
+                error "-cells: $cell has no free side for its $net tie to the ring"
             }
         }
         set ring

@@ -67,6 +67,14 @@ test ring-drawn {the ring holds the core and the cascode and passes Magic DRC} -
     list [lsort [cellname list children t_ring]] [drc list count total]
 } -result {{t_cas t_core} 0}
 
+test ring-tie-blocked {a cell boxed in on both sides is refused and no ring is left} -body {
+    foreach {cell x} {t_west 0 t_middle 30 t_east 60} {
+        koumat::unitarray $cell -device nfet_01v8 -w 2 -l 1 -pattern {A B B A} -rows 1
+        koumat::origin $cell $x 0
+    }
+    outcome koumat::guardring t_ring4 -type p -net VSS -cells {t_west t_middle t_east}
+} -match glob -result {1 0 {-cells: t_middle has no free side for its VSS tie to the ring*}}
+
 # keep-out between enclosed cells, for the ties to the ring
 test keepout {a box 1.01 um from another cell is clear, 0.99 um away is blocked, from either side} -body {
     dict set koumat::registry t_left [dict create box {0 0 10 10} origin {0 0} device ""]
