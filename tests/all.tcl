@@ -33,13 +33,25 @@ proc needs_magic {path} {
     return [regexp {runs in: magic} $head]
 }
 
-set misses [listed_misses [file join $here misses]]
+# suites from another folder, for the runner's own test
+set folder $here
+if {[lindex $argv 0] eq "-dir"} {
+    set folder [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
+
+set misses [listed_misses [file join $folder misses]]
 set passed 0
 set failed 0
 set unlisted {}
-set suites [lsort [glob -directory $here *.test]]
+set suites [lsort [glob -nocomplain -directory $folder *.test]]
 if {[llength $argv]} {
-    set suites [lmap name $argv {file join $here $name}]
+    set suites [lmap name $argv {file join $folder $name}]
+}
+if {[llength $suites] == 0} {
+    puts "no suites in $folder"
+    puts "0 passed, 1 failed"
+    exit 1
 }
 
 foreach suite $suites {
