@@ -91,4 +91,5 @@ The table below gives the worst corner of each halver row that is signed off so 
 | mc_sigma (40 seeds) | 0.269 % | ff_cold | at most 0.3 % |
 | area | 17,187 um2 | | at most 20,000 um2 |
 
-A whole `make test` took 3 min 25 s on two cores (`taskset -c 0,1 make test` on this machine).
+A whole `make test` took 3 min 42 s on two cores (`taskset -c 0,1 make test` in a fresh clone,
+with an empty HOME), of which the sign-off run took 216 s.
