@@ -172,7 +172,7 @@ proc koumat::draw::array {spec} {
             }
             if {$name eq $column_straps} {
                 for {set c $K} {$c < $columns - $K} {incr c} {
-                    set cx [expr {$edge + $c * $pitch_x + $column_width / 2.0}]
+                    set cx [column_center $pitch_x $c]
                     rect via2 [expr {$cx - 0.45}] [expr {$by0 + 0.05}] [expr {$cx + 0.45}] [expr {$by1 - 0.05}]
                 }
             }
@@ -214,10 +214,10 @@ proc koumat::draw::array {spec} {
         set s0 [expr {$K * $pitch_y + $bottom}]
         set s1 [expr {($rows - $K - 1) * $pitch_y + $bottom + $w}]
         for {set c $K} {$c < $columns - $K} {incr c} {
-            set cx [expr {$edge + $c * $pitch_x + $column_width / 2.0}]
+            set cx [column_center $pitch_x $c]
             rect metal3 [expr {$cx - 0.5}] $s0 [expr {$cx + 0.5}] $s1
         }
-        set cx [expr {$edge + $K * $pitch_x + $column_width / 2.0}]
+        set cx [column_center $pitch_x $K]
         text $column_straps metal3 [expr {$cx - 0.5}] $s0 [expr {$cx + 0.5}] $s1
     }
 
@@ -231,6 +231,12 @@ proc koumat::draw::array {spec} {
     return [dict create width $cell_width height $cell_height box [list 0 0 $cell_width $cell_height] \
         pitch_x $pitch_x pitch_y $pitch_y \
         rows $rows columns $columns offset $offset ties $ties]
+}
+
+# x centre of column c of an array cell
+proc koumat::draw::column_center {pitch_x c} {
+    set rules koumat::rules
+    return [expr {[set ${rules}::edge] + $c * $pitch_x + ($pitch_x - [set ${rules}::gap_x]) / 2.0}]
 }
 
 # x ranges of each named slot: name {x0 x1 x0 x1} (left then right column)

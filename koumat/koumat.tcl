@@ -107,3 +107,23 @@ proc koumat::clear {cells except x0 y0 x1 y1} {
     }
     return 1
 }
+
+# x centre of column c of a drawn array, as placed
+proc koumat::column_x {name c} {
+    set facts [facts $name]
+    return [expr {[lindex [dict get $facts origin] 0] + [koumat::draw::column_center [dict get $facts pitch_x] $c]}]
+}
+
+# x centre of the metal 3 slot strap at index in the left or right inner
+# dummy column of a drawn array, as placed
+proc koumat::slot_x {name index side} {
+    set facts [facts $name]
+    set ranges [koumat::draw::slot_ranges [list [list slot $index]] $koumat::rules::edge \
+        [dict get $facts dummies] [dict get $facts columns] [dict get $facts pitch_x]]
+    lassign [dict get $ranges slot] a0 a1 b0 b1
+    set ox [lindex [dict get $facts origin] 0]
+    if {$side eq "left"} {
+        return [expr {$ox + ($a0 + $a1) / 2.0}]
+    }
+    return [expr {$ox + ($b0 + $b1) / 2.0}]
+}

@@ -37,18 +37,6 @@ proc wire {layer x0 y0 x1 y1 {width 0.6}} {
         [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
 }
 
-# x centre of a metal 3 slot strap of an array cell placed at ox
-proc slot_x {cell index side} {
-    set facts [koumat::facts $cell]
-    lassign [dict get $facts origin] ox
-    set edge $koumat::rules::edge
-    set step $koumat::rules::slot_step
-    if {$side eq "left"} {
-        return [expr {$ox + $edge + 0.3 + $index * $step + 0.3}]
-    }
-    return [expr {$ox + [dict get $facts width] - $edge - 0.3 - $index * $step - 0.3}]
-}
-
 # y of row r of an array cell: bottom of the gate strip
 proc row_y {cell r} {
     set facts [koumat::facts $cell]
@@ -198,12 +186,10 @@ set b $koumat::rules::bottom
 
 # IN: metal 4 bar across the core's source straps
 set in_y [expr {[row_y halver_core [expr {$K + 4}]] + $b + $halver_unit_w / 2.0}]
-set pitch_x [dict get $core pitch_x]
-set column_width [expr {$pitch_x - $koumat::rules::gap_x}]
-set first_x [expr {$koumat::rules::edge + $K * $pitch_x + $column_width / 2.0}]
-set last_x [expr {$first_x + 7 * $pitch_x}]
-for {set c 0} {$c < 8} {incr c} {
-    set x [expr {$first_x + $c * $pitch_x}]
+set first_x [koumat::column_x halver_core $K]
+set last_x [koumat::column_x halver_core [expr {$K + 7}]]
+for {set c $K} {$c < $K + 8} {incr c} {
+    set x [koumat::column_x halver_core $c]
     rect via3 [expr {$x - 0.25}] [expr {$in_y - 0.25}] [expr {$x + 0.25}] [expr {$in_y + 0.25}]
 }
 wire metal4 $first_x $in_y $last_x $in_y 1.6
@@ -212,7 +198,7 @@ text IN metal4 $first_x [expr {$in_y - 0.8}] $last_x [expr {$in_y + 0.8}]
 # OUTA and OUTB: cascode drain straps up through the ring
 set cas_top [expr {$core_h + [dict get [koumat::facts halver_cas] height]}]
 foreach {net index} {OUTA 2 OUTB 3} {
-    set x [slot_x halver_cas $index left]
+    set x [koumat::slot_x halver_cas $index left]
     rect metal3 [expr {$x - 0.3}] $cas_top [expr {$x + 0.3}] $by1
     text $net metal3 [expr {$x - 0.3}] [expr {$by1 - 0.6}] [expr {$x + 0.3}] $by1
 }
@@ -224,7 +210,7 @@ set vgbias_low [expr {[row_y halver_vgbias 0] + $b + $halver_unit_w / 2.0}]
 stack 0.6 $vg_rail_y metal1 metal2 0.6
 stack 0.6 $vgbias_rail_y metal1 metal2 0.6
 wire metal2 0.6 $vgbias_low 0.6 $vg_rail_y
-set dr_x [slot_x halver_vgbias 0 left]
+set dr_x [koumat::slot_x halver_vgbias 0 left]
 wire metal2 0.6 $vgbias_low $dr_x $vgbias_low
 stack $dr_x $vgbias_low metal2 metal3 0.6
 text IBIAS metal2 0.3 $vgbias_low 0.9 $vg_rail_y
@@ -240,13 +226,13 @@ stack [expr {$core_w - 0.6}] $casbias_rail_y metal1 metal2 0.6
 wire metal2 [expr {$core_w - 0.6}] $casbias_rail_y $vc_x $casbias_rail_y
 stack [expr {$casbias_x0 + 0.6}] $casbias_rail_y metal1 metal2 0.6
 wire metal2 [expr {$casbias_x0 + 0.6}] $casbias_low [expr {$casbias_x0 + 0.6}] $casbias_rail_y
-set dc_x [slot_x halver_casbias 1 left]
+set dc_x [koumat::slot_x halver_casbias 1 left]
 wire metal2 [expr {$casbias_x0 + 0.6}] $casbias_low $dc_x $casbias_low
 stack $dc_x $casbias_low metal2 metal3 0.6
 
 # VC to the pfet feeder drains, on metal 4 at the pfet's active row
 set feed_y [expr {[row_y halver_pfet $K] + $b + $halver_pfet_w / 2.0}]
-set feed_x [slot_x halver_pfet 1 right]
+set feed_x [koumat::slot_x halver_pfet 1 right]
 wire metal2 $vc_x $feed_y $vc_x $cas_rail_y
 stack $vc_x $feed_y metal2 metal4
 stack $feed_x $feed_y metal3 metal4 0.6
@@ -258,10 +244,10 @@ set pfet_low [expr {[row_y halver_pfet 0] + $b + $halver_pfet_w / 2.0}]
 set pfet_high [expr {[row_y halver_pfet [expr {$K + 1}]] + $b + $halver_pfet_w / 2.0}]
 stack [expr {$pfet_x + 0.6}] $pfet_rail_y metal1 metal2 0.6
 wire metal2 [expr {$pfet_x + 0.6}] $pfet_low [expr {$pfet_x + 0.6}] $pfet_rail_y
-set da_x [slot_x halver_pfet 0 left]
+set da_x [koumat::slot_x halver_pfet 0 left]
 wire metal2 [expr {$pfet_x + 0.6}] $pfet_low $da_x $pfet_low
 stack $da_x $pfet_low metal2 metal3 0.6
-set dm_x [slot_x halver_vgbias 1 right]
+set dm_x [koumat::slot_x halver_vgbias 1 right]
 set pb_y [expr {[row_y halver_vgbias 0] + $b + 0.6}]
 stack $dm_x $pb_y metal3 metal4 0.6
 stack $da_x $pfet_high metal3 metal4 0.6
@@ -271,10 +257,8 @@ wire metal4 $dm_x $pfet_high $da_x $pfet_high
 # VDD: pfet source straps down to the n ring
 lassign [dict get [koumat::facts halver_pring] box] nx0 ny0 nx1 ny1
 set ring_y [expr {$ny0 + 0.2 + 0.285}]
-set pfet_pitch [dict get $pfet pitch_x]
-set pfet_column [expr {$pfet_pitch - $koumat::rules::gap_x}]
 for {set c $K} {$c < [dict get $pfet columns] - $K} {incr c} {
-    set x [expr {$pfet_x + $koumat::rules::edge + $c * $pfet_pitch + $pfet_column / 2.0}]
+    set x [koumat::column_x halver_pfet $c]
     wire metal3 $x $ring_y $x [expr {[row_y halver_pfet $K] + $b + 0.3}] 1.0
     stack $x $ring_y metal1 metal3
 }
@@ -283,7 +267,7 @@ text VDD metal1 [expr {$nx0 + 0.34}] [expr {$ny0 + 0.34}] [expr {$nx0 + 0.63}] [
 # NAR: first resistor's top end down to the replica cascode sources
 lassign [lindex $ends 0] xr br tr
 set nar_y [expr {$row2_top - 0.8}]
-set sc_x [slot_x halver_casbias 0 left]
+set sc_x [koumat::slot_x halver_casbias 0 left]
 stack $xr $tr metal1 metal4
 wire metal4 $xr $tr $xr $nar_y
 wire metal4 $xr $nar_y $sc_x $nar_y
@@ -292,16 +276,16 @@ stack $sc_x $nar_y metal3 metal4 0.6
 # INR: joint between RS and RIN to the replica sources
 lassign [lindex $joints [expr {$halver_rs_segments - 1}]] xj yj
 set inr_y [expr {[row_y halver_vgbias $K] + $b + $halver_unit_w / 2.0}]
-set vg_pitch [dict get $vgbias pitch_x]
-set vg_column [expr {$vg_pitch - $koumat::rules::gap_x}]
-set vg_count [expr {[dict get $vgbias columns] - 2 * $K}]
-set s_first [expr {$koumat::rules::edge + $K * $vg_pitch + $vg_column / 2.0}]
-set s_last [expr {$s_first + ($vg_count - 1) * $vg_pitch}]
+set s_columns {}
+for {set c $K} {$c < [dict get $vgbias columns] - $K} {incr c} {
+    lappend s_columns [koumat::column_x halver_vgbias $c]
+}
+set s_first [lindex $s_columns 0]
+set s_last [lindex $s_columns end]
 stack $xj $yj metal1 metal4
 wire metal4 $xj $yj $xj $inr_y
 wire metal4 [expr {min($s_first, $xj)}] $inr_y [expr {max($s_last, $xj)}] $inr_y 1.0
-for {set c 0} {$c < $vg_count} {incr c} {
-    set x [expr {$s_first + $c * $vg_pitch}]
+foreach x $s_columns {
     rect via3 [expr {$x - 0.25}] [expr {$inr_y - 0.25}] [expr {$x + 0.25}] [expr {$inr_y + 0.25}]
 }
 
@@ -321,8 +305,8 @@ wire metal1 $vss_x $bar_y [dict get $vgbias width] $bar_y 0.3
 text VSS metal1 [expr {$bx0 + 0.14}] [expr {$by0 + 0.14}] [expr {$bx0 + 0.43}] [expr {$by1 - 0.14}]
 
 # inner nets that the benches probe
-set na_x [slot_x halver_core 0 left]
-set nb_x [slot_x halver_core 1 left]
+set na_x [koumat::slot_x halver_core 0 left]
+set nb_x [koumat::slot_x halver_core 1 left]
 text NA metal3 [expr {$na_x - 0.3}] 1.0 [expr {$na_x + 0.3}] 2.0
 text NB metal3 [expr {$nb_x - 0.3}] 1.0 [expr {$nb_x + 0.3}] 2.0
 text VC metal2 [expr {$vc_x - 0.3}] $feed_y [expr {$vc_x + 0.3}] $cas_rail_y
