@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 proc koumat::cascode {name args} {
-    set o [koumat::options cascode $args {-device "" -match "" -w "" -l 1.0} {-device -match}]
+    set o [koumat::options cascode $args {-device "" -match "" -w "" -l 1.0 -dummygate tie} {-device -match}]
 
     # checks
     koumat::check_name $name
@@ -20,6 +20,7 @@ proc koumat::cascode {name args} {
     }
     set w [koumat::rules::size -w $w $device]
     set l [koumat::rules::size -l [dict get $o -l] $device]
+    set dummy_gate [koumat::check_dummy_gate [dict get $o -dummygate] [dict get $facts dummies]]
     set groups [dict get $facts groups]
     set pitch_x [dict get $facts pitch_x]
     set least [koumat::draw::least_pitch $l [expr {2 * [llength $groups]}]]
@@ -42,12 +43,13 @@ proc koumat::cascode {name args} {
 
     # drawing
     set spec [dict create device $device w $w l $l array $array dummies [dict get $facts dummies] \
-        pitch_x $pitch_x buses $buses slots $slots column_straps ""]
+        pitch_x $pitch_x buses $buses slots $slots column_straps "" dummy_gate $dummy_gate]
     set shape [koumat::drawing $name {koumat::draw::array $spec}]
 
     lassign [dict get $facts origin] x y
     koumat::register $name [dict merge $shape [dict create kind cascode device $device \
-        w $w l $l array $array dummies [dict get $facts dummies] groups $groups match $core \
+        w $w l $l array $array dummies [dict get $facts dummies] dummy_gate $dummy_gate \
+        groups $groups match $core \
         origin [list $x [expr {$y + [dict get $facts height]}]] \
         tie [dict get [koumat::rules::device $device] tie]]]
     return $name

@@ -66,8 +66,10 @@ proc koumat::draw::least_pitch {length slots} {
 #   buses: list of {name source|drain group} where group is * for every unit
 #   slots: list of {name x_index} metal 3 straps in the inner dummy columns
 #   column_straps: name of a bus that rises on a strap over every active column, or ""
+#   dummy_gate: optional, 1 puts every dummy gate on G (one dummy ring only)
 proc koumat::draw::array {spec} {
     set rules koumat::rules
+    set dummy_gate 0
     dict with spec {}
     set rule [koumat::rules::device $device]
     set diff [dict get $rule diff]
@@ -107,15 +109,31 @@ proc koumat::draw::array {spec} {
     set ties {}
     set first_active [expr {$edge + $K * $pitch_x + $offset}]
     set last_active [expr {$edge + ($columns - $K - 1) * $pitch_x + $offset + $diff_width}]
+    if {$dummy_gate} {
+        set first_active [expr {$edge + $offset}]
+        set last_active [expr {$edge + ($columns - 1) * $pitch_x + $offset + $diff_width}]
+    }
     for {set r 0} {$r < $rows} {incr r} {
         set y0 [expr {$r * $pitch_y}]
         set active_row [expr {$r >= $K && $r < $rows - $K}]
         for {set c 0} {$c < $columns} {incr c} {
             set x0 [expr {$edge + $c * $pitch_x + $offset}]
             set group [dict get $group_of $c,$r]
-            unit $x0 $y0 $w $l $diff $cont [expr {$group ne ""}] $pitch_y $pitch_x
+            if {$group ne ""} {
+                set kind active
+            } elseif {!$dummy_gate} {
+                set kind tied
+            } elseif {$r == 0} {
+                set kind gated_up
+            } else {
+                set kind gated
+            }
+            unit $x0 $y0 $w $l $diff $cont $kind $pitch_y $pitch_x
         }
 
+        if {$dummy_gate && $r == $rows - 1} {
+            gate_strip $y0 $first_active $last_active $cell_width
+        }
         if {!$active_row} {
             # dummy row bar, out to both cell edges
             set top [expr {$y0 + $bottom + $w}]
@@ -128,12 +146,7 @@ proc koumat::draw::array {spec} {
             continue
         }
 
-        # gate strip in poly over the active span, local interconnect to both gate rails
-        rect poly $first_active $y0 $last_active [expr {$y0 + 0.35}]
-        rect pc [expr {$first_active + 0.05}] [expr {$y0 + 0.09}] [expr {$last_active - 0.05}] [expr {$y0 + 0.26}]
-        rect locali 0.3 [expr {$y0 + 0.09}] [expr {$cell_width - 0.3}] [expr {$y0 + 0.26}]
-        rect viali 0.45 [expr {$y0 + 0.09}] 0.75 [expr {$y0 + 0.26}]
-        rect viali [expr {$cell_width - 0.75}] [expr {$y0 + 0.09}] [expr {$cell_width - 0.45}] [expr {$y0 + 0.26}]
+        gate_strip $y0 $first_active $last_active $cell_width
 
         # row buses in metal 2
         set bus_x0 [expr {$edge + ($K - 1) * $pitch_x}]
@@ -196,9 +209,12 @@ proc koumat::draw::array {spec} {
         rect metal1 [expr {$tx + 0.03}] 0 [expr {$tx + 0.32}] $cell_height
     }
 
-    # gate rails in metal 1 over the active rows
+    # gate rails in metal 1 over the active rows, and the top dummy row's strip
     set g0 [expr {$K * $pitch_y + 0.0}]
     set g1 [expr {($rows - $K - 1) * $pitch_y + 0.35}]
+    if {$dummy_gate} {
+        set g1 [expr {($rows - 1) * $pitch_y + 0.35}]
+    }
     rect metal1 0.3 $g0 0.9 $g1
     rect metal1 [expr {$cell_width - 0.9}] $g0 [expr {$cell_width - 0.3}] $g1
     text G metal1 0.3 $g0 0.9 $g1
@@ -256,10 +272,21 @@ proc koumat::draw::slot_ranges {slots edge K columns pitch_x} {
     return $ranges
 }
 
+# Gate strip of a row in poly over a span, local interconnect to both gate rails
+proc koumat::draw::gate_strip {y0 x0 x1 cell_width} {
+    rect poly $x0 $y0 $x1 [expr {$y0 + 0.35}]
+    rect pc [expr {$x0 + 0.05}] [expr {$y0 + 0.09}] [expr {$x1 - 0.05}] [expr {$y0 + 0.26}]
+    rect locali 0.3 [expr {$y0 + 0.09}] [expr {$cell_width - 0.3}] [expr {$y0 + 0.26}]
+    rect viali 0.45 [expr {$y0 + 0.09}] 0.75 [expr {$y0 + 0.26}]
+    rect viali [expr {$cell_width - 0.75}] [expr {$y0 + 0.09}] [expr {$cell_width - 0.45}] [expr {$y0 + 0.26}]
+}
+
 # One unit transistor: source strip left, drain strip right. An active unit's
-# gate runs down into the row strip; a dummy's gate, source and drain are
-# joined at its top.
-proc koumat::draw::unit {x0 y0 w l diff cont active pitch_y pitch_x} {
+# gate runs down into the row strip. A tied dummy's gate, source and drain
+# are joined at its top. A gated dummy keeps its source and drain on the tie
+# strips and takes its gate from the row strip below, or in the bottom row
+# (gated_up) from the strip of the row above.
+proc koumat::draw::unit {x0 y0 w l diff cont kind pitch_y pitch_x} {
     set sd $koumat::rules::sd
     set b $koumat::rules::bottom
     set dw [expr {$l + 2 * $sd}]
@@ -274,10 +301,23 @@ proc koumat::draw::unit {x0 y0 w l diff cont active pitch_y pitch_x} {
         rect viali $cx [expr {$y0 + $b + 0.1}] [expr {$cx + 0.17}] [expr {$top - 0.1}]
     }
 
-    if {$active} {
+    if {$kind eq "active"} {
         rect poly [expr {$x0 + $sd}] $y0 [expr {$x0 + $sd + $l}] [expr {$top + 0.13}]
         rect metal1 [expr {$x0 + 0.02}] [expr {$y0 + $b}] [expr {$x0 + 0.31}] $top
         rect metal1 [expr {$x0 + $dw - 0.31}] [expr {$y0 + $b}] [expr {$x0 + $dw - 0.02}] $top
+        return
+    }
+
+    # dummy source and drain strips run the full pitch to reach the tie bars
+    rect metal1 [expr {$x0 + 0.02}] $y0 [expr {$x0 + 0.31}] [expr {$y0 + $pitch_y}]
+    rect metal1 [expr {$x0 + $dw - 0.31}] $y0 [expr {$x0 + $dw - 0.02}] [expr {$y0 + $pitch_y}]
+    rect metal1 [expr {$x0 + 0.02}] [expr {$top + 0.25}] [expr {$x0 + $dw - 0.02}] [expr {$top + 0.55}]
+    if {$kind eq "gated"} {
+        rect poly [expr {$x0 + $sd}] $y0 [expr {$x0 + $sd + $l}] [expr {$top + 0.13}]
+        return
+    }
+    if {$kind eq "gated_up"} {
+        rect poly [expr {$x0 + $sd}] [expr {$y0 + $b - 0.13}] [expr {$x0 + $sd + $l}] [expr {$y0 + $pitch_y + 0.35}]
         return
     }
 
@@ -290,9 +330,6 @@ proc koumat::draw::unit {x0 y0 w l diff cont active pitch_y pitch_x} {
     rect pc [expr {$p0 + 0.05}] [expr {$top + 0.33}] [expr {$p1 - 0.05}] [expr {$top + 0.50}]
     rect locali $s0 [expr {$top - 0.1}] [expr {$s0 + 0.17}] [expr {$top + 0.50}]
     rect locali $s0 [expr {$top + 0.33}] [expr {$p1 + 0.03}] [expr {$top + 0.50}]
-    rect metal1 [expr {$x0 + 0.02}] $y0 [expr {$x0 + 0.31}] [expr {$y0 + $pitch_y}]
-    rect metal1 [expr {$x0 + $dw - 0.31}] $y0 [expr {$x0 + $dw - 0.02}] [expr {$y0 + $pitch_y}]
-    rect metal1 [expr {$x0 + 0.02}] [expr {$top + 0.25}] [expr {$x0 + $dw - 0.02}] [expr {$top + 0.55}]
 }
 
 # an instance of cell with its origin at x y of the edit cell

@@ -46,6 +46,19 @@ proc koumat::check_count {option value least} {
     return $value
 }
 
+# Dummy gates on the tie net (tie) or on the array's gate net (gate). The
+# gate form reaches the outer dummy rows from the next row's gate strip, so
+# it draws one dummy ring only.
+proc koumat::check_dummy_gate {value dummies} {
+    if {$value ni {tie gate}} {
+        error "-dummygate: must be tie or gate, got '$value'"
+    }
+    if {$value eq "gate" && $dummies != 1} {
+        error "-dummygate: gate needs exactly one dummy ring, the array has $dummies"
+    }
+    return [expr {$value eq "gate"}]
+}
+
 # Runs a drawing script in a new cell; on any error the cell is removed.
 proc koumat::drawing {name script} {
     koumat::draw::open_cell $name

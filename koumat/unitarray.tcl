@@ -4,7 +4,7 @@
 
 proc koumat::unitarray {name args} {
     set o [koumat::options unitarray $args \
-        {-device "" -w "" -l "" -pattern "" -rows "" -dummies 1} {-device -w -l}]
+        {-device "" -w "" -l "" -pattern "" -rows "" -dummies 1 -dummygate tie} {-device -w -l}]
 
     # checks
     koumat::check_name $name
@@ -13,6 +13,7 @@ proc koumat::unitarray {name args} {
     set w [koumat::rules::size -w [dict get $o -w] $device]
     set l [koumat::rules::size -l [dict get $o -l] $device]
     set dummies [koumat::check_count -dummies [dict get $o -dummies] 1]
+    set dummy_gate [koumat::check_dummy_gate [dict get $o -dummygate] $dummies]
     set array [koumat::pattern::expand [dict get $o -pattern] [dict get $o -rows]]
     set report [koumat::pattern::verify [koumat::pattern::places $array] 1e-9]
     set groups [dict keys $report]
@@ -30,11 +31,11 @@ proc koumat::unitarray {name args} {
 
     # drawing
     set spec [dict create device $device w $w l $l array $array dummies $dummies \
-        pitch_x $pitch_x buses $buses slots $slots column_straps S]
+        pitch_x $pitch_x buses $buses slots $slots column_straps S dummy_gate $dummy_gate]
     set shape [koumat::drawing $name {koumat::draw::array $spec}]
 
     koumat::register $name [dict merge $shape [dict create kind unitarray device $device \
-        w $w l $l array $array dummies $dummies groups $groups origin {0 0} \
+        w $w l $l array $array dummies $dummies dummy_gate $dummy_gate groups $groups origin {0 0} \
         tie [dict get [koumat::rules::device $device] tie]]]
     return $name
 }

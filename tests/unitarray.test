@@ -119,6 +119,38 @@ test two-dummy-rings {-dummies 2 draws two rings} -body {
     lsort -stride 2 -index 0 $drains
 } -result {{D_A G S} 4 {D_B G S} 4 {VSS VSS VSS} 40}
 
+test dummygate-unknown {-dummygate takes tie or gate only} -body {
+    refused t_dg_word -device nfet_01v8 -w 2 -l 2 -pattern {A B B A} -rows 2 -dummygate nokit
+} -match glob -result {1 0 {-dummygate: must be tie or gate*}}
+
+test dummygate-two-rings {-dummygate gate with two dummy rings is refused} -body {
+    refused t_dg_two -device nfet_01v8 -w 2 -l 2 -pattern {A B B A} -rows 2 -dummies 2 -dummygate gate
+} -match glob -result {1 0 {-dummygate: gate needs exactly one dummy ring*}}
+
+test dummygate-extracts {gated dummies extract with their gates on G, source and drain on VSS} -body {
+    koumat::unitarray t_gated -device nfet_01v8 -w 4 -l 4 -pattern $user_pattern -rows 8 -dummygate gate
+    set drains [extracted t_gated]
+    lsort -stride 2 -index 0 $drains
+} -result {{D_A G S} 32 {D_B G S} 32 {VSS G VSS} 36}
+
+test dummygate-cascode {cascode dummies with -dummygate gate sit on the cascode gate} -body {
+    koumat::cascode t_gated_cas -device nfet_01v8 -match t_gated -w 4 -l 1 -dummygate gate
+    set drains [extracted t_gated_cas]
+    lsort -stride 2 -index 0 $drains
+} -result {{D_A G S_A} 32 {D_B G S_B} 32 {VSS G VSS} 36}
+
+test dummygate-drc {the gated array and its cascodes have no Magic DRC error} -body {
+    set errors 0
+    foreach cell {t_gated t_gated_cas} {
+        load $cell
+        select top cell
+        drc check
+        drc catchup
+        incr errors [drc list count total]
+    }
+    set errors
+} -result 0
+
 test drawn-array-drc {the user's array has no Magic DRC error} -body {
     load t_core
     select top cell

@@ -10,7 +10,7 @@ S {}
 E {}
 T {bias} -880 -520 0 0 0.4 0.4 {}
 T {core and cascodes} -180 -400 0 0 0.4 0.4 {}
-T {dummies} 300 -400 0 0 0.4 0.4 {}
+T {dummy rings, gates on VG and VC} 300 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -860 -720 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -860 -690 0 0 {name=p2 lab=OUTA}
 C {devices/iopin.sym} -860 -660 0 0 {name=p3 lab=OUTB}
@@ -210,7 +210,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 340 -330 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 300 -300 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 -300 0 0 {name=l44 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} 340 -270 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 -300 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -170 0 0 {name=MDU
@@ -228,6 +228,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 340 -200 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 300 -170 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 -170 0 0 {name=l48 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 340 -140 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 -170 0 1 {name=l50 sig_type=std_logic lab=VSS}

@@ -79,8 +79,9 @@ proc interleave {a na b nb} {
 # The bias sits in two rows under the core: the VG replica and the resistors,
 # then the pfet pair in its own ring and the cascode replica.
 koumat::unitarray halver_core -device nfet_01v8 -w $halver_unit_w -l $halver_unit_l \
-    -pattern {A B B A B A A B} -rows 8 -dummies 1
-koumat::cascode halver_cas -device nfet_01v8 -match halver_core -w $halver_cas_w -l $halver_cas_l
+    -pattern {A B B A B A A B} -rows 8 -dummies 1 -dummygate gate
+koumat::cascode halver_cas -device nfet_01v8 -match halver_core -w $halver_cas_w -l $halver_cas_l \
+    -dummygate gate
 
 set core [koumat::facts halver_core]
 set core_w [dict get $core width]
