@@ -4,6 +4,7 @@ halver dc bench
 * ------------------------------------------------------------------------------
 
 .param vdd = 1.8
+.param ibias = 10u
 
 xdut in outa outb ibias vdd vss halver
 
@@ -15,7 +16,7 @@ vss  vss  0  0
 iin    in    0      200u
 voa    outa  0      1.1
 vob    outb  0      1.1
-ibias  vdd   ibias  10u
+ibias  vdd   ibias  {ibias}
 
 * Tolerances are tightened because 0.1 % of a half is only 100 nA.
 .options reltol=1e-7 abstol=1e-15
