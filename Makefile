@@ -7,7 +7,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ROOT    := $(CURDIR)
 KOUMAT  := $(wildcard koumat/*.tcl)
 
-.PHONY: all halver.gds lvs-halver pex-halver signoff test sizes
+.PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second
 all: halver.gds halver.spice signoff
 
 include blocks/halver/netlist.mk
@@ -38,6 +38,14 @@ pex-halver: build/gds/halver.gds build/netlist/halver.spice
 
 signoff: build/gds/halver.gds build/netlist/halver.spice
 	signoff run signoff/halver.toml
+
+# Second methods at tt: swing_err against the rout bench, and the settling
+# model against the settle bench as designed and with its drives weakened.
+second: build/gds/halver.gds build/netlist/halver.spice
+	signoff sim signoff/halver.toml rout --corner tt --out build/second/rout
+	signoff sim signoff/halver.toml dc --corner tt --out build/second/dc
+	tclsh study/second/swing.tcl build/second/rout/spec/rout/tt build/second/dc/spec/dc/tt
+	tclsh study/second/settle.tcl
 
 test:
 	bash tests/stages.sh

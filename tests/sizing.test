@@ -521,6 +521,137 @@ test resistor-1.2 {a chain shorter than 2 um fails} -body {
 } -returnCodes error -match glob -result {resistor of 1000 ohm needs 1.09 um segments*}
 
 # ------------------------------------------------------------------------------
+# Settling model
+# ------------------------------------------------------------------------------
+
+# Two separate nodes of 10 pF on 100 uS (100 ns each). Each gate charge is
+# 0.1 pC, so each node dips 10 mV.
+proc sizing_test::settle_figures {args} {
+    return [dict merge [dict create half_current 100e-6 in_before 0.18 \
+        dvgs_unit 0.03 dvgs_cas 0.03 cgs_unit 3.333333e-12 cgs_cas 3.333333e-12 \
+        g {1e-4 0 0 1e-4} c {10e-12 0 0 10e-12} x {1e-12 1e-12}] $args]
+}
+
+# fourth-order Runge-Kutta of dv/dt = -A v, for a check of the closed form
+proc sizing_test::integrate {model t} {
+    set a [dict get $model a]
+    set v [dict get $model kick]
+    set steps 4000
+    set h [expr {$t / $steps}]
+    for {set i 0} {$i < $steps} {incr i} {
+        set k1 [sizing_test::slope $a $v]
+        set k2 [sizing_test::slope $a [sizing_test::step $v $k1 [expr {$h / 2}]]]
+        set k3 [sizing_test::slope $a [sizing_test::step $v $k2 [expr {$h / 2}]]]
+        set k4 [sizing_test::slope $a [sizing_test::step $v $k3 $h]]
+        set v [lmap vi $v a1 $k1 a2 $k2 a3 $k3 a4 $k4 {
+            expr {$vi + $h / 6.0 * ($a1 + 2 * $a2 + 2 * $a3 + $a4)}
+        }]
+    }
+    return $v
+}
+
+proc sizing_test::slope {a v} {
+    lmap entry [sizing::matrix_apply $a $v] {expr {-$entry}}
+}
+
+proc sizing_test::step {v k h} {
+    lmap vi $v ki $k {expr {$vi + $h * $ki}}
+}
+
+test settle-1.1 {dips, time constants and the lowest IN of a hand case} -body {
+    set model [sizing::settle_model [sizing_test::settle_figures]]
+    concat [lmap value [dict get $model kick] {format %.4g $value}] \
+        [lmap key {slowest fastest in_low} {format %.4g [dict get $model $key]}]
+} -result {-0.01 -0.01 1e-07 1e-07 0.14}
+
+test settle-1.2 {the error at the edge is x times each dip over its time constant} -body {
+    set model [sizing::settle_model [sizing_test::settle_figures]]
+    format %.4g [sizing::settle_error $model 0.0]
+} -result 0.002
+
+test settle-1.3 {the error falls by e over one time constant} -body {
+    set model [sizing::settle_model [sizing_test::settle_figures]]
+    format %.4g [expr {[sizing::settle_error $model 0.0] / [sizing::settle_error $model 100e-9]}]
+} -result 2.718
+
+test settle-1.4 {the band is entered after tau times ln of error over band} -body {
+    set model [sizing::settle_model [sizing_test::settle_figures]]
+    format %.2f [expr {[sizing::settle_time $model 1e-3] * 1e9}]
+} -result 69.31
+
+# A 500 ns node whose term starts at twice the band enters it after
+# 500 ns x ln 2 = 347 ns, while the other node's term is gone after 23 ns.
+test settle-1.5 {a slow VG drive sets the time when VC is fast} -body {
+    set model [sizing::settle_model [sizing_test::settle_figures g {2e-5 0 0 1e-3} x {10e-12 1e-12}]]
+    format %.0f [expr {[sizing::settle_time $model 1e-3] * 1e9}]
+} -result 347
+
+test settle-1.6 {a slow VC drive sets the time when VG is fast} -body {
+    set model [sizing::settle_model [sizing_test::settle_figures g {1e-3 0 0 2e-5} x {1e-12 10e-12}]]
+    format %.0f [expr {[sizing::settle_time $model 1e-3] * 1e9}]
+} -result 347
+
+# The fast VC term starts at +2 % and crosses zero near 24 ns; the slow VG
+# term of -0.2 % then keeps the error out of the band until 347 ns.
+test settle-1.7 {the last exit counts when the error changes sign} -body {
+    set model [sizing::settle_model [sizing_test::settle_figures g {2e-5 0 0 1e-3} x {-10e-12 2e-12}]]
+    list [expr {[sizing::settle_error $model 30e-9] < 0}] \
+        [format %.0f [expr {[sizing::settle_time $model 1e-3] * 1e9}]]
+} -result {1 347}
+
+test settle-1.8 {an error already inside the band gives zero} -body {
+    set model [sizing::settle_model [sizing_test::settle_figures x {1e-15 1e-15}]]
+    sizing::settle_time $model 1e-3
+} -result 0.0
+
+# One 500 ns term that starts at e x 1.001 times the band is 0.1 % over it
+# at 500 ns; at e x 0.999 times it is inside.
+test settle-1.9 {an error just over the band at 500 ns settles after 500 ns, just under before} -body {
+    foreach factor {1.001 0.999} {
+        set model [sizing::settle_model [sizing_test::settle_figures g {2e-5 0 0 1e-3} \
+            x [list [expr {5e-12 * exp(1) * $factor}] 0.0]]]
+        lappend result [expr {[sizing::settle_time $model 1e-3] > 500e-9}]
+    }
+    set result
+} -result {1 0}
+
+test settle-1.10 {coupled nodes follow the closed form, real modes} -body {
+    set model [sizing::settle_model [sizing_test::settle_figures \
+        g {4e-5 -1e-5 -3e-5 2e-5} c {16e-12 -1e-12 -0.5e-12 4.5e-12}]]
+    set closed [sizing::settle_nodes $model 300e-9]
+    set numeric [sizing_test::integrate $model 300e-9]
+    lmap a $closed b $numeric {expr {abs($a - $b) < 1e-7 * 0.01}}
+} -result {1 1}
+
+test settle-1.11 {coupled nodes follow the closed form, ringing modes} -body {
+    set model [sizing::settle_model [sizing_test::settle_figures \
+        g {4e-5 2e-4 -2e-4 4e-5} c {10e-12 0 0 10e-12}]]
+    set closed [sizing::settle_nodes $model 300e-9]
+    set numeric [sizing_test::integrate $model 300e-9]
+    list [expr {[dict get $model q2] < 0}] {*}[lmap a $closed b $numeric {expr {abs($a - $b) < 1e-7 * 0.01}}]
+} -result {1 1 1}
+
+test settle-1.12 {a missing figure fails} -body {
+    sizing::settle_model [dict remove [sizing_test::settle_figures] x]
+} -returnCodes error -result {settling model: no x}
+
+test settle-1.13 {a capacitance matrix of three entries fails} -body {
+    sizing::settle_model [sizing_test::settle_figures c {1e-12 0 1e-12}]
+} -returnCodes error -result {settling model: c has 3 entries, not 4}
+
+test settle-1.14 {a negative drive conductance fails} -body {
+    sizing::settle_model [sizing_test::settle_figures g {-1e-4 0 0 1e-4}]
+} -returnCodes error -result {settling model: g has a diagonal that is not positive}
+
+test settle-1.15 {a garbled transfer capacitance fails} -body {
+    sizing::settle_model [sizing_test::settle_figures x {1e-12 nan}]
+} -returnCodes error -result {settling model: x1 is 'nan'}
+
+test settle-1.16 {bias nodes that do not recover fail} -body {
+    sizing::settle_model [sizing_test::settle_figures g {1e-4 2e-4 2e-4 1e-4}]
+} -returnCodes error -match glob -result {settling model: the bias nodes do not recover*}
+
+# ------------------------------------------------------------------------------
 # Second simulation
 # ------------------------------------------------------------------------------
 

@@ -58,6 +58,11 @@ namespace eval sizing {
     variable segment_max      20.0
     variable probe_lengths    {5.0 15.0}
 
+    # settling
+    variable drive_frequencies {1e3 1e5}
+    variable settle_band      1e-3
+    variable settle_check     500e-9
+
     # monte carlo
     variable mc_samples       100
     variable mc_seed          4127
@@ -696,6 +701,12 @@ proc sizing::resistor_chain {name from to length count} {
     return $lines
 }
 
+proc sizing::dummy_units {} {
+    variable grid_size
+    variable unit_count
+    return [expr {$grid_size * $grid_size - $unit_count}]
+}
+
 proc sizing::geometry {w l} {
     variable diffusion_length
     set area [expr {$w * $diffusion_length}]
@@ -721,13 +732,16 @@ proc sizing::halver_lines {copy sizes} {
     set cas_units "m=[dict get $sizes cas_units]"
     set pair "m=$pfet_pair"
     set half "m=$half_units"
+    set ring "m=[dummy_units]"
 
-    # core and cascodes
+    # core and cascodes, with their dummy rings as capacitors on VG and VC
     set template {
         x@ua  @na   @vg @in  0   $nfet $unit    $half
         x@ub  @nb   @vg @in  0   $nfet $unit    $half
         x@ca  @outa @vc @na  0   $nfet $cascode $half
         x@cb  @outb @vc @nb  0   $nfet $cascode $half
+        x@du  0     @vg 0    0   $nfet $unit    $ring
+        x@dc  0     @vc 0    0   $nfet $cascode $ring
     }
 
     # bias
@@ -1327,6 +1341,342 @@ proc sizing::solve_resistors {corner sizes in_target vds_target} {
 }
 
 # ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# The input step asks every unit and cascode for more Vgs. The gate charge for
+# it is drawn out of VG and VC at once, and the two nodes then recover
+# together: the bias ties them, so a dip of VG also pulls VC down for a while.
+# They are modelled as two nodes with conductance and capacitance matrices G
+# and C (from the AC runs), and each half's current follows dVG/dt and dVC/dt
+# through a transfer capacitance x. The matrix exponential of a 2 by 2 system
+# is written out, so the error at any time costs a few lines.
+proc sizing::settle_model {figures} {
+    set names {half_current in_before dvgs_unit dvgs_cas cgs_unit cgs_cas g c x}
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "settling model: no $name"
+        }
+    }
+    foreach name {half_current in_before dvgs_unit dvgs_cas cgs_unit cgs_cas} {
+        set $name [settle_number $figures $name [expr {$name ne "in_before"}]]
+    }
+    foreach name {g c} {
+        set $name [settle_matrix $figures $name]
+        if {[lindex [set $name] 0] <= 0 || [lindex [set $name] 3] <= 0} {
+            error "settling model: $name has a diagonal that is not positive"
+        }
+    }
+    set x [settle_vector $figures x]
+
+    # A = C^-1 G, and the kick v0 = -C^-1 q
+    set inverse [matrix_inverse $c]
+    set a [matrix_product $inverse $g]
+    lassign [matrix_apply $inverse [list [expr {$cgs_unit * $dvgs_unit}] [expr {$cgs_cas * $dvgs_cas}]]] q0 q1
+    set kick [list [expr {-$q0}] [expr {-$q1}]]
+    lassign $a a11 a12 a21 a22
+    set s [expr {($a11 + $a22) / 2.0}]
+    set q2 [expr {$s * $s - ($a11 * $a22 - $a12 * $a21)}]
+    set slowest [expr {$q2 > 0 ? $s - sqrt($q2) : $s}]
+    if {$slowest <= 0} {
+        error "settling model: the bias nodes do not recover (slowest rate [format %.3g $slowest] 1/s)"
+    }
+    return [dict create half_current $half_current a $a kick $kick x $x s $s q2 $q2 \
+        slowest [expr {1.0 / $slowest}] fastest [expr {1.0 / ($q2 > 0 ? $s + sqrt($q2) : $s)}] \
+        in_low [expr {$in_before - $dvgs_unit + [lindex $kick 0]}]]
+}
+
+proc sizing::settle_number {figures name positive} {
+    set value [dict get $figures $name]
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "settling model: $name is '$value'"
+    }
+    if {$positive && $value <= 0} {
+        error "settling model: $name is $value, must be positive"
+    }
+    return $value
+}
+
+proc sizing::settle_vector {figures name} {
+    set values [dict get $figures $name]
+    if {[llength $values] != 2} {
+        error "settling model: $name has [llength $values] entries, not 2"
+    }
+    set index 0
+    foreach value $values {
+        settle_number [dict create $name$index $value] $name$index 0
+        incr index
+    }
+    return $values
+}
+
+proc sizing::settle_matrix {figures name} {
+    set values [dict get $figures $name]
+    if {[llength $values] != 4} {
+        error "settling model: $name has [llength $values] entries, not 4"
+    }
+    set index 0
+    foreach value $values {
+        settle_number [dict create $name$index $value] $name$index 0
+        incr index
+    }
+    return $values
+}
+
+# 2 by 2 matrices as flat lists {m11 m12 m21 m22}
+proc sizing::matrix_inverse {m} {
+    lassign $m m11 m12 m21 m22
+    set det [expr {$m11 * $m22 - $m12 * $m21}]
+    if {$det == 0} {
+        error "settling model: a singular matrix"
+    }
+    return [list [expr {$m22 / $det}] [expr {-$m12 / $det}] [expr {-$m21 / $det}] [expr {$m11 / $det}]]
+}
+
+proc sizing::matrix_product {m n} {
+    lassign $m m11 m12 m21 m22
+    lassign $n n11 n12 n21 n22
+    return [list [expr {$m11 * $n11 + $m12 * $n21}] [expr {$m11 * $n12 + $m12 * $n22}] \
+        [expr {$m21 * $n11 + $m22 * $n21}] [expr {$m21 * $n12 + $m22 * $n22}]]
+}
+
+proc sizing::matrix_apply {m v} {
+    lassign $m m11 m12 m21 m22
+    lassign $v v1 v2
+    return [list [expr {$m11 * $v1 + $m12 * $v2}] [expr {$m21 * $v1 + $m22 * $v2}]]
+}
+
+# VG and VC away from their final values, t seconds after the edge
+proc sizing::settle_nodes {model t} {
+    dict with model {}
+    if {$q2 > 0} {
+        set root [expr {sqrt($q2)}]
+        set even [expr {cosh($root * $t)}]
+        set odd [expr {$root * $t < 1e-9 ? $t : sinh($root * $t) / $root}]
+    } elseif {$q2 < 0} {
+        set root [expr {sqrt(-$q2)}]
+        set even [expr {cos($root * $t)}]
+        set odd [expr {$root * $t < 1e-9 ? $t : sin($root * $t) / $root}]
+    } else {
+        set even 1.0
+        set odd $t
+    }
+    lassign $a a11 a12 a21 a22
+    set decay [expr {exp(-$s * $t)}]
+    set shifted [list [expr {$a11 - $s}] $a12 $a21 [expr {$a22 - $s}]]
+    lassign [matrix_apply $shifted $kick] k1 k2
+    return [list [expr {$decay * ($even * [lindex $kick 0] - $odd * $k1)}] \
+        [expr {$decay * ($even * [lindex $kick 1] - $odd * $k2)}]]
+}
+
+# signed error of a half, as a fraction of its current, t seconds after the edge
+proc sizing::settle_error {model t} {
+    set slope [matrix_apply [dict get $model a] [settle_nodes $model $t]]
+    lassign [dict get $model x] x1 x2
+    set current [expr {-($x1 * [lindex $slope 0] + $x2 * [lindex $slope 1])}]
+    return [expr {$current / [dict get $model half_current]}]
+}
+
+# The error may change sign, so it can leave the band again after a first
+# entry. The last exit is found on a fine grid out to where the slowest mode
+# has decayed past any reach of the band, then refined by bisection.
+proc sizing::settle_time {model band} {
+    set start [expr {abs([settle_error $model 0.0])}]
+    if {$start <= $band} {
+        set start $band
+    }
+    set horizon [expr {[dict get $model slowest] * (log($start / $band) + 6.0)}]
+    set steps 20000
+    set last -1
+    for {set i $steps} {$i >= 0} {incr i -1} {
+        if {abs([settle_error $model [expr {$horizon * $i / $steps}]]) > $band} {
+            set last $i
+            break
+        }
+    }
+    if {$last < 0} {
+        return 0.0
+    }
+    set low [expr {$horizon * $last / $steps}]
+    set high [expr {$horizon * ($last + 1) / $steps}]
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {abs([settle_error $model $middle]) > $band} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+# Small-signal drive of VG and VC at 200 uA, and the device charges at 100
+# and 200 uA. A unit AC current goes into one bias node at a time.
+proc sizing::settling_deck {corner sizes} {
+    variable nfet
+    variable input_currents
+    variable out_nominal
+    variable drive_frequencies
+    set lines [deck_head "halver settling [dict get $corner name]" \
+        [dict get $corner process] [dict get $corner res] [dict get $corner temp]]
+    lappend lines ".option reltol=1e-7 abstol=1e-15 vntol=1e-9"
+    lappend lines "vdd vdd 0 [dict get $corner vdd]"
+    lappend lines {*}[halver_lines c1 $sizes]
+    lappend lines "ic1_drive_vg 0 c1_vg dc 0 ac 0" "ic1_drive_vc 0 c1_vc dc 0 ac 0"
+    set probes [settling_probes]
+    lappend lines {*}[save_lines $probes]
+    lappend lines .control
+    foreach iin [lsort -real $input_currents] {
+        lappend lines "alter ic1_in $iin" "alter vc1_outa $out_nominal" "alter vc1_outb $out_nominal" op \
+            "echo block [condition_name $iin $out_nominal]" "print all"
+    }
+    foreach node {vg vc} other {vc vg} {
+        lappend lines "alter @ic1_drive_$node\[acmag\] = 1" "alter @ic1_drive_$other\[acmag\] = 0"
+        foreach frequency $drive_frequencies band {low high} {
+            lappend lines "ac lin 1 $frequency $frequency" "echo block drive_${node}_$band"
+            foreach {name vector} {vg v(c1_vg) vc v(c1_vc) ia -i(vc1_outa)} {
+                lappend lines "let ${name}_re = real($vector)" "let ${name}_im = imag($vector)" \
+                    "print ${name}_re ${name}_im"
+            }
+        }
+    }
+    lappend lines .endc .end
+    return "[join $lines \n]\n"
+}
+
+proc sizing::settling_probes {} {
+    variable nfet
+    set probes [halver_probes c1]
+    lappend probes [device xc1_ua $nfet cgs] [device xc1_ca $nfet cgs]
+    return $probes
+}
+
+# Model inputs from one settling run. The gate charge is taken at 200 uA.
+# With a unit current into VG and then into VC, the node voltages form the
+# impedance matrix Z and the output current the row Ia / I. Its inverse Y
+# gives G from the low frequency and C from the high one, and Ia = x' V
+# gives the transfer capacitances.
+proc sizing::settling_figures {blocks} {
+    variable nfet
+    variable input_currents
+    variable out_nominal
+    variable drive_frequencies
+    lassign [lsort -real $input_currents] low high
+    set before [condition_name $low $out_nominal]
+    set after [condition_name $high $out_nominal]
+    foreach block [list $before $after] key {low high} {
+        set vg [value $blocks $block v(c1_vg)]
+        set vc [value $blocks $block v(c1_vc)]
+        set in($key) [value $blocks $block v(c1_in)]
+        set unit($key) [expr {$vg - $in($key)}]
+        set cas($key) [expr {$vc - [value $blocks $block v(c1_na)]}]
+    }
+    set ua_cgs [expr {abs([value $blocks $after [device xc1_ua $nfet cgs]])}]
+    set ca_cgs [expr {abs([value $blocks $after [device xc1_ca $nfet cgs]])}]
+
+    foreach band {low high} frequency $drive_frequencies {
+        set omega [expr {2 * acos(-1) * $frequency}]
+        foreach name {vg vc ia} {
+            foreach node {vg vc} {
+                set run drive_${node}_$band
+                set $name.$node [list [value $blocks $run ${name}_re] [value $blocks $run ${name}_im]]
+            }
+        }
+        set y [complex_inverse [list ${vg.vg} ${vg.vc} ${vc.vg} ${vc.vc}]]
+        if {$band eq "low"} {
+            set g [lmap entry $y {lindex $entry 0}]
+        } else {
+            set c [lmap entry $y {expr {[lindex $entry 1] / $omega}}]
+            set admittance [complex_row ${ia.vg} ${ia.vc} $y]
+            set x [lmap entry $admittance {expr {[lindex $entry 1] / $omega}}]
+        }
+    }
+    return [dict create half_current [expr {$high / 2.0}] in_before $in(low) \
+        dvgs_unit [expr {$unit(high) - $unit(low)}] dvgs_cas [expr {$cas(high) - $cas(low)}] \
+        cgs_unit [expr {2.0 * $ua_cgs}] cgs_cas [expr {2.0 * $ca_cgs}] g $g c $c x $x]
+}
+
+# complex 2 by 2 inverse, entries as {re im}
+proc sizing::complex_inverse {m} {
+    lassign $m m11 m12 m21 m22
+    set det [complex_sub [complex_mul $m11 $m22] [complex_mul $m12 $m21]]
+    if {[lindex $det 0] == 0 && [lindex $det 1] == 0} {
+        error "settling: the two drive runs do not separate VG from VC"
+    }
+    set minus {-1.0 0.0}
+    return [list [complex_div $m22 $det] [complex_div [complex_mul $minus $m12] $det] \
+        [complex_div [complex_mul $minus $m21] $det] [complex_div $m11 $det]]
+}
+
+# row vector times a complex 2 by 2 matrix
+proc sizing::complex_row {r1 r2 m} {
+    lassign $m m11 m12 m21 m22
+    return [list [complex_add [complex_mul $r1 $m11] [complex_mul $r2 $m21]] \
+        [complex_add [complex_mul $r1 $m12] [complex_mul $r2 $m22]]]
+}
+
+proc sizing::complex_mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc sizing::complex_add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc sizing::complex_sub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc sizing::complex_div {a b} {
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    return [complex_mul $a [list [expr {$br / $norm}] [expr {-$bi / $norm}]]]
+}
+
+# Runs the settling deck at every corner; returns corner name to figures.
+proc sizing::settling_sweep {corners sizes} {
+    set jobs [dict create]
+    foreach corner $corners {
+        dict set jobs "settling_[dict get $corner name]" [settling_deck $corner $sizes]
+    }
+    set outputs [run_batch $jobs]
+    set result [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set result $name [settling_figures [dict get $outputs settling_$name]]
+    }
+    return $result
+}
+
+proc sizing::settling_report {corners sizes} {
+    variable settle_band
+    variable settle_check
+    set rows {}
+    set sweep [settling_sweep $corners $sizes]
+    dict for {name figures} $sweep {
+        set model [settle_model $figures]
+        lassign [dict get $figures g] g11 - - g22
+        lassign [dict get $figures c] c11 - - c22
+        lassign [dict get $figures x] x1 x2
+        lassign [dict get $model kick] kick1 kick2
+        lappend rows [list $name \
+            [format %.1f [expr {$g11 * 1e6}]] [format %.2f [expr {$c11 * 1e12}]] [format %.0f [expr {$x1 * 1e15}]] \
+            [format %.1f [expr {$g22 * 1e6}]] [format %.2f [expr {$c22 * 1e12}]] [format %.0f [expr {$x2 * 1e15}]] \
+            [format %.0f [expr {[dict get $model slowest] * 1e9}]] [format %.0f [expr {[dict get $model fastest] * 1e9}]] \
+            [millivolts $kick1] [millivolts $kick2] [volts [dict get $model in_low]] \
+            [format %.4f [expr {100.0 * [settle_error $model $settle_check]}]] \
+            [format %.0f [expr {1e9 * [settle_time $model $settle_band]}]]]
+    }
+    table [format "Settling after the 100 to 200 uA step: drive conductance, capacitance and transfer capacitance to Ia of VG and VC at 200 uA, the time constants of the two together, the dip that the gate charge leaves on each, the lowest IN, and each half's error at %.0f ns and time into the %.1f %% band" \
+        [expr {$settle_check * 1e9}] [expr {$settle_band * 100}]] \
+        {corner "g VG (uS)" "C VG (pF)" "x VG (fF)" "g VC (uS)" "C VC (pF)" "x VC (fF)" \
+         "slow (ns)" "fast (ns)" "VG dip (mV)" "VC dip (mV)" "IN low (V)" "error (%)" "settle (ns)"} $rows
+    return $sweep
+}
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
@@ -1725,6 +2075,8 @@ proc sizing::main {} {
     table [format "Sizes (IN %.2f V, NA - IN %.2f V at tt and 200 uA, block about %.0f um2)" \
         $in_target $vds_target [block_area [dict get $sizes unit_w] [dict get $sizes unit_l] \
         [dict get $sizes cas_w]]] {variable value} $rows
+
+    settling_report $corners $sizes
 
     set worst_sigma [tcl::mathfunc::max {*}[dict values $corner_sigma]]
     if {$worst_sigma > $sigma_target} {
