@@ -25,15 +25,16 @@ yet says so, and its row stays on ``signoff/pending``.
      - VC from a replica cascode on a replica of NA. The sizing script stops when the cascode
        Vds at 0.7 V is below Vdsat + 50 mV at either input current or resistor extreme.
      - tcltest ``sizing.test`` (headroom cases just inside and outside the margin); dc bench
-       prints V(NA) and the least cascode Vds (``cas_vds_min_v``) at every corner.
+       prints V(NA) and the least cascode Vds (``cas_vds_min_v``) at every corner; rows
+       rout_dc and rout_ac at 0.70 to 0.72 V at both input currents.
    * - R2
      - The bench Rout is twice the half resistance that sets the swing error.
      - high
      - Rout stated in bench terms (2R), target 40 MOhm.
-     - tcltest ``sizing.test`` (Rout reported as 2R). The sizing script's expected swing_err,
-       1.6 V / (Rout x 100 uA) with its swing Rout, lies within 5 % of the dc bench on the
-       extracted layout at every corner. The comparison with the rout bench waits for that
-       bench.
+     - tcltest ``sizing.test`` (Rout reported as 2R). ``make second`` runs
+       ``study/second/swing.tcl``, which predicts swing_err from the rout bench's DC slopes
+       as 1.6 V / (Rout x 100 uA) and compares it with the dc bench at tt (``swing.test``
+       holds its cases).
    * - R3
      - The trim step window was too narrow for a 0.9 % span in seven steps.
      - high
@@ -43,14 +44,20 @@ yet says so, and its row stays on ``signoff/pending``.
      - The settling model used the wrong capacitance and an ideal sink could pull IN below
        ground.
      - medium
-     - Model on C(IN) and C(NA), row settle_in_min.
-     - Not built yet (settle bench).
+     - Row settle_in_min. The dummy rings hold VG and VC (section 3), and the sizing script
+       models VG and VC as two coupled nodes whose recovery reaches each half through a
+       transfer capacitance.
+     - settle bench at the five corners (rows settle and settle_in_min); ``sizing.test``
+       (settle cases); ``make second`` runs ``study/second/settle.tcl``, which compares the
+       model with the settle bench at tt as designed and with both drives at 0.1 times
+       their conductance.
    * - R5
      - The CI time budget did not close with 200 long Monte Carlo runs.
      - high
      - A separate one-point mc bench, the swing pairs as one nested .dc sweep, model files
-       included directly, stage times printed.
-     - ``benches/halver/mc.sp`` and ``dc.sp``; ``tests/stages.sh`` prints each stage's time.
+       included directly, stage times printed, KLU for the settle transient.
+     - ``benches/halver/mc.sp`` and ``dc.sp``; ``tests/stages.sh`` prints each stage's time;
+       the timed two-core run in the README.
    * - R6
      - Area and settling were budgeted at a smaller unit than the mismatch target needed.
      - medium
@@ -59,13 +66,20 @@ yet says so, and its row stays on ``signoff/pending``.
    * - R7
      - The DC-slope Rout sampled outside the output range and could not resolve large values.
      - medium
-     - One-sided 20 mV differences inside the range, a resolution guard.
-     - Not built yet (rout bench and its 10 MOhm fixture).
+     - One-sided 20 mV differences inside the range, reltol 1e-9, and a resolution guard in
+       ``benches/halver/rout.tcl`` that makes a difference current below
+       100 x (reltol x I + abstol) an error.
+     - tcltest ``rout.test`` (guard just below, at and above the limit);
+       ``rout_fixture.test`` runs the rout bench on ideal 10 MOhm fixtures, where both methods
+       agree within 0.5 %, and on a 1e15 ohm fixture, which the guard refuses.
    * - R8
      - The settling figure was undefined for a normal waveform and passed a drift.
      - medium
-     - Last sample outside the band, the stop time when the last sample is outside.
-     - Not built yet (settle bench and its extractor tests).
+     - Last sample outside the band minus the 50 % point of the edge, the stop time when the
+       last sample is outside, in ``benches/halver/settle.tcl``.
+     - tcltest ``settle.test`` on synthetic waveforms (monotone entry, ringing, exit without
+       return, never entering, entry at 999 and 1001 ns, either half slower, missing and
+       garbled files).
    * - R9
      - Primitive argument checks accepted patterns that the drawing cannot honour.
      - medium
@@ -77,7 +91,7 @@ yet says so, and its row stays on ``signoff/pending``.
      - The VC feeder and the IBIAS pin had less room than stated.
      - medium
      - Row ibias_room, feeder room checked in the sizing script.
-     - dc bench (``ibias_room_v``) at every corner.
+     - dc bench (``ibias_room_v``) at every corner, and at IBIAS 9 and 11 uA (section 4).
    * - R11
      - The square-root slope estimate was too noisy at 40 samples.
      - low
@@ -131,5 +145,65 @@ The chosen pair keeps 1 mV of the R1 margin at its worst case (ff_hot, high resi
 the rout rows there. The 40-seed figure of the mc row at ff_cold is 0.269 %, 8 % above the
 script's expected 0.248 %, inside the 11 % standard error of a 40-sample sigma.
 
+
+Dummy rings on VG and VC
+------------------------
+
+The plan ties every dummy's gate, source and drain to VSS. In this layout the core's dummy
+ring has its gates on VG and the cascode's dummy ring has its gates on VC, with source and
+drain still on VSS (``koumat::unitarray`` and ``koumat::cascode`` with ``-dummygate gate``).
+The 36 core dummies add about 12 pF from VG to VSS and the 36 cascode dummies about 2.7 pF
+from VC to VSS, in no extra area. Without them the input step drew the gate charge of the core
+(about 12 pF) out of a VG node of about 4 pF, and on the schematic IN fell to 0.060 V at ff_hot
+while the outputs took 300 to 360 ns to settle, because VC recovers through the 35 kOhm
+resistor under its replica. With them, the rc-extracted layout settles within 127 ns at the
+worst corner and IN stays above 0.11 V. The dummies keep their lithographic role, since only
+the gate net changes, and LVS now counts them as devices on both sides.
+
 The figures above come from ``tclsh blocks/halver/sizing.tcl`` and from
 ``signoff run signoff/halver.toml`` on the rc-extracted layout.
+
+4 Bias current and first crossings
+==================================
+
+Each row of the rout, settle and dc benches was run once more on the rc-extracted layout with
+IBIAS at 9, 10 and 11 uA, at the five corners and at four crossings: ff at 125 C with high
+resistors at 1.62 V and at 1.98 V, and ss with low resistors at -40 C and at 125 C, both at
+1.62 V. The runs used ``signoff sim`` with ``--at ibias=9u,10u,11u`` on a configuration that
+added those corners; that configuration is not kept. The table below gives the worst case of
+each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Row
+     - Five corners, IBIAS 9 to 11 uA
+     - Crossings, IBIAS 9 to 11 uA
+     - Limit
+   * - rout_dc
+     - 9.33 MOhm (ss_hot, 11 uA)
+     - 3.58 MOhm (ff, 125 C, 1.98 V, high resistors, 11 uA)
+     - at least 5 MOhm
+   * - rout_agree
+     - 1.16 % (ss_hot, 11 uA)
+     - 1.52 % (ff, 125 C, 1.62 V, high resistors, 11 uA)
+     - at most 5 %
+   * - settle
+     - 163 ns (ff_hot, 9 uA)
+     - 192 ns (ss, 125 C, low resistors, 9 uA)
+     - at most 1000 ns
+   * - settle_in_min
+     - 0.095 V (ff_cold, 9 uA)
+     - 0.085 V (ss, -40 C, low resistors, 9 uA)
+     - at least 0.05 V
+   * - swing_err
+     - 0.086 % (ff_hot, 9 uA)
+     - 0.127 % (ss, 125 C, low resistors, 9 uA)
+     - at most 0.1 %
+
+The settling rows hold everywhere with margin. The rout and swing rows miss at two crossings
+with IBIAS 10 % off, which are the cases of design review finding L1: the unit Vds and the IN
+level are IR drops of IBIAS over poly resistors, so they move with the resistor corner and with
+IBIAS. The second bias (architecture section 2.4) is the fix, and until it is built the
+crossing grid stays on ``signoff/pending``.
