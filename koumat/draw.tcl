@@ -107,11 +107,11 @@ proc koumat::draw::array {spec} {
 
     # units
     set ties {}
-    set first_active [expr {$edge + $K * $pitch_x + $offset}]
-    set last_active [expr {$edge + ($columns - $K - 1) * $pitch_x + $offset + $diff_width}]
+    set strip_x0 [expr {$edge + $K * $pitch_x + $offset}]
+    set strip_x1 [expr {$edge + ($columns - $K - 1) * $pitch_x + $offset + $diff_width}]
     if {$dummy_gate} {
-        set first_active [expr {$edge + $offset}]
-        set last_active [expr {$edge + ($columns - 1) * $pitch_x + $offset + $diff_width}]
+        set strip_x0 [expr {$edge + $offset}]
+        set strip_x1 [expr {$edge + ($columns - 1) * $pitch_x + $offset + $diff_width}]
     }
     for {set r 0} {$r < $rows} {incr r} {
         set y0 [expr {$r * $pitch_y}]
@@ -132,7 +132,7 @@ proc koumat::draw::array {spec} {
         }
 
         if {$dummy_gate && $r == $rows - 1} {
-            gate_strip $y0 $first_active $last_active $cell_width
+            gate_strip $y0 $strip_x0 $strip_x1 $cell_width
         }
         if {!$active_row} {
             # dummy row bar, out to both cell edges
@@ -146,7 +146,7 @@ proc koumat::draw::array {spec} {
             continue
         }
 
-        gate_strip $y0 $first_active $last_active $cell_width
+        gate_strip $y0 $strip_x0 $strip_x1 $cell_width
 
         # row buses in metal 2
         set bus_x0 [expr {$edge + ($K - 1) * $pitch_x}]
