@@ -1362,12 +1362,12 @@ proc sizing::settle_model {figures} {
         set $name [settle_number $figures $name [expr {$name ne "in_before"}]]
     }
     foreach name {g c} {
-        set $name [settle_matrix $figures $name]
+        set $name [settle_list $figures $name 4]
         if {[lindex [set $name] 0] <= 0 || [lindex [set $name] 3] <= 0} {
             error "settling model: $name has a diagonal that is not positive"
         }
     }
-    set x [settle_vector $figures x]
+    set x [settle_list $figures x 2]
 
     # A = C^-1 G, and the kick v0 = -C^-1 q
     set inverse [matrix_inverse $c]
@@ -1397,23 +1397,11 @@ proc sizing::settle_number {figures name positive} {
     return $value
 }
 
-proc sizing::settle_vector {figures name} {
+# a vector (2) or a flat 2 by 2 matrix (4) of numbers
+proc sizing::settle_list {figures name count} {
     set values [dict get $figures $name]
-    if {[llength $values] != 2} {
-        error "settling model: $name has [llength $values] entries, not 2"
-    }
-    set index 0
-    foreach value $values {
-        settle_number [dict create $name$index $value] $name$index 0
-        incr index
-    }
-    return $values
-}
-
-proc sizing::settle_matrix {figures name} {
-    set values [dict get $figures $name]
-    if {[llength $values] != 4} {
-        error "settling model: $name has [llength $values] entries, not 4"
+    if {[llength $values] != $count} {
+        error "settling model: $name has [llength $values] entries, not $count"
     }
     set index 0
     foreach value $values {

@@ -85,17 +85,9 @@ proc swing::prediction {rout_a rout_b low high current} {
 
 # measured swing error from the dc bench log
 proc swing::measured {path} {
-    if {![file isfile $path]} {
-        error "$path not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set found {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
+    foreach pair [figures::lines $path] {
+        lassign $pair number line
         if {![string match swing_err_pct* $line]} {
             continue
         }
