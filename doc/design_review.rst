@@ -160,6 +160,15 @@ resistor under its replica. With them, the rc-extracted layout settles within 12
 worst corner and IN stays above 0.11 V. The dummies keep their lithographic role, since only
 the gate net changes, and LVS now counts them as devices on both sides.
 
+Settle bench run time
+---------------------
+
+The plan budgets 6 s of simulation for each bench run. The settle bench's 3.1 us transient on
+the rc-extracted netlist (about 7,600 resistors of wiring) took 67 s at ff_cold with ngspice's
+KLU solver, and had not finished after 6 minutes with the default Sparse solver, so the deck
+sets ``klu``. The five corners add about 6 core minutes to a sign-off run, which the two-core
+time in the README includes.
+
 The figures above come from ``tclsh blocks/halver/sizing.tcl`` and from
 ``signoff run signoff/halver.toml`` on the rc-extracted layout.
 

@@ -50,8 +50,8 @@ The primitives are listed below.
 
 | Command | Cell drawn |
 |---|---|
-| `koumat::unitarray NAME -device D -w W -l L -pattern P [-rows R] [-dummies K]` | Units grouped by letter, K rings of dummy units, a body tap between columns |
-| `koumat::cascode NAME -device D -match CORE [-w W] [-l L]` | Cascode array on the grid and pattern of CORE, placed above it |
+| `koumat::unitarray NAME -device D -w W -l L -pattern P [-rows R] [-dummies K] [-dummygate tie\|gate]` | Units grouped by letter, K rings of dummy units, a body tap between columns |
+| `koumat::cascode NAME -device D -match CORE [-w W] [-l L] [-dummygate tie\|gate]` | Cascode array on the grid and pattern of CORE, placed above it |
 | `koumat::guardring NAME -type p\|n -net NET [-space S] [-cells LIST]` | The cells drawn since the last ring, inside a closed tap ring |
 
 A flat pattern is the first row. Its length is the column count, and it repeats over `-rows`
@@ -64,13 +64,15 @@ In a unit array, units share the gate (label `G`) and the source (`S`, on metal 
 each column), and the drains of group X join on `D_X`. In a cascode array the sources of group
 X are `S_X`, on straps that continue the core's `D_X` straps, and the drains are `D_X`. Dummy
 units have gate, source and drain on the tie net (`VSS` for nfet, `VDD` for pfet), which the
-guard ring reaches on metal 1. Supported devices are `nfet_01v8` and `pfet_01v8`.
+guard ring reaches on metal 1. With `-dummygate gate` the dummy gates join `G` instead, so the
+dummy ring becomes a capacitor from the gate net to the tie net in no extra area; this form
+draws one dummy ring only. Supported devices are `nfet_01v8` and `pfet_01v8`.
 
 ## 4 Blocks
 
 | Block | Sources | Status |
 |---|---|---|
-| halver | blocks/halver: sizing script, layout script, xschem schematic; benches/halver | Core, cascodes and a first tracking bias; see `signoff/pending` |
+| halver | blocks/halver: sizing script, layout script, xschem schematic; benches/halver | Core, cascodes and the first bias; trim not built yet, see `signoff/pending` |
 | fuseread | not built yet | |
 
 The halver's sizes come from `blocks/halver/sizing.tcl`, which writes `blocks/halver/sizes.tcl`
@@ -79,17 +81,48 @@ as many as `SIZING_JOBS` gives. Its last run chose 9/4.5 um units, 6/1.5 um casc
 level of 0.15 V at tt. `doc/design_review.rst` says why the plan's 6/6 unit and 0.20 V IN
 level were left.
 
+The core's dummy ring carries its gates on VG and the cascode's on VC, which holds both bias
+nodes through the input step. `doc/design_review.rst` gives the reasons and the runs. In the
+last sizing run the bias drew at most 23.5 uA from VDD, IBIAS included (ff_hot), and left
+0.42 V between VDD and VC for the feeder (ss_cold).
+
 The table below gives the worst corner of each halver row that is signed off so far, from
 `signoff run signoff/halver.toml` on the rc-extracted layout at the five corners of
-`signoff/halver.limits.toml`.
+`signoff/halver.limits.toml`. The rout bench takes the least over both halves, the three output
+ranges and input currents of 100 and 200 uA.
 
 | Row | Worst figure | Corner | Limit |
 |---|---|---|---|
 | ratio_err | 7e-6 % | ff_hot | at most 0.1 % |
 | swing_err | 0.065 % | ff_hot | at most 0.1 % |
+| rout_dc | 14.8 MOhm | ss_hot | at least 5 MOhm |
+| rout_ac | 14.9 MOhm | ss_hot | at least 5 MOhm |
+| rout_agree | 0.43 % | ss_hot | at most 5 % |
+| settle | 127 ns | ff_hot | at most 1000 ns |
+| settle_in_min | 0.113 V | ff_cold | at least 0.05 V |
 | ibias_room | 0.73 V | ss_cold | at least 0.3 V |
 | mc_sigma (40 seeds) | 0.269 % | ff_cold | at most 0.3 % |
 | area | 17,187 um2 | | at most 20,000 um2 |
 
-A whole `make test` took 3 min 42 s on two cores (`taskset -c 0,1 make test` in a fresh clone,
-with an empty HOME), of which the sign-off run took 216 s.
+With IBIAS 10 % off, or at the crossings of process, resistor corner, temperature and supply,
+rout_dc and swing_err miss at two crossings; the figures are in section 4 of
+`doc/design_review.rst` and the crossing grid stays on `signoff/pending`.
+
+`make second` compares the figures that signoff does not re-simulate with a second method at
+tt. The results of its last run are given below.
+
+| Comparison | Model or prediction | Bench |
+|---|---|---|
+| swing_err from the rout bench's Rout, 1.6 V / (Rout x 100 uA) | 0.047 % | 0.044 % |
+| settle, as designed (schematic netlist) | 31 ns | 40 ns |
+| error of Ia at 500 ns, as designed | 0.023 % | 0.026 % |
+| error of Ia at 500 ns, VG and VC drives at 0.1 times | 0.0022 % | 0.0025 % |
+
+The weakened drives are series resistors between the bias and the core and cascode gates in a
+copy of the schematic netlist. They slow the recovery of VG and VC tenfold but also shrink the
+current it costs, so that case stays inside the band after the first 18 ns of the edge, which
+the model leaves out.
+
+A whole `.ci/run` took 11 min 38 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
+of the commit that added the design review coverage, with an empty HOME), of which the
+sign-off run took 678 s.
