@@ -178,9 +178,9 @@ The figures above come from ``tclsh blocks/halver/sizing.tcl`` and from
 Each row of the rout, settle and dc benches was run once more on the rc-extracted layout with
 IBIAS at 9, 10 and 11 uA, at the five corners and at four crossings: ff at 125 C with high
 resistors at 1.62 V and at 1.98 V, and ss with low resistors at -40 C and at 125 C, both at
-1.62 V. The runs used ``signoff sim`` with ``--at ibias=9u,10u,11u`` on a configuration that
-added those corners; that configuration is not kept. The table below gives the worst case of
-each row.
+1.62 V. The five corners ran as ``signoff sim signoff/halver.toml BENCH --at ibias=9u,11u``
+and the crossings as ``signoff sim study/crossings/halver.toml BENCH --at ibias=9u,10u,11u``,
+for the benches dc, rout and settle. The table below gives the worst case of each row.
 
 .. list-table::
    :header-rows: 1
