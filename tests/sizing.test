@@ -16,18 +16,6 @@ proc sizing_test::case {corner res iin cas_vds cas_vdsat} {
         cas_vds $cas_vds cas_vdsat $cas_vdsat]
 }
 
-proc sizing_test::sizes_file {} {
-    variable root
-    set child [interp create]
-    $child eval [list source [file join $root blocks halver sizes.tcl]]
-    set sizes [dict create]
-    foreach name $sizing::size_names {
-        dict set sizes $name [$child eval [list set halver_$name]]
-    }
-    interp delete $child
-    return $sizes
-}
-
 proc sizing_test::fake_ngspice {name body} {
     variable scratch
     set folder [file join $scratch fake]
@@ -51,6 +39,7 @@ proc sizing_test::with_ngspice {command body} {
         }
     }
 }
+
 
 # ------------------------------------------------------------------------------
 # Headroom
@@ -520,6 +509,22 @@ test resistor-1.2 {a chain shorter than 2 um fails} -body {
     sizing::segments 1000.0 0.0 913.7
 } -returnCodes error -match glob -result {resistor of 1000 ohm needs 1.09 um segments*}
 
+test sizes-1.1 {sizes written by the script read back unchanged} -body {
+    set sizes [sizing::read_sizes [file join $sizing_test::root blocks halver sizes.tcl]]
+    set path [file join $sizing_test::scratch sizes_round.tcl]
+    file mkdir $sizing_test::scratch
+    sizing::write_sizes $path $sizes
+    expr {[sizing::read_sizes $path] eq $sizes}
+} -result 1
+
+test sizes-1.2 {a sizes file without one of the sizes fails} -body {
+    file mkdir $sizing_test::scratch
+    set path [file join $sizing_test::scratch sizes_short.tcl]
+    set text [sizing::read_text [file join $sizing_test::root blocks halver sizes.tcl]]
+    sizing::write_text $path [regsub -line {^set halver_rs_l .*$} $text ""]
+    sizing::read_sizes $path
+} -returnCodes error -result {can't read "halver_rs_l": no such variable}
+
 # ------------------------------------------------------------------------------
 # Settling model
 # ------------------------------------------------------------------------------
@@ -657,7 +662,7 @@ test settle-1.16 {bias nodes that do not recover fail} -body {
 
 # Halving the unit current moves its Vgs by about 6 %, so the tolerance is 2 %.
 test operating-1.1 {unit Vgs at tt and 200 uA agrees with a plain core netlist} -body {
-    set sizes [sizing_test::sizes_file]
+    set sizes [sizing::read_sizes [file join $sizing_test::root blocks halver sizes.tcl]]
     set corners [sizing::read_corners [file join $sizing_test::root signoff halver.limits.toml]]
     set tt [sizing::find_corner $corners tt]
     set case [lindex [sizing::operating_point $tt typical $sizes {{200e-6 1.1}}] 0]

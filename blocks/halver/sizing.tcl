@@ -1501,7 +1501,6 @@ proc sizing::settle_time {model band} {
 # Small-signal drive of VG and VC at 200 uA, and the device charges at 100
 # and 200 uA. A unit AC current goes into one bias node at a time.
 proc sizing::settling_deck {corner sizes} {
-    variable nfet
     variable input_currents
     variable out_nominal
     variable drive_frequencies
@@ -1725,6 +1724,22 @@ proc sizing::size_text {name value} {
     set text [format %.2f $value]
     regsub {0$} $text {} text
     return $text
+}
+
+# Sizes from a written sizes.tcl, read in an interpreter of its own
+proc sizing::read_sizes {path} {
+    variable size_names
+    set child [interp create]
+    try {
+        $child eval [list source $path]
+        set sizes [dict create]
+        foreach name $size_names {
+            dict set sizes $name [$child eval [list set halver_$name]]
+        }
+    } finally {
+        interp delete $child
+    }
+    return $sizes
 }
 
 proc sizing::write_sizes {path sizes} {

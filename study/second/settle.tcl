@@ -124,13 +124,7 @@ proc second::main {} {
     variable scale
     set corners [sizing::read_corners [file join $root signoff halver.limits.toml]]
     set tt [sizing::find_corner $corners tt]
-    set child [interp create]
-    $child eval [list source [file join $root blocks halver sizes.tcl]]
-    set sizes [dict create]
-    foreach name $sizing::size_names {
-        dict set sizes $name [$child eval [list set halver_$name]]
-    }
-    interp delete $child
+    set sizes [sizing::read_sizes [file join $root blocks halver sizes.tcl]]
     set figures [dict get [sizing::settling_sweep [list $tt] $sizes] tt]
 
     set rows {}
