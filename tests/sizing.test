@@ -657,6 +657,148 @@ test settle-1.16 {bias nodes that do not recover fail} -body {
 } -returnCodes error -match glob -result {settling model: the bias nodes do not recover*}
 
 # ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+proc sizing_test::trim_case {step ratio} {
+    return [dict create corner tt res typical iin 200e-6 trim_step $step trim_ratio $ratio]
+}
+
+proc sizing_test::trim_sizes {} {
+    return [dict create unit_w 9.0 unit_l 4.5 trim_w 2.5 trim_l 5.75 switch_w 0.42 switch_l 0.15]
+}
+
+# One parsed block at 200 uA and 1.1 V, from probe and value pairs
+proc sizing_test::trim_block {pairs} {
+    set text "block [sizing::condition_name 200e-6 1.1]\n"
+    foreach {probe value} $pairs {
+        append text "$probe = $value\n"
+    }
+    return [sizing::parse_output $text]
+}
+
+# The cell probe is on all eight cells of side A.
+proc sizing_test::divided_pairs {cell_id} {
+    lassign [sizing::trim_probes c1 [sizing_test::trim_sizes]] id gm tail
+    return [list $id $cell_id $gm 1.6e-5 $tail 0.3 \
+        [sizing::device xc1_ua $sizing::nfet id] 9.6e-5 i(vc1_outb) -1.0e-4]
+}
+
+proc sizing_test::fields {line} {
+    set parameters [lrange $line 6 end]
+    return [list {*}[lrange $line 0 3] [lsearch -inline $parameters w=*] \
+        [lsearch -inline $parameters l=*] [lsearch -inline $parameters m=*]]
+}
+
+test trim-1.1 {the step is 2 x cell over Ib in percent} -body {
+    format %.4f [sizing::trim_step 81e-9 90e-6]
+} -result 0.1800
+
+test trim-2.1 {least and greatest step are found with the extremes at either end} -body {
+    set cases [list [sizing_test::trim_case 0.14 32.0] [sizing_test::trim_case 0.16 32.0] \
+        [sizing_test::trim_case 0.19 32.0]]
+    lmap spread [list [sizing::trim_spread $cases] [sizing::trim_spread [lreverse $cases]]] {
+        lmap key {low high centre} {format %.4f [dict get $spread $key]}
+    }
+} -result {{0.1400 0.1900 0.1631} {0.1400 0.1900 0.1631}}
+
+test trim-2.2 {drift is the greatest over the least unit/cell ratio less one, in either order} -body {
+    set cases [list [sizing_test::trim_case 0.16 34.5] [sizing_test::trim_case 0.16 32.0] \
+        [sizing_test::trim_case 0.16 30.0]]
+    list [format %.4f [dict get [sizing::trim_spread $cases] drift]] \
+        [format %.4f [dict get [sizing::trim_spread [lreverse $cases]] drift]]
+} -result {0.1500 0.1500}
+
+test trim-2.3 {an empty case list fails} -body {
+    sizing::trim_spread {}
+} -returnCodes error -result {trim: no cases}
+
+test trim-3.1 {steps just inside and just outside the window} -body {
+    lmap range {{0.1291 0.18} {0.1289 0.18} {0.15 0.1999} {0.15 0.2001}} {
+        sizing::trim_inside [dict create low [lindex $range 0] high [lindex $range 1]]
+    }
+} -result {1 0 1 0}
+
+test trim-4.1 {the centre nearest the target wins with it first or last} -body {
+    set first [dict create 5.75 {centre 0.161} 5.0 {centre 0.19} 6.5 {centre 0.135}]
+    set last [dict create 5.0 {centre 0.19} 6.5 {centre 0.135} 5.75 {centre 0.161}]
+    list [sizing::trim_nearest $first] [sizing::trim_nearest $last]
+} -result {5.75 5.75}
+
+# The target times 1.18 is nearer on a log scale than the target over 1.2,
+# though farther in percent.
+test trim-4.2 {nearness is taken on a log scale} -body {
+    set spreads [dict create 5.0 [dict create centre [expr {0.1606 * 1.18}]] \
+        6.5 [dict create centre [expr {0.1606 / 1.2}]]]
+    set reversed [dict create 6.5 [dict get $spreads 6.5] 5.0 [dict get $spreads 5.0]]
+    list [sizing::trim_nearest $spreads] [sizing::trim_nearest $reversed]
+} -result {5.0 5.0}
+
+test trim-4.3 {no candidate length fails} -body {
+    sizing::trim_nearest {}
+} -returnCodes error -result {trim: no candidate length}
+
+# The root of 15 over 2.5 x 1.5 um2 is 2, so the sigma is 2 x 20 x 5 mV um.
+test trim-5.1 {sigma of the code 7 to 8 step against a hand number} -body {
+    format %.2f [sizing::trim_step_sigma 20.0 5e-3 2.5 1.5]
+} -result 20.00
+
+test trim-6.1 {cell, ratio and step from the divided-form probes} -body {
+    set blocks [sizing_test::trim_block [sizing_test::divided_pairs 6.4e-7]]
+    set results [sizing::trim_results $blocks [sizing::condition_name 200e-6 1.1] c1]
+    list [dict keys $results] [format %.3g [dict get $results trim_cell]] \
+        [format %.1f [dict get $results trim_gm_id]] [format %.2f [dict get $results trim_ratio]] \
+        [format %.4f [dict get $results trim_step]]
+} -result {{trim_cell trim_gm_id trim_ratio trim_step} 8e-08 25.0 37.50 0.1600}
+
+test trim-6.2 {a block without trim probes gives no trim figures} -body {
+    set blocks [sizing_test::trim_block [list \
+        [sizing::device xc1_ua $sizing::nfet id] 9.6e-5 i(vc1_outb) -1.0e-4]]
+    sizing::trim_results $blocks [sizing::condition_name 200e-6 1.1] c1
+} -result {}
+
+test trim-6.3 {a zero or negative cell current fails} -body {
+    set result {}
+    foreach current {0.0 -6.4e-7} {
+        set blocks [sizing_test::trim_block [sizing_test::divided_pairs $current]]
+        lappend result [catch {sizing::trim_results $blocks [sizing::condition_name 200e-6 1.1] c1} message] \
+            [string match "trim: copy c1 in block op_200u_1100m has a cell current of *" $message]
+    }
+    set result
+} -result {1 1 1 1}
+
+test trim-6.4 {only a trimmed copy saves the cell probes} -body {
+    set probes [sizing::halver_probes c1 [sizing_test::trim_sizes]]
+    list [lrange $probes 0 2] [expr {[lrange $probes 3 end] eq [sizing::halver_probes c1]}]
+} -result {{{@m.xc1_tca.msky130_fd_pr__nfet_01v8[id]} {@m.xc1_tca.msky130_fd_pr__nfet_01v8[gm]} v(c1_tt)} 1}
+
+test trim-7.1 {sizes without a trim length give no trim devices} -body {
+    set sizes [dict remove [sizing_test::trim_sizes] trim_l]
+    list [sizing::trim_lines c1 $sizes] [sizing::trim_probes c1 $sizes]
+} -result {{} {}}
+
+test trim-7.2 {two unit devices in series from IN to the tail} -body {
+    lmap line [sizing::trim_lines c1 [sizing_test::trim_sizes]] {
+        if {![string match xc1_tm* $line]} continue
+        sizing_test::fields $line
+    }
+} -result {{xc1_tm1 c1_tx1 c1_vg c1_in w=9.0 l=4.5 {}} {xc1_tm2 c1_tt c1_vg c1_tx1 w=9.0 l=4.5 {}}}
+
+test trim-7.3 {eight cells a side from the tail, each side with its switches} -body {
+    lmap line [sizing::trim_lines c1 [sizing_test::trim_sizes]] {
+        if {[string match xc1_tm* $line]} continue
+        sizing_test::fields $line
+    }
+} -result {{xc1_tca c1_tda c1_vg c1_tt w=2.5 l=5.75 m=8} {xc1_tcb c1_tdb c1_vg c1_tt w=2.5 l=5.75 m=8} {xc1_tsa c1_na vdd c1_tda w=0.42 l=0.15 m=8} {xc1_tsb c1_nb vdd c1_tdb w=0.42 l=0.15 m=8} {xc1_toa c1_nb 0 c1_tda w=0.42 l=0.15 m=8} {xc1_tob c1_na 0 c1_tdb w=0.42 l=0.15 m=8}}
+
+test trim-7.4 {cells and switches carry their diffusion geometry} -body {
+    lmap line [sizing::trim_lines c1 [sizing_test::trim_sizes]] {
+        if {![regexp {^xc1_t(ca|sa) } $line]} continue
+        lmap field {ad pd nrs} {lsearch -inline $line $field=*}
+    }
+} -result {{ad=0.725 pd=5.58 nrs=0.116} {ad=0.1218 pd=1.42 nrs=0.690476}}
+
+# ------------------------------------------------------------------------------
 # Second simulation
 # ------------------------------------------------------------------------------
 

@@ -14,3 +14,10 @@ set halver_rin_l         5.45
 set halver_rin_segments  1
 set halver_rs_l          19.05
 set halver_rs_segments   2
+set halver_trim_w        2.5
+set halver_trim_l        5.75
+set halver_switch_w      0.42
+set halver_switch_l      0.15
+set halver_inverter_nw   0.42
+set halver_inverter_pw   0.84
+set halver_inverter_l    0.15

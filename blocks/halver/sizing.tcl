@@ -58,6 +58,25 @@ namespace eval sizing {
     variable segment_max      20.0
     variable probe_lengths    {5.0 15.0}
 
+    # trim
+    # The step window is that of the trim rows; the target is its geometric
+    # centre. Cells are copies of one divider device under a chain of
+    # unit-geometry devices, searched over the lengths below.
+    variable trim_window      {0.129 0.2}
+    variable trim_target      0.1606
+    variable trim_drift_limit 0.15
+    variable trim_cells       16
+    variable trim_series      2
+    variable trim_direct_w    0.42
+    variable trim_direct_l    8.0
+    variable trim_width       2.5
+    variable trim_lengths     {4.5 4.75 5.0 5.25 5.5 5.75 6.0 6.25 6.5 6.75 7.0 7.25 7.5}
+    variable switch_w         0.42
+    variable switch_l         0.15
+    variable inverter_nw      0.42
+    variable inverter_pw      0.84
+    variable inverter_l       0.15
+
     # settling
     variable drive_frequencies {1e3 1e5}
     variable settle_band      1e-3
@@ -84,6 +103,7 @@ namespace eval sizing {
     variable size_names {
         unit_w unit_l cas_w cas_l vg_units mirror_units cas_units
         pfet_w pfet_l rin_l rin_segments rs_l rs_segments
+        trim_w trim_l switch_w switch_l inverter_nw inverter_pw inverter_l
     }
 }
 
@@ -772,13 +792,14 @@ proc sizing::halver_lines {copy sizes} {
         [dict get $sizes rin_l] [dict get $sizes rin_segments]]
     lappend lines {*}[resistor_chain ${copy}_rs ${copy}_rs ${copy}_inr \
         [dict get $sizes rs_l] [dict get $sizes rs_segments]]
+    lappend lines {*}[trim_lines $copy $sizes]
     return $lines
 }
 
-proc sizing::halver_probes {copy} {
+proc sizing::halver_probes {copy {sizes {}}} {
     variable nfet
     variable pfet
-    set probes {}
+    set probes [trim_probes $copy $sizes]
     foreach node {in na nb vg vc inr nar pb} {
         lappend probes "v(${copy}_$node)"
     }
@@ -847,7 +868,7 @@ proc sizing::halver_deck {corner passive copies conditions {extra {}} {extra_pro
     set probes {}
     dict for {copy sizes} $copies {
         lappend lines {*}[halver_lines $copy $sizes]
-        lappend probes {*}[halver_probes $copy]
+        lappend probes {*}[halver_probes $copy $sizes]
     }
     lappend lines {*}$extra
     lappend probes {*}$extra_probes
@@ -919,7 +940,7 @@ proc sizing::halver_results {blocks copy corner passive conditions} {
             bias_margin [expr {min($feeder, $mirror)}] \
             bias_draw [expr {$bias_current + $diode_id + $feeder_id}] \
             rin_current $rin_current rs_current $rs_current \
-            outa $outa outb $outb]
+            outa $outa outb $outb {*}[trim_results $blocks $block $copy]]
     }
     return $cases
 }
@@ -1664,6 +1685,236 @@ proc sizing::settling_report {corners sizes} {
 }
 
 # ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+# The direct form is one narrow device from NA to IN with its gate on VG. The
+# divided form is a chain of unit-geometry devices from IN to the tail TT and
+# identical cells from TT, each through a switch pair to NA or NB. Decks hold
+# code 8, so half the cells go to each side.
+
+proc sizing::trim_form {sizes} {
+    if {![dict exists $sizes trim_l]} {
+        return ""
+    }
+    if {[dict exists $sizes trim_form]} {
+        return [dict get $sizes trim_form]
+    }
+    return divided
+}
+
+proc sizing::trim_lines {copy sizes} {
+    variable nfet
+    variable trim_cells
+    variable trim_series
+    set form [trim_form $sizes]
+    if {$form eq ""} {
+        return {}
+    }
+    set p ${copy}_
+    set cell [geometry [dict get $sizes trim_w] [dict get $sizes trim_l]]
+    if {$form eq "direct"} {
+        return [list "x${p}td ${p}na ${p}vg ${p}in 0 $nfet $cell"]
+    }
+
+    set unit [geometry [dict get $sizes unit_w] [dict get $sizes unit_l]]
+    set switch [geometry [dict get $sizes switch_w] [dict get $sizes switch_l]]
+    set half "m=[expr {$trim_cells / 2}]"
+    set lines {}
+    set node ${p}in
+    for {set k 1} {$k <= $trim_series} {incr k} {
+        set next [expr {$k == $trim_series ? "${p}tt" : "${p}tx$k"}]
+        lappend lines "x${p}tm$k $next ${p}vg $node 0 $nfet $unit"
+        set node $next
+    }
+    lappend lines "x${p}tca ${p}tda ${p}vg ${p}tt 0 $nfet $cell $half"
+    lappend lines "x${p}tcb ${p}tdb ${p}vg ${p}tt 0 $nfet $cell $half"
+    lappend lines "x${p}tsa ${p}na vdd ${p}tda 0 $nfet $switch $half"
+    lappend lines "x${p}tsb ${p}nb vdd ${p}tdb 0 $nfet $switch $half"
+    lappend lines "x${p}toa ${p}nb 0 ${p}tda 0 $nfet $switch $half"
+    lappend lines "x${p}tob ${p}na 0 ${p}tdb 0 $nfet $switch $half"
+    return $lines
+}
+
+proc sizing::trim_probes {copy sizes} {
+    variable nfet
+    switch -- [trim_form $sizes] {
+        direct {
+            return [list [device x${copy}_td $nfet id] [device x${copy}_td $nfet gm]]
+        }
+        divided {
+            return [list [device x${copy}_tca $nfet id] [device x${copy}_tca $nfet gm] v(${copy}_tt)]
+        }
+    }
+    return {}
+}
+
+# Cell current, the unit current over it and the step 2 x cell / Ib, or an
+# empty dict for a copy without trim.
+proc sizing::trim_results {blocks block copy} {
+    variable nfet
+    variable half_units
+    variable trim_cells
+    set direct [string tolower [device x${copy}_td $nfet id]]
+    set divided [string tolower [device x${copy}_tca $nfet id]]
+    if {[dict exists $blocks $block $direct]} {
+        set cell [value $blocks $block $direct]
+        set gm [value $blocks $block [device x${copy}_td $nfet gm]]
+    } elseif {[dict exists $blocks $block $divided]} {
+        set share [expr {$trim_cells / 2}]
+        set cell [expr {[value $blocks $block $divided] / $share}]
+        set gm [expr {[value $blocks $block [device x${copy}_tca $nfet gm]] / $share}]
+    } else {
+        return {}
+    }
+    set unit [expr {[value $blocks $block [device x${copy}_ua $nfet id]] / $half_units}]
+    set ib [expr {-[value $blocks $block i(v${copy}_outb)]}]
+    if {$cell <= 0 || $ib <= 0} {
+        error "trim: copy $copy in block $block has a cell current of $cell A and Ib of $ib A"
+    }
+    return [dict create trim_cell $cell trim_gm_id [expr {$gm / $cell}] \
+        trim_ratio [expr {$unit / $cell}] trim_step [trim_step $cell $ib]]
+}
+
+proc sizing::trim_step {cell ib} {
+    return [expr {100.0 * 2.0 * $cell / $ib}]
+}
+
+# Least and greatest step, the cell drift against the unit as greatest over
+# least ratio less one, and the step range's geometric centre.
+proc sizing::trim_spread {cases} {
+    if {[llength $cases] == 0} {
+        error "trim: no cases"
+    }
+    set steps [lmap case $cases {dict get $case trim_step}]
+    set ratios [lmap case $cases {dict get $case trim_ratio}]
+    set low [tcl::mathfunc::min {*}$steps]
+    set high [tcl::mathfunc::max {*}$steps]
+    dict create low $low high $high centre [expr {sqrt($low * $high)}] \
+        drift [expr {[tcl::mathfunc::max {*}$ratios] / [tcl::mathfunc::min {*}$ratios] - 1.0}]
+}
+
+# A step window check: the least step must reach the window's floor and the
+# greatest stay under its ceiling.
+proc sizing::trim_inside {spread} {
+    variable trim_window
+    lassign $trim_window floor ceiling
+    return [expr {[dict get $spread low] >= $floor && [dict get $spread high] <= $ceiling}]
+}
+
+# The length whose step range is centred nearest the target, on a log scale
+proc sizing::trim_nearest {spreads} {
+    variable trim_target
+    set best ""
+    set distance Inf
+    dict for {length spread} $spreads {
+        set d [expr {abs(log([dict get $spread centre] / $trim_target))}]
+        if {$d < $distance} {
+            set best $length
+            set distance $d
+        }
+    }
+    if {$best eq ""} {
+        error "trim: no candidate length"
+    }
+    return $best
+}
+
+# The step of code 7 to 8 sets bit 3's eight cells against the other seven,
+# so its sigma is the root of 15 times the cell sigma, relative to one step.
+proc sizing::trim_step_sigma {gm_id constant width length} {
+    return [expr {100.0 * sqrt(15.0) * $gm_id * $constant / sqrt($width * $length)}]
+}
+
+proc sizing::trim_conditions {} {
+    variable input_currents
+    variable out_nominal
+    return [lmap iin $input_currents {list $iin $out_nominal}]
+}
+
+proc sizing::trim_table {title cases} {
+    set rows {}
+    foreach case $cases {
+        lappend rows [list [dict get $case corner] [dict get $case res] \
+            [format %.0f [expr {[dict get $case iin] * 1e6}]] \
+            [format %.1f [expr {[dict get $case trim_cell] * 1e9}]] \
+            [format %.2f [dict get $case trim_ratio]] [format %.4f [dict get $case trim_step]]]
+    }
+    table $title {corner res "Iin (uA)" "cell (nA)" "unit/cell" "step (%)"} $rows
+}
+
+proc sizing::choose_trim {corners sizes constant} {
+    variable trim_direct_w
+    variable trim_direct_l
+    variable trim_drift_limit
+    variable trim_width
+    variable trim_lengths
+    variable trim_window
+    variable trim_target
+    variable switch_w
+    variable switch_l
+    variable trim_series
+    variable trim_cells
+    set conditions [trim_conditions]
+    set sizes [dict merge $sizes [dict create switch_w $switch_w switch_l $switch_l]]
+
+    # direct form
+    set direct [dict merge $sizes [dict create trim_form direct trim_w $trim_direct_w trim_l $trim_direct_l]]
+    set cases [dict get [sweep $corners [dict create d $direct] trim_direct $conditions] d]
+    set spread [trim_spread $cases]
+    trim_table [format "Trim step, direct form: one %.2f/%.2f um device from NA to IN, at code 8 with outputs at 1.1 V" \
+        $trim_direct_w $trim_direct_l] $cases
+    puts [format "Direct cell drift against the unit %.1f %% (limit %.0f %%)" \
+        [expr {100 * [dict get $spread drift]}] [expr {100 * $trim_drift_limit}]]
+    if {[dict get $spread drift] <= $trim_drift_limit} {
+        error [format "trim: the direct cell drifts only %.1f %%, but the layout draws the divided form" \
+            [expr {100 * [dict get $spread drift]}]]
+    }
+
+    # divided form over the candidate lengths
+    set copies [dict create]
+    foreach length $trim_lengths {
+        dict set copies $length [dict merge $sizes [dict create trim_w $trim_width trim_l $length]]
+    }
+    set swept [sweep $corners $copies trim_divided $conditions]
+    set spreads [dict create]
+    set rows {}
+    dict for {length cases} $swept {
+        set spread [trim_spread $cases]
+        dict set spreads $length $spread
+        lappend rows [list [format %.2f $length] [format %.4f [dict get $spread low]] \
+            [format %.4f [dict get $spread high]] [format %.4f [dict get $spread centre]] \
+            [format %.1f [expr {100 * [dict get $spread drift]}]] \
+            [expr {[trim_inside $spread] ? "inside" : "outside"}]]
+    }
+    lassign $trim_window floor ceiling
+    table [format "Trim step, divided form: %d unit devices in series over %d cells of width %.2f um, window %.3f to %.1f %%, target %.4f %%" \
+        $trim_series $trim_cells $trim_width $floor $ceiling $trim_target] \
+        {"cell L (um)" "least (%)" "greatest (%)" "centre (%)" "drift (%)" window} $rows
+
+    set length [trim_nearest $spreads]
+    set spread [dict get $spreads $length]
+    set cases [dict get $swept $length]
+    trim_table [format "Trim step, divided form with %.2f/%.2f um cells" $trim_width $length] $cases
+    set sigma [tcl::mathfunc::max {*}[lmap case $cases {
+        trim_step_sigma [dict get $case trim_gm_id] $constant $trim_width $length
+    }]]
+    puts [format "Chosen %.2f/%.2f um cells: step %.4f to %.4f %%, drift %.1f %%, span up about %.3f %% and down about %.3f %% at the least step, sigma of the code 7 to 8 step %.1f %% of a step" \
+        $trim_width $length [dict get $spread low] [dict get $spread high] \
+        [expr {100 * [dict get $spread drift]}] [expr {7 * [dict get $spread low]}] \
+        [expr {8 * [dict get $spread low]}] $sigma]
+
+    if {[dict get $spread drift] > $trim_drift_limit} {
+        error [format "trim: the divided cell drifts %.1f %% against the unit, above %.0f %%" \
+            [expr {100 * [dict get $spread drift]}] [expr {100 * $trim_drift_limit}]]
+    }
+    if {![trim_inside $spread]} {
+        error [format "trim: steps %.4f to %.4f %% leave the %.3f to %.1f %% window" \
+            [dict get $spread low] [dict get $spread high] $floor $ceiling]
+    }
+    return [dict create trim_w $trim_width trim_l $length switch_w $switch_w switch_l $switch_l]
+}
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
@@ -1977,6 +2228,9 @@ proc sizing::main {} {
     variable bias_budget
     variable size_names
     variable pfet_length
+    variable inverter_nw
+    variable inverter_pw
+    variable inverter_l
 
     set started [clock milliseconds]
     set corners [read_corners [file join $root signoff halver.limits.toml]]
@@ -1997,6 +2251,12 @@ proc sizing::main {} {
     dict set sizes pfet_w [choose_pfet $corners $sizes]
     dict set sizes pfet_l $pfet_length
     set sizes [solve_resistors $tt $sizes $in_target $vds_target]
+
+    # trim
+    set sizes [dict merge $sizes [choose_trim $corners $sizes [dict get $units constant]]]
+    foreach name {inverter_nw inverter_pw inverter_l} {
+        dict set sizes $name [set $name]
+    }
 
     # final corners
     set conditions [concat [halver_conditions] [swing_conditions]]
