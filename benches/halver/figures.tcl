@@ -142,7 +142,8 @@ proc figures::require {dictionary names where} {
 
 # printed figures
 # Every value is checked before the first line goes out, so a failure never
-# leaves part of the figures on stdout.
+# leaves part of the figures on stdout. Ten digits keep a figure just under
+# a limit from printing as the limit itself.
 proc figures::print {figures} {
     dict for {name value} $figures {
         if {![figures::finite $value]} {
@@ -150,7 +151,7 @@ proc figures::print {figures} {
         }
     }
     dict for {name value} $figures {
-        puts "$name = [format %.6g $value]"
+        puts "$name = [format %.10g $value]"
     }
 }
 
