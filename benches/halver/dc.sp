@@ -6,7 +6,7 @@ halver dc bench
 .param vdd = 1.8
 .param ibias = 10u
 
-xdut in outa outb ibias vdd vss halver
+xdut in outa outb ibias trim0 trim1 trim2 trim3 vdd vss halver
 
 * supplies
 vdd  vdd  0  {vdd}
@@ -17,6 +17,12 @@ iin    in    0      200u
 voa    outa  0      1.1
 vob    outb  0      1.1
 ibias  vdd   ibias  {ibias}
+
+* trim at mid code
+vtrim0 trim0 0      0
+vtrim1 trim1 0      0
+vtrim2 trim2 0      0
+vtrim3 trim3 0      {vdd}
 
 * Tolerances are tightened because 0.1 % of a half is only 100 nA.
 .options reltol=1e-7 abstol=1e-15

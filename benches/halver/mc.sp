@@ -5,7 +5,7 @@ halver mc bench
 
 .param vdd = 1.8
 
-xdut in outa outb ibias vdd vss halver
+xdut in outa outb ibias trim0 trim1 trim2 trim3 vdd vss halver
 
 vdd    vdd   0      {vdd}
 vss    vss   0      0
@@ -13,6 +13,10 @@ iin    in    0      200u
 voa    outa  0      1.1
 vob    outb  0      1.1
 ibias  vdd   ibias  10u
+vtrim0 trim0 0      0
+vtrim1 trim1 0      0
+vtrim2 trim2 0      0
+vtrim3 trim3 0      {vdd}
 
 .options reltol=1e-7 abstol=1e-15
 

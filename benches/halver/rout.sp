@@ -6,7 +6,7 @@ halver rout bench
 .param vdd = 1.8
 .param ibias = 10u
 
-xdut in outa outb ibias vdd vss halver
+xdut in outa outb ibias trim0 trim1 trim2 trim3 vdd vss halver
 
 * supplies, input and bias
 vdd    vdd   0      {vdd}
@@ -17,6 +17,12 @@ ibias  vdd   ibias  {ibias}
 * outputs, each with a unit AC drive that is switched on for its own half
 voa    outa  0      dc 1.1 ac 0
 vob    outb  0      dc 1.1 ac 0
+
+* trim at mid code
+vtrim0 trim0 0      0
+vtrim1 trim1 0      0
+vtrim2 trim2 0      0
+vtrim3 trim3 0      {vdd}
 
 .control
 set numdgt = 12

@@ -6,7 +6,7 @@ halver settle bench
 .param vdd = 1.8
 .param ibias = 10u
 
-xdut in outa outb ibias vdd vss halver
+xdut in outa outb ibias trim0 trim1 trim2 trim3 vdd vss halver
 
 * supplies, bias and outputs
 vdd    vdd   0      {vdd}
@@ -19,6 +19,12 @@ vob    outb  0      1.1
 vsink  in    sink   0
 iin    sink  0      100u
 istep  sink  0      dc 0 pulse(0 100u 100n 1n 1n 10u 20u)
+
+* trim at mid code
+vtrim0 trim0 0      0
+vtrim1 trim1 0      0
+vtrim2 trim2 0      0
+vtrim3 trim3 0      {vdd}
 
 * Tolerances are tightened because 0.1 % of a half is only 100 nA. KLU
 * factors the rc-extracted netlist about six times faster than Sparse.

@@ -9,7 +9,7 @@
 .param fixture_rout_a = 10meg
 .param fixture_rout_b = 10meg
 
-.subckt halver IN OUTA OUTB IBIAS VDD VSS
+.subckt halver IN OUTA OUTB IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 * outputs, 100 uA each
 routa  OUTA   VSS  {fixture_rout_a}
 iouta  OUTA   VSS  100u
