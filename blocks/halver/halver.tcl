@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file normalize [file join $here .. .. koumat]]
 package require koumat
 source [file join $here sizes.tcl]
+source [file join $here trimcell.tcl]
 
 namespace import koumat::draw::rect koumat::draw::text
 
@@ -88,20 +89,72 @@ set core_w [dict get $core width]
 set core_h [dict get $core height]
 set gap 1.0
 
+# ------------------------------------------------------------------------------
+# Trim band and inverters
+# ------------------------------------------------------------------------------
+# The band sits right under the core. The inverters go beside the VG
+# replica, each with its gate and drain risers in metal 3 up to the band's
+# tracks. Bit 3's drain riser passes close to bit 2's stub, which is clear
+# because its track lies lower.
+set inverter_x  48.02
+set inverter_offsets {0 1.53 4.61 6.16}
+set inverter_bits {2 3 0 1}
+set risers [dict create]
+foreach bit $inverter_bits offset $inverter_offsets {
+    set x0 [expr {$inverter_x + $offset}]
+    dict set risers T$bit [expr {$x0 - 0.115}]
+    dict set risers T${bit}B [expr {$x0 + 0.705}]
+}
+
+# the VDD riser rises from the middle of the n ring's left side
+set in_x [koumat::column_x halver_core 1]
+set trim_sizes [list $halver_unit_w $halver_unit_l $halver_trim_w $halver_trim_l \
+    $halver_switch_w $halver_switch_l]
+set trim_ring_room [expr {$koumat::rules::well_over + 0.5 + 0.57 + 0.2}]
+set vdd_riser [expr {$inverter_x - 0.3 - $trim_ring_room + 0.2 + 0.285}]
+dict set risers VDD $vdd_riser
+trim::band halver_trim halver_trimcell $trim_sizes 0.6 $in_x $risers
+set band [koumat::facts halver_trim]
+set band_h [dict get $band height]
+set band_y [expr {-$gap - $band_h}]
+koumat::origin halver_trim 0 $band_y
+set bias_top [expr {$band_y - $gap}]
+
+# A riser ends at its track and a stub starts at its own, so the two only
+# meet when the riser's track is not below the stub's.
+dict for {signal x} $risers {
+    dict for {stub place} [dict get $band stubs] {
+        set riser_top [dict get $band tracks $signal]
+        set stub_bottom [dict get $band tracks $stub]
+        if {$stub ne $signal && abs([lindex $place 0] - $x) < 0.7 && $riser_top >= $stub_bottom} {
+            error "trim riser $signal at $x um meets the $stub stub"
+        }
+    }
+}
+
+# inverters: p row in its n ring, n row below
+trim::inverter_row halver_invp pfet_01v8 $halver_inverter_pw $halver_inverter_l $inverter_offsets
+set invp_y [expr {$bias_top + $gap - 0.6 - 2.1 - $trim_ring_room}]
+koumat::origin halver_invp $inverter_x $invp_y
+koumat::guardring halver_iring -type n -net VDD -space 0.5 -cells halver_invp
+trim::inverter_row halver_invn nfet_01v8 $halver_inverter_nw $halver_inverter_l $inverter_offsets
+set invn_y [expr {$invp_y - 0.5 - $trim_ring_room - 0.6 - 1.6}]
+koumat::origin halver_invn $inverter_x $invn_y
+
 # VG replica (R) and mirror (M), on the core's unit and pitch
 replica halver_vgbias nfet_01v8 $halver_unit_w $halver_unit_l \
     [list [interleave R $halver_vg_units M $halver_mirror_units]] \
     {{S source *} {D_R drain R} {D_M drain M}} {{D_R 0} {D_M 1}} S
 set vgbias [koumat::facts halver_vgbias]
 set row1_h [dict get $vgbias height]
-koumat::origin halver_vgbias 0 [expr {-$gap - $row1_h}]
+koumat::origin halver_vgbias 0 [expr {$bias_top - $row1_h}]
 
 # cascode replica (C), right-aligned with the core in the second row
 set cas_row [lrepeat $halver_cas_units C]
 replica halver_casbias nfet_01v8 $halver_cas_w $halver_cas_l [list $cas_row] \
     {{S_C source C} {D_C drain C}} {{S_C 0} {D_C 1}} ""
 set casbias [koumat::facts halver_casbias]
-set row2_top [expr {-$gap - $row1_h - 3.5}]
+set row2_top [expr {$bias_top - $row1_h - 3.5}]
 set casbias_x0 [expr {$core_w - [dict get $casbias width]}]
 koumat::origin halver_casbias $casbias_x0 [expr {$row2_top - [dict get $casbias height]}]
 
@@ -129,7 +182,7 @@ for {set i 0} {$i < $halver_rin_segments} {incr i} {
 }
 set resistor_pitch 1.6
 set resistor_x0 [expr {$core_w - 1.5}]
-set res_top [expr {-$gap - 0.5}]
+set res_top [expr {$bias_top - 0.5}]
 koumat::draw::open_cell halver_res
 set ends {}
 set res_bottom 0.0
@@ -304,6 +357,66 @@ wire metal1 $xv $yv $vss_x $yv 0.5
 wire metal1 $vss_x $yv $vss_x $bar_y 0.3
 wire metal1 $vss_x $bar_y [dict get $vgbias width] $bar_y 0.3
 text VSS metal1 [expr {$bx0 + 0.14}] [expr {$by0 + 0.14}] [expr {$bx0 + 0.43}] [expr {$by1 - 0.14}]
+
+# ------------------------------------------------------------------------------
+# Trim routing
+# ------------------------------------------------------------------------------
+# IN down from the first active column's strap, NA and NB down from their
+# right slot straps to the band's buses
+set strap_y0 [expr {$K * [dict get $core pitch_y] + $b}]
+rect metal3 [expr {$in_x - 0.5}] [expr {$band_y + $band_h - 0.5}] [expr {$in_x + 0.5}] [expr {$strap_y0 + 0.5}]
+foreach net {NA NB} index {0 1} key {na_y nb_y} {
+    set x [koumat::slot_x halver_core $index right]
+    set y [expr {$band_y + [dict get $band $key]}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] 0.5
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
+}
+
+# inverter pairs, gate and drain risers up to the tracks
+foreach bit $inverter_bits offset $inverter_offsets {
+    set x0 [expr {$inverter_x + $offset}]
+    rect metal2 [expr {$x0 - 0.29}] [expr {$invn_y - 0.49}] [expr {$x0 + 0.06}] [expr {$invp_y - 0.14}]
+    rect metal2 [expr {$x0 + 0.53}] [expr {$invn_y + 0.63}] [expr {$x0 + 0.88}] [expr {$invp_y + 1.19}]
+    foreach signal [list T$bit T${bit}B] y0 [list [expr {$invp_y - 0.315}] [expr {$invp_y + 1.03}]] {
+        set x [dict get $risers $signal]
+        set top [expr {$band_y + [dict get $band tracks $signal]}]
+        rect metal2 [expr {$x - 0.2}] [expr {$y0 - 0.25}] [expr {$x + 0.2}] [expr {$y0 + 0.25}]
+        rect via2 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y0 + 0.15}]
+        rect metal3 [expr {$x - 0.2}] [expr {$y0 - 0.25}] [expr {$x + 0.2}] $top
+        trim::stack $x $top metal3 metal4 0.4
+    }
+    set x [dict get $risers T$bit]
+    text TRIM$bit metal3 [expr {$x - 0.2}] [expr {$invp_y + 2.5}] [expr {$x + 0.2}] [expr {$invp_y + 3.0}]
+}
+
+# VDD: the n ring's right side up to its track, its bottom left corner down
+# to the pfet pair's ring
+lassign [dict get [koumat::facts halver_iring] box] ix0 iy0 ix1 iy1
+set y [expr {($iy0 + $iy1) / 2.0}]
+set top [expr {$band_y + [dict get $band tracks VDD]}]
+trim::stack $vdd_riser $y metal1 metal3 0.6
+rect metal3 [expr {$vdd_riser - 0.2}] $y [expr {$vdd_riser + 0.2}] $top
+trim::stack $vdd_riser $top metal3 metal4 0.4
+set corner_x [expr {$ix0 + 0.485}]
+set corner_y [expr {$iy0 + 0.485}]
+set pring_x [expr {$nx1 - 0.485}]
+set pring_y [expr {$ny1 - 0.485}]
+trim::stack $corner_x $corner_y metal1 metal2 0.6
+trim::stack $pring_x $pring_y metal1 metal2 0.6
+wire metal2 $corner_x $corner_y $corner_x $pring_y 0.6
+wire metal2 $pring_x $pring_y $corner_x $pring_y 0.6
+
+# VSS: the fixed cell's tap out to the ring's right side, and the inverters'
+# bar down to the VG replica's bottom tie bar
+lassign [dict get $band vss_tap] tx ty
+set ty [expr {$band_y + $ty}]
+wire metal1 $tx $ty [expr {$bx1 - 0.3}] $ty 0.3
+set invn_bar [expr {$invn_y + 1.45}]
+set vg_bar [lindex [dict get $vgbias ties] 0]
+set vg_bar_y [expr {[row_y halver_vgbias 0] + ([lindex $vg_bar 0] + [lindex $vg_bar 1]) / 2.0}]
+set tie_x [expr {$inverter_x - 0.92}]
+wire metal1 $tie_x $invn_bar $tie_x $vg_bar_y 0.3
+wire metal1 [dict get $vgbias width] $vg_bar_y $tie_x $vg_bar_y 0.3
 
 # inner nets that the benches probe
 set na_x [koumat::slot_x halver_core 0 left]
