@@ -39,13 +39,16 @@ pex-halver: build/gds/halver.gds build/netlist/halver.spice
 signoff: build/gds/halver.gds build/netlist/halver.spice
 	signoff run signoff/halver.toml
 
-# Second methods at tt: swing_err against the rout bench, and the settling
-# model against the settle bench as designed and with its drives weakened.
+# Second methods at tt: swing_err against the rout bench, the settling model
+# against the settle bench as designed and with its drives weakened, and the
+# trim deviations at codes 0, 8 and 15 against a hand calculation.
 second: build/gds/halver.gds build/netlist/halver.spice
 	signoff sim signoff/halver.toml rout --corner tt --out build/second/rout
 	signoff sim signoff/halver.toml dc --corner tt --out build/second/dc
 	tclsh study/second/swing.tcl build/second/rout/spec/rout/tt build/second/dc/spec/dc/tt
 	tclsh study/second/settle.tcl
+	signoff sim signoff/halver.toml trim --corner tt --out build/second/trim
+	tclsh study/second/trim.tcl build/second/trim/spec/trim/tt
 
 test:
 	bash tests/stages.sh
