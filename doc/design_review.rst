@@ -38,8 +38,15 @@ yet says so, and its row stays on ``signoff/pending``.
    * - R3
      - The trim step window was too narrow for a 0.9 % span in seven steps.
      - high
-     - Step window 0.129 to 0.2 %, signed steps, one trim cell copied.
-     - Not built yet (trim section and bench).
+     - Step window 0.129 to 0.2 %, signed steps, one trim cell copied, trim currents from
+       unit-geometry devices when a direct cell drifts more than 15 % (section 3).
+     - trim bench at the five corners and at 100 and 200 uA (rows trim_step_max,
+       trim_step_min, trim_span_up and trim_span_down); tcltest ``trim.test`` (a table with one
+       negative step, steps just inside and outside 0.129 and 0.2 %, the largest and smallest
+       step first and last, the worse current in both orders, 15 entries, a non-numeric entry,
+       an empty file); ``sizing.test`` (trim window, drift and length choice); ``make second``
+       runs ``study/second/trim.tcl`` against a hand calculation at codes 0, 8 and 15
+       (``trim_hand.test``).
    * - R4
      - The settling model used the wrong capacitance and an ideal sink could pull IN below
        ground.
@@ -101,8 +108,8 @@ yet says so, and its row stays on ``signoff/pending``.
 2 Second review of the plan
 ===========================
 
-A second reading of the plan raised two more cases. Both concern parts that are not built yet,
-so each is held as a rule in the description of its pending row.
+A second reading of the plan raised two more cases, each held as a rule for the part it
+concerns. S1 is built; S2 waits for the crossing grid on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +125,7 @@ so each is held as a rule in the description of its pending row.
        takes a 0.945 % span at 200 uA to 0.85 %.
      - The trim bench runs all 16 codes at 100 and 200 uA and prints the worst step and span
        of both under the same figure names. The sizing script prints the step at both currents.
+       Built: ``benches/halver/trim.tcl`` refuses a table without both currents.
    * - S2
      - The crossings ran only the shortest bench (mc), whose equal outputs at 1.1 V cannot show a
        failure of headroom, bias or IN level at a crossing.
@@ -168,6 +176,35 @@ the rc-extracted netlist (about 7,600 resistors of wiring) took 67 s at ff_cold 
 KLU solver, and had not finished after 6 minutes with the default Sparse solver, so the deck
 sets ``klu``. The five corners add about 6 core minutes to a sign-off run, which the two-core
 time in the README includes.
+
+Trim section
+------------
+
+The plan's trim cell is a narrow device of its own geometry. The sizing script measured one
+such cell (0.42/8 um, from NA to IN with its gate on VG): its current against the unit's drifted
+78 % over the five corners and both input currents, mostly between ss and ff, where the kit
+shifts narrow devices apart from wide ones. The trim currents are therefore derived from the
+unit. Two devices of the unit's geometry in series carry the current from IN to a tail node,
+which sixteen identical cells share. Each cell is a 2.5/5.75 um divider device with its gate on
+VG, so the chain and the cells divide like the core itself, and each cell's drain reaches NA or
+NB through a switch pair. The divided cell drifts 8.3 % against the unit, and the expected step
+is 0.1545 to 0.1673 % over the corners and both currents. On the rc-extracted layout the
+signed-off step lies between 0.152 and 0.168 %, and the span up is at least 1.082 %.
+
+The trim section is drawn as a band of 11 um under the core: the two series devices, drawn as
+core units without their own dummies, and the sixteen cells in bit order with bit 3 on the
+left and the fixed cell last. The inverters that give each bit its complement sit beside the VG
+replica, their PMOS devices in an n-well with an n+ ring on VDD, and the pin drives the switch
+to NA directly. The bit order is not a common centroid. A gradient across the band moves the
+weights by far less than the step window allows, and the random mismatch of the cells is the
+larger effect: the sizing script expects a sigma of 10 % of a step for the code 7 to 8
+transition, where bit 3's eight cells meet the other seven. The trim rows are judged at the
+nominal netlist only. At ff_cold, where the step is 0.168 %, an outlier of about 2 sigma on
+that one transition takes a real part's step past 0.2 %. The block grew from 17,187 to 17,951 um2.
+
+The trim bench solves 33 operating points on the rc-extracted netlist. With KLU, as in the
+settle bench, a run takes about 19 s at tt, against about 3 minutes with Sparse; the plan's
+6 s per bench run is not met.
 
 The figures above come from ``tclsh blocks/halver/sizing.tcl`` and from
 ``signoff run signoff/halver.toml`` on the rc-extracted layout.

@@ -72,7 +72,7 @@ draws one dummy ring only. Supported devices are `nfet_01v8` and `pfet_01v8`.
 
 | Block | Sources | Status |
 |---|---|---|
-| halver | blocks/halver: sizing script, layout script, xschem schematic; benches/halver | Core, cascodes and the first bias; trim not built yet, see `signoff/pending` |
+| halver | blocks/halver: sizing script, layout script, xschem schematic; benches/halver | Core, cascodes, the first bias and the trim section; the second bias is on `signoff/pending` |
 | fuseread | not built yet | |
 
 The halver's sizes come from `blocks/halver/sizing.tcl`, which writes `blocks/halver/sizes.tcl`
@@ -80,6 +80,16 @@ for the layout script and the schematic (`make sizes`). It runs two ngspice deck
 as many as `SIZING_JOBS` gives. Its last run chose 9/4.5 um units, 6/1.5 um cascodes and an IN
 level of 0.15 V at tt. `doc/design_review.rst` says why the plan's 6/6 unit and 0.20 V IN
 level were left.
+
+The trim pins TRIM0 to TRIM3 are 1.8 V CMOS inputs, and code 8 (TRIM3 high, the others low)
+gives equal halves. Each code step moves Ia - Ib by twice one trim cell's current, and raising
+the code raises Ia/Ib. The sixteen trim cells are copies of one cell, a 2.5/5.75 um divider
+device with a switch pair to NA or NB, and they share a tail under two unit-geometry devices in
+series from IN, so the trim current follows the unit current. The sizing script tried one
+0.42/8 um device per cell first, whose current drifted 78 % against the unit over the corners
+and both input currents. The divided form drifts 8.3 %, and the script chose the cell length
+that centres the expected step (0.1545 to 0.1673 %) in the 0.129 to 0.2 % window.
+`doc/design_review.rst` describes the trim layout.
 
 The core's dummy ring carries its gates on VG and the cascode's on VC, which holds both bias
 nodes through the input step. `doc/design_review.rst` gives the reasons and the runs. In the
@@ -89,20 +99,25 @@ last sizing run the bias drew at most 23.5 uA from VDD, IBIAS included (ff_hot),
 The table below gives the worst corner of each halver row that is signed off so far, from
 `signoff run signoff/halver.toml` on the rc-extracted layout at the five corners of
 `signoff/halver.limits.toml`. The rout bench takes the least over both halves, the three output
-ranges and input currents of 100 and 200 uA.
+ranges and input currents of 100 and 200 uA, and the trim bench the worst of all 16 codes at
+both input currents.
 
 | Row | Worst figure | Corner | Limit |
 |---|---|---|---|
-| ratio_err | 7e-6 % | ff_hot | at most 0.1 % |
-| swing_err | 0.065 % | ff_hot | at most 0.1 % |
-| rout_dc | 14.8 MOhm | ss_hot | at least 5 MOhm |
-| rout_ac | 14.9 MOhm | ss_hot | at least 5 MOhm |
+| ratio_err | 2.0e-4 % | ff_cold | at most 0.1 % |
+| swing_err | 0.066 % | ff_hot | at most 0.1 % |
+| rout_dc | 14.7 MOhm | ss_hot | at least 5 MOhm |
+| rout_ac | 14.8 MOhm | ss_hot | at least 5 MOhm |
 | rout_agree | 0.43 % | ss_hot | at most 5 % |
-| settle | 127 ns | ff_hot | at most 1000 ns |
+| settle | 157 ns | ff_hot | at most 1000 ns |
 | settle_in_min | 0.113 V | ff_cold | at least 0.05 V |
 | ibias_room | 0.73 V | ss_cold | at least 0.3 V |
-| mc_sigma (40 seeds) | 0.269 % | ff_cold | at most 0.3 % |
-| area | 17,187 um2 | | at most 20,000 um2 |
+| mc_sigma (40 seeds) | 0.240 % | ff_cold | at most 0.3 % |
+| trim_step_max | 0.168 % | ff_cold | at most 0.2 % |
+| trim_step_min | 0.152 % | ss_hot | at least 0.05 % |
+| trim_span_up | 1.082 % | ss_hot | at least 0.9 % |
+| trim_span_down | 1.222 % | ss_hot | at least 0.9 % |
+| area | 17,951 um2 | | at most 20,000 um2 |
 
 With IBIAS 10 % off, or at the crossings of process, resistor corner, temperature and supply,
 rout_dc and swing_err miss at two crossings; the figures are in section 4 of
@@ -117,6 +132,14 @@ tt. The results of its last run are given below.
 | settle, as designed (schematic netlist) | 31 ns | 40 ns |
 | error of Ia at 500 ns, as designed | 0.023 % | 0.026 % |
 | error of Ia at 500 ns, VG and VC drives at 0.1 times | 0.0022 % | 0.0025 % |
+| Ia/Ib - 1 at trim code 0, 200 uA, from the trim cell current | -1.249 % | -1.242 % |
+| Ia/Ib - 1 at trim code 15, 200 uA, from the trim cell current | 1.106 % | 1.099 % |
+| Ia/Ib - 1 at trim code 15, 100 uA, from the trim cell current | 1.159 % | 1.154 % |
+
+The trim hand values are 2 (2c - 16) I1 / (Iin - (2c - 16) I1) at code c, with the cell
+current I1 from the sizing script's deck (78.5 nA at 200 uA and 41.2 nA at 100 uA), since
+Ia + Ib stays at Iin. `study/second/trim.tcl` fails on a difference of more than 5 % or a
+change of sign.
 
 The weakened drives are series resistors between the bias and the core and cascode gates in a
 copy of the schematic netlist. They slow the recovery of VG and VC tenfold but also shrink the
