@@ -2,7 +2,7 @@
 # draw.tcl   Painting and the shared unit array drawing
 # ------------------------------------------------------------------------------
 namespace eval koumat::draw {
-    namespace export rect text
+    namespace export rect text stack
 }
 
 proc koumat::draw::um {value} {
@@ -17,6 +17,26 @@ proc koumat::draw::rect {layer x0 y0 x1 y1} {
 proc koumat::draw::text {name layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
+}
+
+# Square via stack centred on x y, from one metal up to another. Each via is
+# 0.4 um, or smaller on a narrow pad so that the metals still enclose it.
+proc koumat::draw::stack {x y from to {pad 0.8}} {
+    set metals {metal1 metal2 metal3 metal4}
+    set vias {via1 via2 via3}
+    set i0 [lsearch $metals $from]
+    set i1 [lsearch $metals $to]
+    if {$i0 < 0 || $i1 < $i0} {
+        error "stack: no metal path from '$from' up to '$to'"
+    }
+    set p [expr {$pad / 2.0}]
+    for {set i $i0} {$i <= $i1} {incr i} {
+        rect [lindex $metals $i] [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    }
+    set h [expr {min(0.2, ($pad - 0.08) / 2.0)}]
+    for {set i $i0} {$i < $i1} {incr i} {
+        rect [lindex $vias $i] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
 }
 
 # start a fresh cell and make it the edit cell

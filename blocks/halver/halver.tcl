@@ -7,30 +7,11 @@ package require koumat
 source [file join $here sizes.tcl]
 source [file join $here trimcell.tcl]
 
-namespace import koumat::draw::rect koumat::draw::text
+namespace import koumat::draw::rect koumat::draw::text koumat::draw::stack
 
 # ------------------------------------------------------------------------------
 # Routing helpers
 # ------------------------------------------------------------------------------
-set via_size {via1 0.40 via2 0.40 via3 0.40}
-set metals {metal1 metal2 metal3 metal4}
-
-# a square via stack centred on x y, from one metal to another
-proc stack {x y from to {pad 0.8}} {
-    global via_size metals
-    set p [expr {$pad / 2.0}]
-    set i0 [lsearch $metals $from]
-    set i1 [lsearch $metals $to]
-    for {set i $i0} {$i <= $i1} {incr i} {
-        rect [lindex $metals $i] [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    }
-    for {set i $i0} {$i < $i1} {incr i} {
-        set via [lindex {via1 via2 via3} $i]
-        set h [expr {[dict get $via_size $via] / 2.0}]
-        rect $via [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-}
-
 # a straight wire of a given width between two points on one axis
 proc wire {layer x0 y0 x1 y1 {width 0.6}} {
     set h [expr {$width / 2.0}]
@@ -383,7 +364,7 @@ foreach bit $inverter_bits offset $inverter_offsets {
         rect metal2 [expr {$x - 0.2}] [expr {$y0 - 0.25}] [expr {$x + 0.2}] [expr {$y0 + 0.25}]
         rect via2 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y0 + 0.15}]
         rect metal3 [expr {$x - 0.2}] [expr {$y0 - 0.25}] [expr {$x + 0.2}] $top
-        trim::stack $x $top metal3 metal4 0.4
+        stack $x $top metal3 metal4 0.4
     }
     set x [dict get $risers T$bit]
     text TRIM$bit metal3 [expr {$x - 0.2}] [expr {$invp_y + 2.5}] [expr {$x + 0.2}] [expr {$invp_y + 3.0}]
@@ -394,15 +375,15 @@ foreach bit $inverter_bits offset $inverter_offsets {
 lassign [dict get [koumat::facts halver_iring] box] ix0 iy0 ix1 iy1
 set y [expr {($iy0 + $iy1) / 2.0}]
 set top [expr {$band_y + [dict get $band tracks VDD]}]
-trim::stack $vdd_riser $y metal1 metal3 0.6
+stack $vdd_riser $y metal1 metal3 0.6
 rect metal3 [expr {$vdd_riser - 0.2}] $y [expr {$vdd_riser + 0.2}] $top
-trim::stack $vdd_riser $top metal3 metal4 0.4
+stack $vdd_riser $top metal3 metal4 0.4
 set corner_x [expr {$ix0 + 0.485}]
 set corner_y [expr {$iy0 + 0.485}]
 set pring_x [expr {$nx1 - 0.485}]
 set pring_y [expr {$ny1 - 0.485}]
-trim::stack $corner_x $corner_y metal1 metal2 0.6
-trim::stack $pring_x $pring_y metal1 metal2 0.6
+stack $corner_x $corner_y metal1 metal2 0.6
+stack $pring_x $pring_y metal1 metal2 0.6
 wire metal2 $corner_x $corner_y $corner_x $pring_y 0.6
 wire metal2 $pring_x $pring_y $corner_x $pring_y 0.6
 

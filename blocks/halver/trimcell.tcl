@@ -8,7 +8,7 @@
 # cell last. The switch gates of a bit are joined by local interconnect and
 # reach metal 4 tracks, which the inverters below feed through metal 3 risers.
 
-namespace import -force koumat::draw::rect koumat::draw::text
+namespace import -force koumat::draw::rect koumat::draw::text koumat::draw::stack
 
 namespace eval trim {
     variable pitch_gap  0.6
@@ -165,7 +165,7 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
     set band_h [expr {$yc + [dict get $cell height]}]
     rect metal3 [expr {$in_x - 0.5}] $in_y [expr {$in_x + 0.5}] $band_h
     rect metal3 [expr {$x1 + 0.165 - 0.3}] [expr {$in_y - 0.3}] [expr {$in_x + 0.5}] [expr {$in_y + 0.3}]
-    trim::stack [expr {$x1 + 0.165}] $in_y metal1 metal3 0.6
+    stack [expr {$x1 + 0.165}] $in_y metal1 metal3 0.6
 
     # cells
     set x $cells_x
@@ -213,7 +213,7 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
             }
             lassign $place sx sy
             rect viali [expr {$sx - 0.085}] [expr {$sy - 0.085}] [expr {$sx + 0.085}] [expr {$sy + 0.085}]
-            trim::stack $sx $sy metal1 metal3 0.6
+            stack $sx $sy metal1 metal3 0.6
         }
     }
 
@@ -228,7 +228,7 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
         lassign [dict get $stubs $signal] sx sy
         set rx [dict get $risers $signal]
         rect metal3 [expr {$sx - 0.2}] [expr {$track_y - 0.2}] [expr {$sx + 0.2}] $sy
-        trim::stack $sx $track_y metal3 metal4 0.4
+        stack $sx $track_y metal3 metal4 0.4
         rect metal4 [expr {min($sx, $rx) - 0.2}] [expr {$track_y - 0.2}] \
             [expr {max($sx, $rx) + 0.2}] [expr {$track_y + 0.2}]
         dict set tracks $signal $track_y
@@ -246,22 +246,6 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
         tracks $tracks na_y $na_y nb_y $nb_y cells_x $cells_x cells_end $cells_end \
         stubs $stubs unit_top $unit_top vss_tap $vss_tap]
     return $name
-}
-
-# a square via stack centred on x y
-proc trim::stack {x y from to pad} {
-    set metals {metal1 metal2 metal3 metal4}
-    set vias {via1 via2 via3}
-    set p [expr {$pad / 2.0}]
-    set i0 [lsearch $metals $from]
-    set i1 [lsearch $metals $to]
-    for {set i $i0} {$i <= $i1} {incr i} {
-        rect [lindex $metals $i] [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    }
-    set h [expr {min(0.2, ($pad - 0.08) / 2.0)}]
-    for {set i $i0} {$i < $i1} {incr i} {
-        rect [lindex $vias $i] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
 }
 
 # ------------------------------------------------------------------------------
