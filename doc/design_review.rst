@@ -217,7 +217,8 @@ IBIAS at 9, 10 and 11 uA, at the five corners and at four crossings: ff at 125 C
 resistors at 1.62 V and at 1.98 V, and ss with low resistors at -40 C and at 125 C, both at
 1.62 V. The five corners ran as ``signoff sim signoff/halver.toml BENCH --at ibias=9u,11u``
 and the crossings as ``signoff sim study/crossings/halver.toml BENCH --at ibias=9u,10u,11u``,
-for the benches dc, rout and settle. The table below gives the worst case of each row.
+for the benches dc, rout and settle, and after the trim section was built for the trim bench
+as well. The table below gives the worst case of each row.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +248,25 @@ for the benches dc, rout and settle. The table below gives the worst case of eac
      - 0.086 % (ff_hot, 9 uA)
      - 0.127 % (ss, 125 C, low resistors, 9 uA)
      - at most 0.1 %
+   * - trim_step_max
+     - 0.169 % (ff_cold, 9 uA)
+     - 0.167 % (ff, 125 C, 1.62 V, high resistors, 9 uA)
+     - at most 0.2 %
+   * - trim_step_min
+     - 0.152 % (ss_hot, 11 uA)
+     - 0.152 % (ss, 125 C, low resistors, 9 uA)
+     - at least 0.05 %
+   * - trim_span_up
+     - 1.080 % (ss_hot, 11 uA)
+     - 1.079 % (ss, 125 C, low resistors, 9 uA)
+     - at least 0.9 %
+   * - trim_span_down
+     - 1.221 % (ss_hot, 11 uA)
+     - 1.219 % (ss, 125 C, low resistors, 9 uA)
+     - at least 0.9 %
 
-The settling rows hold everywhere with margin. The rout and swing rows miss at two crossings
+The settling and trim rows hold everywhere with margin; the trim figures barely move with
+IBIAS, since the cells divide the unit's own current. The rout and swing rows miss at two crossings
 with IBIAS 10 % off, which are the cases of design review finding L1: the unit Vds and the IN
 level are IR drops of IBIAS over poly resistors, so they move with the resistor corner and with
 IBIAS. The second bias (architecture section 2.4) is the fix, and until it is built the
