@@ -24,8 +24,9 @@ vtrim1 trim1 0      0
 vtrim2 trim2 0      0
 vtrim3 trim3 0      {vdd}
 
-* Tolerances are tightened because 0.1 % of a half is only 100 nA.
-.options reltol=1e-7 abstol=1e-15
+* Tolerances are tightened because 0.1 % of a half is only 100 nA. KLU
+* solves the rc-extracted netlist several times faster than Sparse.
+.options reltol=1e-7 abstol=1e-15 klu
 
 .control
 * operating point

@@ -18,7 +18,7 @@ vtrim1 trim1 0      0
 vtrim2 trim2 0      0
 vtrim3 trim3 0      {vdd}
 
-.options reltol=1e-7 abstol=1e-15
+.options reltol=1e-7 abstol=1e-15 klu
 
 .control
 op

@@ -24,6 +24,9 @@ vtrim1 trim1 0      0
 vtrim2 trim2 0      0
 vtrim3 trim3 0      {vdd}
 
+* KLU solves the rc-extracted netlist about ten times faster than Sparse.
+.options klu
+
 .control
 set numdgt = 12
 

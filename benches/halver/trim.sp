@@ -24,7 +24,8 @@ vtrim1 trim1 0      0
 vtrim2 trim2 0      0
 vtrim3 trim3 0      0
 
-* Tolerances are tightened because 0.1 % of a half is only 100 nA.
+* Tolerances are tightened because 0.1 % of a half is only 100 nA. KLU
+* solves the 33 operating points about ten times faster than Sparse.
 .options reltol=1e-7 abstol=1e-15 klu
 
 .control
