@@ -81,8 +81,12 @@ proc case {name lines} {
     set folder [file join $here $name]
     file delete -force $folder
     file mkdir $folder
+    # A folder without trim.txt keeps the bench's output, so that git keeps the
+    # folder and the case tests a missing file rather than a missing folder.
     if {$lines ne "none"} {
         write [file join $folder trim.txt] "$note\n[join $lines \n]\n"
+    } else {
+        write [file join $folder output.txt] "$note\nngspice ran, trim.txt was not written\n"
     }
     return $folder
 }
