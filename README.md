@@ -146,6 +146,7 @@ copy of the schematic netlist. They slow the recovery of VG and VC tenfold but a
 current it costs, so that case stays inside the band after the first 18 ns of the edge, which
 the model leaves out.
 
-A whole `.ci/run` took 11 min 38 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
-of the commit that added the design review coverage, with an empty HOME), of which the
-sign-off run took 678 s.
+A whole `.ci/run` took 10 min 44 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
+of 99e1602, the first commit with the dc, mc, rout and trim benches on KLU, with an empty HOME),
+of which the sign-off run took 626 s. Before that change the same run took 25 min, most of it in the
+200 mc operating points.
