@@ -102,8 +102,7 @@ proc trim::cell {name w l switch_w switch_l} {
     rect metal2 $left $nb_bus $edge [expr {$nb_bus + 0.3}]
 
     return [dict create pitch $pitch height [expr {$nb_bus + 0.3}] tt {0.04 0.33} \
-        sa [list $sa_x $sa_y] sb [list $sb_x $sb_y] na_bus $na_bus nb_bus $nb_bus \
-        drain_top $yd strip_right [expr {$xs + $strip}]]
+        sa [list $sa_x $sa_y] sb [list $sb_x $sb_y] na_bus $na_bus nb_bus $nb_bus]
 }
 
 # ------------------------------------------------------------------------------
@@ -132,7 +131,6 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
     foreach x [list $x1 $x2] {
         koumat::draw::unit $x 0 $unit_w $unit_l ndiff ndiffc active 0 0
     }
-    set unit_top [expr {$b + $unit_w}]
 
     # series gate strip, tied to the cells' gate and out to VG
     set cells_x [expr {$x2 + $diff_w + $band_gap}]
@@ -158,7 +156,7 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
     }
     set cells_end [expr {$cells_x + $count * $pitch}]
     rect metal1 [expr {$x2 + $diff_w - 0.31}] [expr {$yc + [lindex $tt 0]}] \
-        [expr {$cells_end - $pitch + [dict get $cell pitch] - 0.6}] [expr {$yc + [lindex $tt 1]}]
+        [expr {$cells_end - $pitch + $w}] [expr {$yc + [lindex $tt 1]}]
 
     # IN from the core strap above, down to the first device's source
     set in_y [expr {$b + $unit_w - 1.0}]
@@ -243,8 +241,7 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
     set width [expr {$cells_end + 0.3}]
     koumat::register $name [dict create kind trim device "" tie "" origin {0 0} \
         box [list 0 -0.1 $width $band_h] width $width height $band_h \
-        tracks $tracks na_y $na_y nb_y $nb_y cells_x $cells_x cells_end $cells_end \
-        stubs $stubs unit_top $unit_top vss_tap $vss_tap]
+        tracks $tracks na_y $na_y nb_y $nb_y stubs $stubs vss_tap $vss_tap]
     return $name
 }
 
