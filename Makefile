@@ -22,7 +22,9 @@ build/gds/halver.gds: blocks/halver/halver.tcl blocks/halver/sizes.tcl blocks/wr
 	cd build/magic/halver && KOUMAT_LAYOUT=$(ROOT)/blocks/halver/halver.tcl KOUMAT_CELL=halver \
 	    KOUMAT_GDS=$(ROOT)/$@ $(MAGIC) $(ROOT)/blocks/write_gds.tcl < /dev/null > build.log 2>&1 \
 	    || { tail -20 build.log; rm -f $(ROOT)/$@; exit 1; }
-	test -s $@
+	test -s $@ && test -s $(@:.gds=.rings)
+
+build/gds/halver.rings: build/gds/halver.gds
 
 # ------------------------------------------------------------------------------
 # Sizing, sign-off

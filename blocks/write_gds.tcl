@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# write_gds.tcl   Runs a layout script and writes its top cell as GDS
+# write_gds.tcl   Runs a layout script, writes its GDS and ring list
 # ------------------------------------------------------------------------------
 # Magic takes no script arguments, so the script, cell and file come in the
 # environment.
@@ -18,6 +18,7 @@ if {[catch {
         exit 1
     }
     gds write $env(KOUMAT_GDS)
+    koumat::write_rings [file rootname $env(KOUMAT_GDS)].rings
 } message]} {
     puts stderr "error: $message"
     exit 1

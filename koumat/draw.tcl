@@ -361,7 +361,7 @@ proc koumat::draw::place {cell x y} {
 # Tap ring whose inner edge is the given box; returns the outer box. A ring
 # of type n sits in its own n-well, which also covers the inside.
 proc koumat::draw::ring {type net x0 y0 x1 y1} {
-    set width 0.57
+    set width $koumat::rules::ring_band
     if {$type eq "p"} {
         set tap psd
         set cont psc

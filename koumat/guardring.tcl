@@ -88,12 +88,38 @@ proc koumat::guardring {name args} {
         set ring
     }]
 
+    set frame $shape
     lassign $shape rx0 ry0 rx1 ry1
     if {$type eq "n"} {
         set shape [list [expr {$rx0 - 0.2}] [expr {$ry0 - 0.2}] [expr {$rx1 + 0.2}] [expr {$ry1 + 0.2}]]
     }
     set loose [lmap cell $loose {expr {$cell in $inside ? [continue] : $cell}}]
     koumat::register $name [dict create kind guardring type $type net $net inside $inside \
-        box $shape origin {0 0} tie "" device ""]
+        box $shape frame $frame band $koumat::rules::ring_band origin {0 0} tie "" device ""]
     return $name
+}
+
+# Every ring drawn so far, one line each in the ring cell's own coordinates,
+# for the ring check that reads the GDS
+proc koumat::ring_list {} {
+    variable registry
+    set lines {}
+    dict for {name facts} $registry {
+        if {[dict get $facts kind] ne "guardring" || ![koumat::draw::cell_exists $name]} {
+            continue
+        }
+        lassign [dict get $facts frame] x0 y0 x1 y1
+        lappend lines [format "%-16s %s %-6s %10.3f %10.3f %10.3f %10.3f %6.3f" $name \
+            [dict get $facts type] [dict get $facts net] $x0 $y0 $x1 $y1 [dict get $facts band]]
+    }
+    return $lines
+}
+
+proc koumat::write_rings {path} {
+    set handle [open $path w]
+    puts $handle "# ring           type net        x0         y0         x1         y1    band (um)"
+    foreach line [ring_list] {
+        puts $handle $line
+    }
+    close $handle
 }

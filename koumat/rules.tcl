@@ -22,6 +22,7 @@ namespace eval koumat::rules {
     variable slot_step 0.90
     variable edge      2.00
     variable well_over 0.40
+    variable ring_band 0.57
 }
 
 proc koumat::rules::device {name} {
