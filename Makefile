@@ -7,7 +7,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ROOT    := $(CURDIR)
 KOUMAT  := $(wildcard koumat/*.tcl)
 
-.PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second
+.PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second centroid-check ring-check
 all: halver.gds halver.spice signoff
 
 include blocks/halver/netlist.mk
@@ -31,6 +31,15 @@ build/gds/halver.rings: build/gds/halver.gds
 # ------------------------------------------------------------------------------
 sizes:
 	tclsh blocks/halver/sizing.tcl
+
+# ------------------------------------------------------------------------------
+# Own layout checks on the built GDS
+# ------------------------------------------------------------------------------
+centroid-check: build/gds/halver.gds
+	mkdir -p build/magic/centroid
+	cd build/magic/centroid && KOUMAT_GDS=$(ROOT)/build/gds/halver.gds KOUMAT_CELLS="halver_core halver_cas" \
+	    $(MAGIC) $(ROOT)/blocks/check_centroid.tcl < /dev/null > check.log 2>&1; \
+	    status=$$?; grep -E '^(PASS|FAIL|error|centroid_check)|^  (group|[A-Za-z_/]+ +[0-9]+ )' check.log; exit $$status
 
 lvs-halver: build/gds/halver.gds build/netlist/halver.spice
 	signoff run signoff/halver.toml --only lvs

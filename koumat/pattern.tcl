@@ -88,33 +88,49 @@ proc koumat::pattern::centroid {points} {
     return [list [expr {$sx / $n}] [expr {$sy / $n}]]
 }
 
-# Counts and centroids of each group. Points are {x y} in any unit; the
-# tolerance is in the same unit. Returns a report dict or raises an error.
-proc koumat::pattern::verify {groups tolerance {what -pattern}} {
-    if {[dict size $groups] == 0} {
-        error "$what: no groups"
-    }
+# Count and centroid of each group, from group to list of {x y}
+proc koumat::pattern::summary {groups} {
     set report [dict create]
     foreach group [lsort [dict keys $groups]] {
         set points [dict get $groups $group]
         dict set report $group [list count [llength $points] centroid [centroid $points]]
     }
+    return $report
+}
 
-    set first [lindex [lsort [dict keys $groups]] 0]
+# Every group with the first group's count and centroid. The tolerance is one
+# number or an x and y pair, in the unit of the points.
+proc koumat::pattern::compare {report tolerance what} {
+    if {[dict size $report] == 0} {
+        error "$what: no groups"
+    }
+    lassign $tolerance tx ty
+    if {$ty eq ""} {
+        set ty $tx
+    }
+    set first [lindex [dict keys $report] 0]
     set count [dict get $report $first count]
     lassign [dict get $report $first centroid] x0 y0
-    foreach group [dict keys $report] {
-        set n [dict get $report $group count]
+    dict for {group facts} $report {
+        set n [dict get $facts count]
         if {$n != $count} {
             error "$what: group $group has $n units and group $first has $count, every group needs the same count"
         }
     }
-    foreach group [dict keys $report] {
-        lassign [dict get $report $group centroid] x y
-        if {abs($x - $x0) > $tolerance || abs($y - $y0) > $tolerance} {
-            error [format "%s: centroid of group %s (%.4f, %.4f) differs from group %s (%.4f, %.4f) by more than %g" \
-                $what $group $x $y $first $x0 $y0 $tolerance]
+    set limit [expr {$tx == $ty ? [format %g $tx] : [format "%g in x or %g in y" $tx $ty]}]
+    dict for {group facts} $report {
+        lassign [dict get $facts centroid] x y
+        if {abs($x - $x0) > $tx || abs($y - $y0) > $ty} {
+            error [format "%s: centroid of group %s (%.4f, %.4f) differs from group %s (%.4f, %.4f) by more than %s" \
+                $what $group $x $y $first $x0 $y0 $limit]
         }
     }
+}
+
+# Counts and centroids of each group. Returns the report dict or raises an
+# error.
+proc koumat::pattern::verify {groups tolerance {what -pattern}} {
+    set report [summary $groups]
+    compare $report $tolerance $what
     return $report
 }

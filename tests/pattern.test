@@ -86,6 +86,28 @@ test centroid-tolerance-outside {a shift just past the tolerance fails} -body {
     koumat::pattern::verify {A {{0 0} {1 0}} B {{0.006 0} {1.006 0}}} 0.005
 } -returnCodes error -match glob -result {*differs*}
 
+test centroid-off-y-only {{A A} over {B B} differs only in y and fails} -body {
+    check {{A A} {B B}}
+} -returnCodes error -match glob -result {*centroid of group B (0.5000, 1.0000) differs from group A (0.5000, 0.0000)*}
+
+test centroid-off-y-only-reversed {{B B} over {A A} differs only in y and fails} -body {
+    check {{B B} {A A}}
+} -returnCodes error -match glob -result {*centroid of group B (0.5000, 0.0000) differs from group A (0.5000, 1.0000)*}
+
+# separate x and y tolerances
+test tolerance-pair-inside {shifts inside both tolerances pass} -body {
+    koumat::pattern::verify {A {{0 0} {1 0}} B {{0.009 0.049} {1.009 0.049}}} {0.01 0.05}
+    expr 1
+} -result 1
+
+test tolerance-pair-x-outside {a shift past the x tolerance fails though y has room} -body {
+    koumat::pattern::verify {A {{0 0} {1 0}} B {{0.011 0} {1.011 0}}} {0.01 0.05}
+} -returnCodes error -match glob -result {*by more than 0.01 in x or 0.05 in y}
+
+test tolerance-pair-y-outside {a shift past the y tolerance fails though x has room} -body {
+    koumat::pattern::verify {A {{0 0} {1 0}} B {{0 0.051} {1 0.051}}} {0.01 0.05}
+} -returnCodes error -match glob -result {*by more than 0.01 in x or 0.05 in y}
+
 test no-groups {no groups at all fails} -body {
     koumat::pattern::verify {} 0.01
 } -returnCodes error -match glob -result {*no groups*}
