@@ -6,6 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 ROOT    := $(CURDIR)
 KOUMAT  := $(wildcard koumat/*.tcl)
+PYTHON_EXE ?= python3
 
 .PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second centroid-check ring-check
 all: halver.gds halver.spice signoff
@@ -40,6 +41,9 @@ centroid-check: build/gds/halver.gds
 	cd build/magic/centroid && KOUMAT_GDS=$(ROOT)/build/gds/halver.gds KOUMAT_CELLS="halver_core halver_cas" \
 	    $(MAGIC) $(ROOT)/blocks/check_centroid.tcl < /dev/null > check.log 2>&1; \
 	    status=$$?; grep -E '^(PASS|FAIL|error|centroid_check)|^  (group|[A-Za-z_/]+ +[0-9]+ )' check.log; exit $$status
+
+ring-check: build/gds/halver.gds build/gds/halver.rings
+	$(PYTHON_EXE) koumat/ring_check.py build/gds/halver.gds build/gds/halver.rings
 
 lvs-halver: build/gds/halver.gds build/netlist/halver.spice
 	signoff run signoff/halver.toml --only lvs

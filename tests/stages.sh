@@ -27,6 +27,10 @@ summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/tests/summary.txt | tai
 rm -rf build/gds build/netlist
 stage layouts make --no-print-directory halver.gds halver.spice || status=1
 
+# own layout checks on the built GDS
+stage centroid make --no-print-directory centroid-check || status=1
+stage rings make --no-print-directory ring-check || status=1
+
 # sign-off runs
 for config in signoff/halver.toml; do
     stage "$(basename "$config" .toml)" signoff run "$config" || status=1
