@@ -271,3 +271,41 @@ with IBIAS 10 % off, which are the cases of design review finding L1: the unit V
 level are IR drops of IBIAS over poly resistors, so they move with the resistor corner and with
 IBIAS. The second bias (architecture section 2.4) is the fix, and until it is built the
 crossing grid stays on ``signoff/pending``.
+
+5 Probes of the first layout
+============================
+
+Two probes of the first layout found checks that a damaged layout could pass. The table below
+gives each finding, its severity, the change it caused and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the guard ring's tap diffusion and contacts removed and its metal left, DRC and
+       LVS both passed, because the body taps inside the arrays still tie the substrate. With
+       the whole ring removed, LVS failed on an untied substrate.
+     - high
+     - The project's own ring check (``koumat/ring_check.py``, ``make ring-check``), which
+       reads the built GDS and the list of rings that ``koumat::guardring`` drew, and two
+       planted faults.
+     - tcltest ``ring_check.test`` (a closed ring, a side without taps, a side without
+       contacts, contact spacing just under and over 1.0 um, a wrong net, an nfet outside the
+       ring, a missing GDS, a garbled or empty ring list); the ``rings`` stage of ``make test``
+       on the halver GDS; the faults guard_ring_taps_deleted (ring check) and
+       guard_ring_deleted (lvs and ring check) in ``signoff run signoff/halver.toml``.
+   * - T1
+     - With the y comparison deleted from the centroid check, all 125 tests still passed. The
+       product refused ``{{A A} {B B}}``, but no test showed it.
+     - medium
+     - Cases whose centroids differ only in y, for the pattern check and for
+       ``koumat::centroid_check``, which now take separate x and y tolerances.
+     - tcltest ``pattern.test`` (``centroid-off-y-only`` in both orders,
+       ``tolerance-pair-y-outside``) and ``centroid_check.test`` (``limit-y-outside``). With
+       the y comparison deleted from a copy of ``koumat/pattern.tcl``, these four cases failed.

@@ -20,9 +20,9 @@ proc session {} {
     return $commands
 }
 
-test session-found {the README holds a session of four commands} -body {
+test session-found {the README holds a session of five commands} -body {
     llength [session]
-} -result 4
+} -result 5
 
 test session-runs {the session runs in Magic with TCLLIBPATH at the clone} -body {
     set script ""
@@ -34,7 +34,8 @@ test session-runs {the session runs in Magic with TCLLIBPATH at the clone} -body
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set ::env(TCLLIBPATH) $root
     catch {exec -ignorestderr magic -dnull -noconsole -rcfile $rc << $script 2>@1} output
-    list [regexp -all {SESSION-ERROR[^\n]*} $output] [regexp -inline {SESSION-CELLS: [^\n]*} $output]
-} -result {0 {{SESSION-CELLS: halver_cas halver_core}}}
+    list [regexp -all {SESSION-ERROR[^\n]*} $output] [regexp -inline {SESSION-CELLS: [^\n]*} $output] \
+        [regexp -all -line {^  D_[AB] +32 +27\.8750 +25\.3500$} $output]
+} -result {0 {{SESSION-CELLS: halver_cas halver_core}} 2}
 
 cleanupTests

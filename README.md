@@ -42,6 +42,7 @@ A session that draws a unit array, its cascodes and a guard ring around both:
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 % package require koumat
 % koumat::unitarray halver_core -device nfet_01v8 -w 4 -l 4 -pattern {A B B A B A A B} -rows 8 -dummies 1
+% koumat::centroid_check halver_core
 % koumat::cascode halver_cas -device nfet_01v8 -match halver_core
 % koumat::guardring halver -type p -net VSS
 ```
@@ -53,6 +54,7 @@ The primitives are listed below.
 | `koumat::unitarray NAME -device D -w W -l L -pattern P [-rows R] [-dummies K] [-dummygate tie\|gate]` | Units grouped by letter, K rings of dummy units, a body tap between columns |
 | `koumat::cascode NAME -device D -match CORE [-w W] [-l L] [-dummygate tie\|gate]` | Cascode array on the grid and pattern of CORE, placed above it |
 | `koumat::guardring NAME -type p\|n -net NET [-space S] [-cells LIST]` | The cells drawn since the last ring, inside a closed tap ring |
+| `koumat::centroid_check CELL` | Nothing; prints and returns each group's unit count and centroid, read from the drawn cell |
 
 A flat pattern is the first row. Its length is the column count, and it repeats over `-rows`
 with every second row reversed, so the session above draws an 8 by 8 array. A list of lists is
@@ -67,6 +69,17 @@ units have gate, source and drain on the tie net (`VSS` for nfet, `VDD` for pfet
 guard ring reaches on metal 1. With `-dummygate gate` the dummy gates join `G` instead, so the
 dummy ring becomes a capacitor from the gate net to the tie net in no extra area; this form
 draws one dummy ring only. Supported devices are `nfet_01v8` and `pfet_01v8`.
+
+`koumat::centroid_check` reads the layout, never the pattern. It extracts the cell with Magic
+(a cell with instances is flattened into a scratch copy first), places each transistor at the
+lower-left corner of its gate, and takes a transistor with source and drain on the tie net as a
+dummy, whatever its gate. The other units are grouped by the net of their drain, after the net
+that every unit shares (the source `S` of a unit array) is set aside, so a cascode array's
+groups are named by both nets (`D_A/S_A`). It prints each group's count and centroid in um and
+returns them as a dict. It raises an error when the counts differ, when two centroids differ by
+more than 1 % of the unit pitch in x or in y (the pitch being the most frequent step between
+unit places), or when an active unit has no unit, active or dummy, beside it on any of its four
+sides. The counting and the centroids are the code of the pattern check in `unitarray`.
 
 ## 4 Blocks
 
@@ -150,3 +163,29 @@ A whole `.ci/run` took 10 min 44 s on two cores (`taskset -c 0,1 bash .ci/run` i
 of 99e1602, the first commit with the dc, mc, rout and trim benches on KLU, with an empty HOME),
 of which the sign-off run took 626 s. Before that change the same run took 25 min, most of it in the
 200 mc operating points.
+
+## 5 Own layout checks and planted faults
+
+Two checks of the project read the built GDS and run as stages of `make test`.
+
+| Make target | What it reads | Fails on |
+|---|---|---|
+| `make centroid-check` | `build/gds/halver.gds`, cells `halver_core` and `halver_cas`, through `koumat::centroid_check` | unequal counts, centroids more than 1 % of the unit pitch apart, an active unit without a neighbour |
+| `make ring-check` | `build/gds/halver.gds` and `build/gds/halver.rings`, the list of rings that `koumat::guardring` drew, through `koumat/ring_check.py` | a gap in a ring's tap loop, a run of more than 1.0 um without a tap contact, a tap whose net is not the ring's, a device of the ring's type on the ring band or outside every ring of its type |
+
+The ring check traces the tap's net through the contacts, local interconnect and metal 1 to
+metal 4, and names it by the labels nearest the top cell, since a label inside a subcell names
+that cell's pin. Ring metal shorted to a net that is labelled only inside a subcell therefore
+passes; the case is listed in `tests/misses`, and LVS sees such a short.
+
+Each planted fault is a patch in `tests/faults/`, applied by `signoff run` to a copy of the
+project as a `[[fault]]` entry of `signoff/halver.toml`. The sign-off run passes its faults
+check only when every entry fails the check named below.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| half_width_unit | one A unit of the core drawn at half width | lvs, and spec:ratio_err as a second entry |
+| cascode_shorted | the gates of half A's cascodes tied to their drain, in layout and schematic | spec:rout_dc |
+| centroid_one_side | `koumat::unitarray` draws every A unit on the left of its row, pattern unchanged | `make centroid-check` |
+| guard_ring_deleted | the halver's p+ guard ring removed whole | lvs, and `make ring-check` as a second entry |
+| guard_ring_taps_deleted | that ring's tap diffusion and contacts removed, its metal left | `make ring-check` |
