@@ -22,7 +22,8 @@ and fails when a sign-off run fails. `.ci/run` installs the packages that CI use
 ## 2 Tools
 
 The flow needs Magic, Netgen, xschem, ngspice and KLayout with the sky130A kit under
-`PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs DRC
+`PDK_ROOT`, a Python with the `klayout` module (`PYTHON_EXE`, or `python3`) for the ring
+check, and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs DRC
 (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction, and every
 row of the specification on the extracted netlists over the corners. Only a run whose last line
 is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure on
