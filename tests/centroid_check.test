@@ -146,27 +146,27 @@ test missing-cell {a cell that does not exist fails} -body {
 # Extraction files
 # ------------------------------------------------------------------------------
 test ext-garbled-line {a line that is not extraction output fails} -body {
-    koumat::centroid::read_ext [file join $cases garbled_line.ext] 0.005
+    koumat::centroid::read_ext [file join $cases garbled_line.txt] 0.005
 } -returnCodes error -match glob -result {*line 7 is not extraction output*}
 
 test ext-garbled-terminals {a device line cut short fails} -body {
-    koumat::centroid::read_ext [file join $cases short_device.ext] 0.005
+    koumat::centroid::read_ext [file join $cases short_device.txt] 0.005
 } -returnCodes error -match glob -result {*line 7: garbled device terminals*}
 
 test ext-no-position {a device line without its position fails} -body {
-    koumat::centroid::read_ext [file join $cases no_position.ext] 0.005
+    koumat::centroid::read_ext [file join $cases no_position.txt] 0.005
 } -returnCodes error -match glob -result {*line 7 has no device position*}
 
 test ext-no-tech {a file without a tech line fails} -body {
-    koumat::centroid::read_ext [file join $cases no_tech.ext] 0.005
+    koumat::centroid::read_ext [file join $cases no_tech.txt] 0.005
 } -returnCodes error -match glob -result {*no tech line*}
 
 test ext-missing {a missing file fails} -body {
-    koumat::centroid::read_ext [file join $cases absent.ext] 0.005
+    koumat::centroid::read_ext [file join $cases absent.txt] 0.005
 } -returnCodes error -match glob -result {centroid_check: no extraction file*}
 
 test ext-good {a well-formed file gives its two devices in um} -body {
-    set devices [koumat::centroid::read_ext [file join $cases two_units.ext] 0.005]
+    set devices [koumat::centroid::read_ext [file join $cases two_units.txt] 0.005]
     lmap d $devices {list [dict get $d x] [dict get $d y] [dict get $d drain]}
 } -result {{53.39 0.6 VSS} {9.53 6.1 D_A}}
 
