@@ -91,7 +91,7 @@ foreach bit $inverter_bits offset $inverter_offsets {
 set in_x [koumat::column_x halver_core 1]
 set trim_sizes [list $halver_unit_w $halver_unit_l $halver_trim_w $halver_trim_l \
     $halver_switch_w $halver_switch_l]
-set trim_ring_room [expr {$koumat::rules::well_over + 0.5 + 0.57 + 0.2}]
+set trim_ring_room [expr {$koumat::rules::well_over + 0.5 + $koumat::rules::ring_band + 0.2}]
 set vdd_riser [expr {$inverter_x - 0.3 - $trim_ring_room + 0.2 + 0.285}]
 dict set risers VDD $vdd_riser
 trim::band halver_trim halver_trimcell $trim_sizes 0.6 $in_x $risers
@@ -143,7 +143,7 @@ koumat::origin halver_casbias $casbias_x0 [expr {$row2_top - [dict get $casbias 
 koumat::unitarray halver_pfet -device pfet_01v8 -w $halver_pfet_w -l $halver_pfet_l \
     -pattern {A B B A} -rows 1 -dummies 1
 set pfet [koumat::facts halver_pfet]
-set ring_room [expr {$koumat::rules::well_over + 1.0 + 0.57 + 0.2}]
+set ring_room [expr {$koumat::rules::well_over + 1.0 + $koumat::rules::ring_band + 0.2}]
 set pfet_x [expr {$casbias_x0 - 2.5 - $ring_room - [dict get $pfet width]}]
 set pfet_y [expr {$row2_top - $ring_room - [dict get $pfet height]}]
 if {$pfet_x - $ring_room < 0} {
