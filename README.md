@@ -160,10 +160,9 @@ copy of the schematic netlist. They slow the recovery of VG and VC tenfold but a
 current it costs, so that case stays inside the band after the first 18 ns of the edge, which
 the model leaves out.
 
-A whole `.ci/run` took 10 min 44 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
-of 99e1602, the first commit with the dc, mc, rout and trim benches on KLU, with an empty HOME),
-of which the sign-off run took 626 s. Before that change the same run took 25 min, most of it in the
-200 mc operating points.
+A whole `.ci/run` took 14 min 50 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
+of 17fd2da, with an empty HOME), of which the sign-off run took 853 s: 712 s for the rows at the
+five corners and 139 s for the seven planted faults.
 
 ## 5 Own layout checks and planted faults
 
