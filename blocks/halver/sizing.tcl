@@ -2,19 +2,26 @@
 # sizing.tcl   Halver unit, cascode and bias sizing
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] ngspice.tcl]
+
 namespace eval sizing {
     variable here  [file dirname [file normalize [info script]]]
     variable root  [file dirname [file dirname $here]]
     variable build [file join $root build sizing]
+
+    namespace import ::ngspice::*
 
     # specification and budgets
     variable input_currents   {200e-6 100e-6}
     variable unit_count       64
     variable half_units       32
     variable bias_current     10e-6
+    variable bias_currents    {9e-6 10e-6 11e-6}
     variable bias_budget      50e-6
+    variable ibias_room_limit 0.3
     variable in_steps         {0.18 0.17 0.16 0.15}
     variable vds_steps        {0.27 0.26 0.25 0.24}
+    variable in_levels        {0.12 0.125 0.13 0.135 0.14 0.145 0.15 0.155 0.16}
     variable out_points       {0.7 1.1 1.5}
     variable out_low          0.7
     variable out_nominal      1.1
@@ -39,6 +46,15 @@ namespace eval sizing {
     variable pfet_widths      {8 16 32 64}
     variable pfet_length      1.0
     variable pfet_pair        2
+
+    # wide-swing device MK, widths on the drawing grid
+    variable k_narrowest      10.0
+    variable k_widest         30.0
+    variable k_step           1.0
+    variable k_grid           0.005
+    variable k_length         4.5
+    variable k_tie            0.0001
+    variable margin_aim       0.05
 
     # area, from the unitarray pitch and the drawn 6/6 block
     variable grid_size        10
@@ -88,349 +104,34 @@ namespace eval sizing {
 
     # runs
     variable copies_per_deck  40
-    variable parallel_runs    2
-    variable batch            {}
-    variable output
 
     # kit
-    variable nfet     sky130_fd_pr__nfet_01v8
-    variable pfet     sky130_fd_pr__pfet_01v8
-    variable resistor sky130_fd_pr__res_high_po_0p35
-    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    variable library  [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
-    variable library_text [dict create]
+    variable nfet       sky130_fd_pr__nfet_01v8
+    variable thick_nfet sky130_fd_pr__nfet_g5v0d10v5
+    variable pfet       sky130_fd_pr__pfet_01v8
+    variable resistor   sky130_fd_pr__res_high_po_0p35
 
     variable size_names {
-        unit_w unit_l cas_w cas_l vg_units mirror_units cas_units
-        pfet_w pfet_l rin_l rin_segments rs_l rs_segments
+        unit_w unit_l cas_w cas_l vg_units mirror_units cas_units k_w k_l
+        pfet_w pfet_l rin_l rin_segments
         trim_w trim_l switch_w switch_l inverter_nw inverter_pw inverter_l
     }
 }
 
 # ------------------------------------------------------------------------------
-# Corners
+# Runs
 # ------------------------------------------------------------------------------
 
-proc sizing::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc sizing::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc sizing::read_corners {path} {
-    set corners {}
-    set current {}
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                lappend corners $current
-            }
-            set inside [expr {$line eq {[[corner]]}}]
-            set current {}
-            continue
-        }
-        if {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
-            dict set current $key [string trim $value]
-        }
-    }
-    if {$inside} {
-        lappend corners $current
-    }
-
-    set checked {}
-    foreach corner $corners {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} {
-                error "corner without $key in $path: $corner"
-            }
-        }
-        if {![dict exists $corner res]} {
-            dict set corner res typical
-        }
-        if {[dict get $corner res] ni {typical low high}} {
-            error "corner [dict get $corner name]: unknown resistor corner [dict get $corner res]"
-        }
-        lappend checked $corner
-    }
-    if {[llength $checked] == 0} {
-        error "no corners in $path"
-    }
-    return $checked
-}
-
-# ------------------------------------------------------------------------------
-# Model sections
-# ------------------------------------------------------------------------------
-
-proc sizing::section_lines {path section} {
-    variable library_text
-    set path [file normalize $path]
-    if {![dict exists $library_text $path]} {
-        dict set library_text $path [read_text $path]
-    }
-    set folder [file dirname $path]
-    set lines {}
-    set inside 0
-    set found 0
-    foreach line [split [dict get $library_text $path] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$keyword eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $section} {
-                set inside 1
-                set found 1
-            }
-            continue
-        }
-        if {$keyword eq ".endl"} {
-            break
-        }
-        switch -- $keyword {
-            .include {
-                set target [string trim [lindex $words 1] {"'}]
-                lappend lines ".include [file normalize [file join $folder $target]]"
-            }
-            .lib {
-                set target [string trim [lindex $words 1] {"'}]
-                lappend lines {*}[section_lines [file join $folder $target] [lindex $words 2]]
-            }
-            default {
-                lappend lines $line
-            }
-        }
-    }
-    if {!$found} {
-        error "no section $section in $path"
-    }
-    return $lines
-}
-
-# The kit pairs resistor corners with tt only, so the ss and ff sections are
-# given their passive corner here by swapping the included files.
-proc sizing::model_lines {section passive} {
-    variable library
-    set lines [section_lines $library $section]
-    if {$passive eq "typical"} {
-        return $lines
-    }
-    set swap [list \
-        parameters_res_nom       parameters_res_$passive \
-        parameters_cap_nom       parameters_cap_$passive \
-        res_typical__cap_typical res_${passive}__cap_${passive}]
-    set swapped {}
-    set count 0
-    foreach line $lines {
-        set changed [string map $swap $line]
-        if {$changed ne $line} {
-            incr count
-            set target [lindex $changed 1]
-            if {![file exists $target]} {
-                error "model file $target is missing"
-            }
-        }
-        lappend swapped $changed
-    }
-    if {$count < 3} {
-        error "section $section: found $count of the passive files to swap for $passive"
-    }
-    return $swapped
-}
-
-# ------------------------------------------------------------------------------
-# ngspice runs
-# ------------------------------------------------------------------------------
-
-proc sizing::ngspice_command {} {
-    if {[info exists ::env(NGSPICE)] && $::env(NGSPICE) ne ""} {
-        return $::env(NGSPICE)
-    }
-    return ngspice
-}
-
-proc sizing::run_slots {} {
-    variable parallel_runs
-    set slots $parallel_runs
-    if {[info exists ::env(SIZING_JOBS)] && $::env(SIZING_JOBS) ne ""} {
-        set slots $::env(SIZING_JOBS)
-    }
-    if {![string is integer -strict $slots] || $slots < 1} {
-        error "SIZING_JOBS must be a whole number of at least 1, got '$slots'"
-    }
-    return $slots
-}
-
-proc sizing::prepare_run {name deck} {
-    variable build
-    set folder [file join $build $name]
-    file delete -force $folder
-    file mkdir $folder
-    write_text [file join $folder .spiceinit] \
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-    write_text [file join $folder deck.sp] $deck
-    return $folder
-}
-
-proc sizing::start_run {name folder} {
-    variable batch
-    set start [pwd]
-    set saved [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : ""}]
-    set ::env(SPICE_USERINIT_DIR) $folder
-    cd $folder
-    try {
-        set channel [open |[list {*}[ngspice_command] -b deck.sp 2>errors.txt] r]
-    } finally {
-        cd $start
-        if {$saved eq ""} {
-            unset -nocomplain ::env(SPICE_USERINIT_DIR)
-        } else {
-            set ::env(SPICE_USERINIT_DIR) $saved
-        }
-    }
-    fconfigure $channel -blocking 0
-    set ::sizing::output($name) ""
-    dict incr batch running
-    fileevent $channel readable [list sizing::collect_run $name $folder $channel]
-}
-
-proc sizing::collect_run {name folder channel} {
-    variable batch
-    if {[catch {
-        append ::sizing::output($name) [read $channel]
-        set finished [eof $channel]
-    } message]} {
-        set finished 1
-        dict lappend batch failures "$folder: $message"
-    }
-    if {!$finished} {
-        return
-    }
-    fileevent $channel readable {}
-    fconfigure $channel -blocking 1
-    set text $::sizing::output($name)
-    unset ::sizing::output($name)
-    dict incr batch running -1
-    write_text [file join $folder output.txt] $text
-    if {[catch {close $channel} message]} {
-        dict lappend batch failures "$folder: $message"
-    } elseif {[catch {parse_output $text} blocks]} {
-        dict lappend batch failures "$folder: $blocks"
-    } else {
-        dict set batch results $name $blocks
-    }
-    set ::sizing::batch_done 1
-}
-
-# At most run_slots decks run at once, each ngspice on one thread in its own
-# folder, and the batch fails as a whole when any run fails. No run is started
-# after the first failure.
+# Every deck of the sizing runs in a folder of its own under build, which a
+# caller may point elsewhere before the first run.
 proc sizing::run_batch {jobs} {
-    variable batch
-    set slots [run_slots]
-    set batch [dict create running 0 results {} failures {}]
-    set waiting [dict keys $jobs]
-    while {[llength $waiting] > 0 || [dict get $batch running] > 0} {
-        while {[llength $waiting] > 0 && [dict get $batch running] < $slots && \
-                [llength [dict get $batch failures]] == 0} {
-            set waiting [lassign $waiting name]
-            set folder [prepare_run $name [dict get $jobs $name]]
-            if {[catch {start_run $name $folder} message]} {
-                dict lappend batch failures "$folder: $message"
-            }
-        }
-        if {[llength [dict get $batch failures]] > 0} {
-            set waiting {}
-        }
-        if {[dict get $batch running] > 0} {
-            vwait ::sizing::batch_done
-        }
-    }
-    set failures [dict get $batch failures]
-    set results [dict get $batch results]
-    set batch {}
-    if {[llength $failures] > 0} {
-        error "ngspice failed in [join $failures {; }]"
-    }
-    return $results
+    variable build
+    return [ngspice::run_batch $build $jobs]
 }
 
 proc sizing::run_ngspice {name deck} {
-    return [dict get [run_batch [dict create $name $deck]] $name]
-}
-
-# Values are grouped under the last "block NAME" line that the deck echoed.
-proc sizing::parse_output {text} {
-    set blocks [dict create]
-    set block ""
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^block\s+(\S+)$} $line -> block]} {
-            dict set blocks $block [dict create]
-            continue
-        }
-        if {[regexp -nocase {^error\M} $line]} {
-            error "ngspice reported: $line"
-        }
-        if {$block ne "" && [regexp {^(\S+)\s+=\s+(\S+)$} $line -> name value]} {
-            dict set blocks $block [string tolower $name] $value
-        }
-    }
-    return $blocks
-}
-
-# "print all" names a node voltage by the node alone and a source current
-# as SOURCE#branch, so v() and i() probes are also looked up by those names.
-proc sizing::printed_name {name} {
-    if {[regexp {^v\(([^(),]+)\)$} $name -> node]} {
-        return $node
-    }
-    if {[regexp {^i\(([^(),]+)\)$} $name -> source]} {
-        return "$source#branch"
-    }
-    return ""
-}
-
-proc sizing::value {blocks block name} {
-    set name [string tolower $name]
-    if {![dict exists $blocks $block]} {
-        error "ngspice output has no block $block"
-    }
-    set key $name
-    if {![dict exists $blocks $block $key]} {
-        set key [printed_name $name]
-        if {$key eq "" || ![dict exists $blocks $block $key]} {
-            error "ngspice output has no $name in block $block"
-        }
-    }
-    set text [dict get $blocks $block $key]
-    if {![string is double -strict $text] || [regexp -nocase {nan|inf} $text]} {
-        error "ngspice output gives $name in block $block as '$text'"
-    }
-    return [expr {double($text)}]
-}
-
-proc sizing::device {instance kind parameter} {
-    return "@m.$instance.m$kind\[$parameter\]"
-}
-
-# Printing probes one by one takes time that grows with the square of the
-# deck, so every deck saves its device probes and prints them all at once.
-proc sizing::save_lines {probes} {
-    set lines [list ".save all"]
-    foreach probe $probes {
-        if {[string match @* $probe]} {
-            lappend lines ".save $probe"
-        }
-    }
-    return $lines
+    variable build
+    return [ngspice::run_ngspice $build $name $deck]
 }
 
 proc sizing::split_copies {copies} {
@@ -544,6 +245,9 @@ proc sizing::describe_case {case} {
     if {[dict exists $case vout]} {
         append text [format " %.1f V" [dict get $case vout]]
     }
+    if {[dict exists $case ibias]} {
+        append text [format " IBIAS %g uA" [expr {[dict get $case ibias] * 1e6}]]
+    }
     return $text
 }
 
@@ -557,6 +261,74 @@ proc sizing::headroom_check {cases} {
             [dict get $worst cas_vdsat] $headroom_margin]
     }
     return $worst
+}
+
+proc sizing::unit_margin {unit_vds unit_vdsat} {
+    variable headroom_margin
+    return [expr {$unit_vds - $unit_vdsat - $headroom_margin}]
+}
+
+# The case of least unit margin and the case of least cascode margin, each
+# with both margins set (unit_margin, margin)
+proc sizing::stack_worst {cases} {
+    set marked {}
+    foreach case $cases {
+        foreach key {unit_vds unit_vdsat cas_vds cas_vdsat} {
+            if {![dict exists $case $key]} {
+                error "headroom: [describe_case $case]: no $key"
+            }
+            if {![string is double -strict [dict get $case $key]]} {
+                error "headroom: [describe_case $case]: $key is '[dict get $case $key]', not a number"
+            }
+        }
+        dict set case unit_margin [unit_margin [dict get $case unit_vds] [dict get $case unit_vdsat]]
+        dict set case margin [headroom_margin [dict get $case cas_vds] [dict get $case cas_vdsat]]
+        lappend marked $case
+    }
+    return [dict create unit [least $marked unit_margin] cascode [least $marked margin]]
+}
+
+# The lower of the two least margins is named when both are short.
+proc sizing::stack_check {cases} {
+    variable out_low
+    variable headroom_margin
+    set worst [stack_worst $cases]
+    set unit [dict get $worst unit]
+    set lowest [dict get $unit unit_margin]
+    if {$lowest < 0 && $lowest <= [dict get $worst cascode margin]} {
+        error [format "headroom: %s: unit Vds at OUT = %.2f V is %.3f V, below Vdsat %.3f V + %.3f V" \
+            [describe_case [dict remove $unit vout]] $out_low [dict get $unit unit_vds] \
+            [dict get $unit unit_vdsat] $headroom_margin]
+    }
+    headroom_check $cases
+    return $worst
+}
+
+# Bias draw from VDD, feeder and mirror room, and the room below VDD at the
+# IBIAS pin, over every case
+proc sizing::bias_check {cases} {
+    variable bias_budget
+    variable ibias_room_limit
+    if {[llength $cases] == 0} {
+        error "bias: no cases"
+    }
+    set draw [lindex [lsort -real -decreasing -index 1 \
+        [lmap case $cases {list $case [dict get $case bias_draw]}]] 0 0]
+    if {[dict get $draw bias_draw] > $bias_budget} {
+        error [format "bias: %s: %.1f uA from VDD above %.0f uA" [describe_case $draw] \
+            [expr {[dict get $draw bias_draw] * 1e6}] [expr {$bias_budget * 1e6}]]
+    }
+    set room [least $cases bias_margin]
+    if {[dict get $room bias_margin] < 0} {
+        error [format "bias: %s: feeder or mirror room short by %.0f mV" \
+            [describe_case $room] [expr {-1e3 * [dict get $room bias_margin]}]]
+    }
+    set pin [least $cases ibias_room]
+    if {[dict get $pin ibias_room] < $ibias_room_limit} {
+        error [format "bias: %s: IBIAS pin %.3f V below VDD, under %.2f V" \
+            [describe_case $pin] [dict get $pin ibias_room] $ibias_room_limit]
+    }
+    return [dict create draw $draw room $room pin $pin]
 }
 
 proc sizing::segments {total_ohms head_ohms ohms_per_um} {
@@ -701,14 +473,6 @@ proc sizing::best_candidate {entries} {
 # Halver decks
 # ------------------------------------------------------------------------------
 
-proc sizing::deck_head {title section passive temp} {
-    set lines [list $title]
-    lappend lines "* models $section, passives $passive"
-    lappend lines {*}[model_lines $section $passive]
-    lappend lines ".temp $temp"
-    return $lines
-}
-
 proc sizing::resistor_chain {name from to length count} {
     variable resistor
     set lines {}
@@ -736,8 +500,12 @@ proc sizing::geometry {w l} {
         $w $l $area $area $perimeter $perimeter $squares $squares]
 }
 
+# The replica NA is set above the IN replica by MK when the sizes give its
+# width. While the unit is chosen there is no MK yet, and the resistor chain
+# RS of the first layout stands in, solved for each target step.
 proc sizing::halver_lines {copy sizes} {
     variable nfet
+    variable thick_nfet
     variable pfet
     variable half_units
     variable bias_current
@@ -774,11 +542,20 @@ proc sizing::halver_lines {copy sizes} {
         x@pf  @vc   @pb vdd  vdd $pfet $pfet_size $pair
         x@rc  @vc   @vc @nar 0   $nfet $cascode   $cas_units
         v@rin @inr  @rin 0
-        v@rs  @nar  @rs  0
         i@bias vdd  @vg $bias_current
         i@in  @in   0   200u
         v@outa @outa 0  $out_low
         v@outb @outb 0  $out_low
+    }
+    if {[dict exists $sizes k_w]} {
+        set wide [geometry [dict get $sizes k_w] [dict get $sizes k_l]]
+        append template {
+            x@k   @nar  @vc @inr 0   $thick_nfet $wide
+        }
+    } else {
+        append template {
+            v@rs  @nar  @rs  0
+        }
     }
 
     set lines [list "* halver copy $copy"]
@@ -790,8 +567,10 @@ proc sizing::halver_lines {copy sizes} {
     }
     lappend lines {*}[resistor_chain ${copy}_rin ${copy}_rin 0 \
         [dict get $sizes rin_l] [dict get $sizes rin_segments]]
-    lappend lines {*}[resistor_chain ${copy}_rs ${copy}_rs ${copy}_inr \
-        [dict get $sizes rs_l] [dict get $sizes rs_segments]]
+    if {![dict exists $sizes k_w]} {
+        lappend lines {*}[resistor_chain ${copy}_rs ${copy}_rs ${copy}_inr \
+            [dict get $sizes rs_l] [dict get $sizes rs_segments]]
+    }
     lappend lines {*}[trim_lines $copy $sizes]
     return $lines
 }
@@ -803,7 +582,10 @@ proc sizing::halver_probes {copy {sizes {}}} {
     foreach node {in na nb vg vc inr nar pb} {
         lappend probes "v(${copy}_$node)"
     }
-    lappend probes "i(v${copy}_rin)" "i(v${copy}_rs)" "i(v${copy}_outa)" "i(v${copy}_outb)"
+    lappend probes "i(v${copy}_rin)" "i(v${copy}_outa)" "i(v${copy}_outb)"
+    if {[dict exists $sizes rs_l]} {
+        lappend probes "i(v${copy}_rs)"
+    }
     foreach parameter {id gm gds gmbs vdsat} {
         lappend probes [device x${copy}_ua $nfet $parameter]
         lappend probes [device x${copy}_ca $nfet $parameter]
@@ -814,11 +596,28 @@ proc sizing::halver_probes {copy {sizes {}}} {
     return $probes
 }
 
-# A condition is {Iin OUTA} with both outputs at OUTA, or {Iin OUTA OUTB}.
-proc sizing::condition_name {iin vout {vout_b {}}} {
+# A condition is {Iin OUTA} with both outputs at OUTA, {Iin OUTA OUTB}, or
+# {Iin OUTA OUTB IBIAS}; an empty OUTB is OUTA and an empty IBIAS nominal.
+proc sizing::condition_parts {condition} {
+    variable bias_current
+    lassign $condition iin vout vout_b ibias
+    if {$vout_b eq ""} {
+        set vout_b $vout
+    }
+    if {$ibias eq ""} {
+        set ibias $bias_current
+    }
+    return [list $iin $vout $vout_b $ibias]
+}
+
+proc sizing::condition_name {iin vout {vout_b {}} {ibias {}}} {
+    variable bias_current
     set name [format "op_%.0fu_%.0fm" [expr {$iin * 1e6}] [expr {$vout * 1e3}]]
     if {$vout_b ne "" && $vout_b != $vout} {
         append name [format "_%.0fm" [expr {$vout_b * 1e3}]]
+    }
+    if {$ibias ne "" && abs($ibias - $bias_current) > 1e-12} {
+        append name [format "_ib%.0fn" [expr {$ibias * 1e9}]]
     }
     return $name
 }
@@ -841,6 +640,20 @@ proc sizing::headroom_conditions {} {
     return [lmap iin $input_currents {list $iin $out_low}]
 }
 
+# Both outputs at 0.7 V, both input currents and every IBIAS
+proc sizing::stack_conditions {} {
+    variable input_currents
+    variable bias_currents
+    variable out_low
+    set conditions {}
+    foreach iin $input_currents {
+        foreach ibias $bias_currents {
+            lappend conditions [list $iin $out_low $out_low $ibias]
+        }
+    }
+    return $conditions
+}
+
 proc sizing::local_point {} {
     variable out_low
     variable local_step
@@ -849,17 +662,23 @@ proc sizing::local_point {} {
 
 # As on the dc bench, the sink takes the full input current and OUTB stays
 # at its nominal voltage while OUTA moves.
-proc sizing::swing_conditions {} {
+proc sizing::swing_conditions {{ibias {}}} {
     variable input_currents
     variable out_low
     variable out_high
     variable out_nominal
     set iin [lindex $input_currents 0]
-    return [lmap vout [list $out_low [local_point] $out_high] {list $iin $vout $out_nominal}]
+    return [lmap vout [list $out_low [local_point] $out_high] {
+        if {$ibias eq ""} {
+            list $iin $vout $out_nominal
+        } else {
+            list $iin $vout $out_nominal $ibias
+        }
+    }]
 }
 
 # One deck holds a halver for every candidate copy and solves each input
-# current and output voltage in turn with alter.
+# current, output voltage and IBIAS in turn with alter.
 proc sizing::halver_deck {corner passive copies conditions {extra {}} {extra_probes {}}} {
     set lines [deck_head "halver sizing [dict get $corner name] $passive" \
         [dict get $corner process] $passive [dict get $corner temp]]
@@ -875,17 +694,15 @@ proc sizing::halver_deck {corner passive copies conditions {extra {}} {extra_pro
     lappend lines {*}[save_lines $probes]
     lappend lines .control
     foreach condition $conditions {
-        lassign $condition iin vout vout_b
-        if {$vout_b eq ""} {
-            set vout_b $vout
-        }
+        lassign [condition_parts $condition] iin vout vout_b ibias
         foreach copy [dict keys $copies] {
             lappend lines "alter i${copy}_in $iin"
+            lappend lines "alter i${copy}_bias $ibias"
             lappend lines "alter v${copy}_outa $vout"
             lappend lines "alter v${copy}_outb $vout_b"
         }
         lappend lines op
-        lappend lines "echo block [condition_name $iin $vout $vout_b]"
+        lappend lines "echo block [condition_name $iin $vout $vout_b $ibias]"
         lappend lines "print all"
     }
     lappend lines .endc .end
@@ -895,16 +712,12 @@ proc sizing::halver_deck {corner passive copies conditions {extra {}} {extra_pro
 proc sizing::halver_results {blocks copy corner passive conditions} {
     variable nfet
     variable pfet
-    variable bias_current
     variable feeder_margin
     set vdd [dict get $corner vdd]
     set cases {}
     foreach condition $conditions {
-        lassign $condition iin vout vout_b
-        if {$vout_b eq ""} {
-            set vout_b $vout
-        }
-        set block [condition_name $iin $vout $vout_b]
+        lassign [condition_parts $condition] iin vout vout_b ibias
+        set block [condition_name $iin $vout $vout_b $ibias]
         foreach node {in na nb vg vc inr nar pb} {
             set $node [value $blocks $block v(${copy}_$node)]
         }
@@ -918,7 +731,6 @@ proc sizing::halver_results {blocks copy corner passive conditions} {
         set feeder_id [expr {abs([value $blocks $block [device x${copy}_pf $pfet id]])}]
         set feeder_vdsat [expr {abs([value $blocks $block [device x${copy}_pf $pfet vdsat]])}]
         set rin_current [value $blocks $block i(v${copy}_rin)]
-        set rs_current [value $blocks $block i(v${copy}_rs)]
         set outa [expr {-[value $blocks $block i(v${copy}_outa)]}]
         set outb [expr {-[value $blocks $block i(v${copy}_outb)]}]
 
@@ -928,7 +740,7 @@ proc sizing::halver_results {blocks copy corner passive conditions} {
         lappend cases [dict create \
             corner [dict get $corner name] res $passive \
             own [expr {$passive eq [dict get $corner res]}] \
-            iin $iin vout $vout vout_b $vout_b \
+            iin $iin vout $vout vout_b $vout_b ibias $ibias \
             in $in na $na nb $nb vg $vg vc $vc inr $inr nar $nar pb $pb \
             unit_vgs [expr {$vg - $in}] unit_vds [expr {$na - $in}] unit_vdsat $unit_vdsat \
             unit_gm_id [expr {$unit_gm / $unit_id}] unit_gds $unit_gds \
@@ -938,8 +750,8 @@ proc sizing::halver_results {blocks copy corner passive conditions} {
             mirror_id $mirror_id feeder_id $feeder_id feeder_vdsat $feeder_vdsat \
             feeder_room [expr {$vdd - $vc}] ibias_room [expr {$vdd - $vg}] \
             bias_margin [expr {min($feeder, $mirror)}] \
-            bias_draw [expr {$bias_current + $diode_id + $feeder_id}] \
-            rin_current $rin_current rs_current $rs_current \
+            bias_draw [expr {$ibias + $diode_id + $feeder_id}] \
+            rin_current $rin_current \
             outa $outa outb $outb {*}[trim_results $blocks $block $copy]]
     }
     return $cases
@@ -1064,31 +876,38 @@ proc sizing::swing_case {cases vout} {
     return [lindex $found 0]
 }
 
-# Swing and local Rout for every corner and passive setting in the cases,
-# with the unit gm/Id of half A at the lowest OUTA.
+# Swing and local Rout for every corner, passive setting and IBIAS in the
+# cases, with the unit gm/Id of half A at the lowest OUTA. A case without
+# IBIAS is taken at the nominal bias.
 proc sizing::swing_figures {cases} {
     variable input_currents
     variable out_low
     variable out_high
     variable out_nominal
+    variable bias_current
     set settings {}
+    set marked {}
     foreach case $cases {
-        set setting [list [dict get $case corner] [dict get $case res]]
+        if {![dict exists $case ibias]} {
+            dict set case ibias $bias_current
+        }
+        lappend marked $case
+        set setting [list [dict get $case corner] [dict get $case res] [dict get $case ibias]]
         if {$setting ni $settings} {
             lappend settings $setting
         }
     }
     set figures {}
     foreach setting $settings {
-        lassign $setting corner res
-        set group [select $cases corner $corner res $res \
+        lassign $setting corner res ibias
+        set group [select $marked corner $corner res $res ibias $ibias \
             iin [lindex $input_currents 0] vout_b $out_nominal]
         set low [swing_case $group $out_low]
         set step [swing_case $group [local_point]]
         set high [swing_case $group $out_high]
         set swing [slope_rout $out_low $out_high [dict get $low outa] [dict get $high outa]]
         set local [slope_rout $out_low [local_point] [dict get $low outa] [dict get $step outa]]
-        lappend figures [dict create corner $corner res $res own [dict get $low own] \
+        lappend figures [dict create corner $corner res $res own [dict get $low own] ibias $ibias \
             swing_rout $swing swing_pct [expected_swing $swing] local_rout $local \
             unit_gm_id [dict get $low unit_gm_id]]
     }
@@ -1246,18 +1065,24 @@ proc sizing::bias_counts {} {
     return [dict create vg_units $vg_units mirror_units $mirror_units cas_units $mirror_units]
 }
 
+# RIN and RS from the mirrored bias that they carry, unless the copy has
+# them already. A copy with MK has no RS.
 proc sizing::first_resistors {sizes in_target vds_target} {
     variable bias_current
     variable sheet_nominal
     variable resistor_width
     set mirror [expr {$bias_current * [dict get $sizes mirror_units] / [dict get $sizes vg_units]}]
     set per_um [expr {$sheet_nominal / $resistor_width}]
-    lassign [segments [expr {$in_target / ($bias_current + 2.0 * $mirror)}] 0.0 $per_um] count length
-    dict set sizes rin_segments $count
-    dict set sizes rin_l $length
-    lassign [segments [expr {$vds_target / $mirror}] 0.0 $per_um] count length
-    dict set sizes rs_segments $count
-    dict set sizes rs_l $length
+    if {![dict exists $sizes rin_l] || ![dict exists $sizes rin_segments]} {
+        lassign [segments [expr {$in_target / ($bias_current + 2.0 * $mirror)}] 0.0 $per_um] count length
+        dict set sizes rin_segments $count
+        dict set sizes rin_l $length
+    }
+    if {![dict exists $sizes k_w] && (![dict exists $sizes rs_l] || ![dict exists $sizes rs_segments])} {
+        lassign [segments [expr {$vds_target / $mirror}] 0.0 $per_um] count length
+        dict set sizes rs_segments $count
+        dict set sizes rs_l $length
+    }
     return $sizes
 }
 
@@ -1276,7 +1101,8 @@ proc sizing::probe_lines {} {
     return $lines
 }
 
-# Every copy carries its own in_target and vds_target. All copies that have
+# Every copy carries its own in_target, solved by RIN. A copy without MK
+# also carries a vds_target for NA - IN, solved by RS. All copies that have
 # not settled are solved together in each pass.
 proc sizing::solve_batch {corner copies} {
     variable probe_lengths
@@ -1287,8 +1113,11 @@ proc sizing::solve_batch {corner copies} {
     set conditions [list [list [lindex $input_currents 0] $out_nominal]]
     set block [condition_name {*}[lindex $conditions 0]]
     dict for {copy sizes} $copies {
-        dict set copies $copy [first_resistors $sizes \
-            [dict get $sizes in_target] [dict get $sizes vds_target]]
+        set vds_target [expr {[dict exists $sizes vds_target] ? [dict get $sizes vds_target] : ""}]
+        if {![dict exists $sizes k_w] && $vds_target eq ""} {
+            error "copy $copy has neither an MK width nor an NA - IN target"
+        }
+        dict set copies $copy [first_resistors $sizes [dict get $sizes in_target] $vds_target]
     }
     set open [dict keys $copies]
     for {set pass 1} {$pass <= 4 && [llength $open] > 0} {incr pass} {
@@ -1317,26 +1146,34 @@ proc sizing::solve_batch {corner copies} {
             set head [expr {$short_ohms - $per_um * $short}]
             foreach copy $names {
                 set sizes [dict get $copies $copy]
+                set chained [expr {![dict exists $sizes k_w]}]
                 set in_target [dict get $sizes in_target]
-                set vds_target [dict get $sizes vds_target]
                 set figures [lindex [halver_results $blocks $copy $corner $passive $conditions] 0]
                 set in [dict get $figures in]
                 set vds [dict get $figures unit_vds]
-                if {abs($in - $in_target) < $solve_tolerance && abs($vds - $vds_target) < $solve_tolerance} {
+                set settled [expr {abs($in - $in_target) < $solve_tolerance}]
+                if {$chained} {
+                    set vds_target [dict get $sizes vds_target]
+                    set settled [expr {$settled && abs($vds - $vds_target) < $solve_tolerance}]
+                }
+                if {$settled} {
                     continue
                 }
                 lappend still $copy
 
                 set in_offset [expr {$in - [dict get $figures inr]}]
-                set na_offset [expr {$vds - ([dict get $figures nar] - [dict get $figures inr])}]
                 set rin [expr {($in_target - $in_offset) / [dict get $figures rin_current]}]
-                set rs [expr {($vds_target - $na_offset) / [dict get $figures rs_current]}]
                 lassign [segments $rin $head $per_um] count length
                 dict set sizes rin_segments $count
                 dict set sizes rin_l $length
-                lassign [segments $rs $head $per_um] count length
-                dict set sizes rs_segments $count
-                dict set sizes rs_l $length
+                if {$chained} {
+                    set na_offset [expr {$vds - ([dict get $figures nar] - [dict get $figures inr])}]
+                    set rs_current [value $blocks $block i(v${copy}_rs)]
+                    set rs [expr {($vds_target - $na_offset) / $rs_current}]
+                    lassign [segments $rs $head $per_um] count length
+                    dict set sizes rs_segments $count
+                    dict set sizes rs_l $length
+                }
                 dict set sizes last [format "IN %.3f V, unit Vds %.3f V" $in $vds]
                 dict set copies $copy $sizes
             }
@@ -1345,9 +1182,13 @@ proc sizing::solve_batch {corner copies} {
     }
     if {[llength $open] > 0} {
         set copy [lindex $open 0]
+        set sizes [dict get $copies $copy]
+        set aim "IN [dict get $sizes in_target] V"
+        if {[dict exists $sizes vds_target] && ![dict exists $sizes k_w]} {
+            append aim " and NA - IN [dict get $sizes vds_target] V"
+        }
         error "resistors do not settle at tt for [llength $open] copies, $copy at\
-            [dict get $copies $copy last] against IN [dict get $copies $copy in_target] V and\
-            NA - IN [dict get $copies $copy vds_target] V"
+            [dict get $sizes last] against $aim"
     }
     dict for {copy sizes} $copies {
         dict set copies $copy [dict remove $sizes last]
@@ -1355,10 +1196,319 @@ proc sizing::solve_batch {corner copies} {
     return $copies
 }
 
-proc sizing::solve_resistors {corner sizes in_target vds_target} {
+proc sizing::solve_resistors {corner sizes in_target {vds_target {}}} {
     dict set sizes in_target $in_target
-    dict set sizes vds_target $vds_target
+    if {$vds_target ne ""} {
+        dict set sizes vds_target $vds_target
+    }
     return [dict get [solve_batch $corner [dict create c1 $sizes]] c1]
+}
+
+# ------------------------------------------------------------------------------
+# Wide-swing bias
+# ------------------------------------------------------------------------------
+# MK sets NAR above INR in triode, so the unit Vds follows the unit Vdsat. A
+# narrower MK gives the unit more Vds and the cascode less. MK is a
+# thick-oxide device because its small overdrive rises with temperature
+# against the fall of mobility, so NA - IN follows the unit Vdsat over
+# temperature.
+
+proc sizing::k_widths {} {
+    variable k_narrowest
+    variable k_widest
+    variable k_step
+    variable k_grid
+    set count [expr {round(($k_widest - $k_narrowest) / $k_step)}]
+    set widths {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set width [expr {round(($k_narrowest + $i * $k_step) / $k_grid) * $k_grid}]
+        lappend widths [format %.3f $width]
+    }
+    return $widths
+}
+
+# Entries in order of width, each with the least unit and cascode margins
+# over the width's cases, the cases that set them, and the smaller of the two.
+proc sizing::k_entries {searched} {
+    if {[dict size $searched] == 0} {
+        error "k search: no widths"
+    }
+    set entries {}
+    foreach width [lsort -real [dict keys $searched]] {
+        set cases [dict get $searched $width]
+        if {[llength $cases] == 0} {
+            error "k search: no cases at $width um"
+        }
+        set worst [stack_worst $cases]
+        set unit [dict get $worst unit]
+        set cascode [dict get $worst cascode]
+        set unit_margin [dict get $unit unit_margin]
+        set cas_margin [dict get $cascode margin]
+        lappend entries [dict create width $width \
+            unit_margin $unit_margin unit_at [describe_case [dict remove $unit vout]] \
+            cas_margin $cas_margin cas_at [describe_case [dict remove $cascode vout]] \
+            least_margin [expr {min($unit_margin, $cas_margin)}] \
+            lowest_in [dict get [least $cases in] in]]
+    }
+    return $entries
+}
+
+proc sizing::k_passes {entry} {
+    return [expr {[dict get $entry unit_margin] >= 0 && [dict get $entry cas_margin] >= 0}]
+}
+
+# Margins are compared in whole microvolts, so that a difference of exactly
+# k_tie is not lost to rounding.
+proc sizing::within_tie {top margin} {
+    variable k_tie
+    return [expr {round(1e6 * ($top - $margin)) < round(1e6 * $k_tie)}]
+}
+
+# The centred width has the greatest least margin, which leaves the unit and
+# the cascode the most room together at their worst corners. Widths within
+# k_tie of it count as a tie, which the narrower takes. Without a passing
+# width the error names the range searched and the width that came closest.
+proc sizing::centred_k {entries} {
+    if {[llength $entries] == 0} {
+        error "k search: no widths"
+    }
+    set sorted [lmap pair [lsort -real -index 1 [lmap entry $entries {list $entry [dict get $entry width]}]] {
+        lindex $pair 0
+    }]
+    set passing {}
+    set closest {}
+    foreach entry $sorted {
+        if {[k_passes $entry]} {
+            lappend passing $entry
+        }
+        if {$closest eq {} || [dict get $entry least_margin] > [dict get $closest least_margin]} {
+            set closest $entry
+        }
+    }
+    if {[llength $passing] == 0} {
+        error [format "k search: no MK width from %.3f to %.3f um keeps the unit and the cascode at Vdsat + 50 mV; closest %.3f um with unit margin %.1f mV (%s) and cascode margin %.1f mV (%s)" \
+            [dict get [lindex $sorted 0] width] [dict get [lindex $sorted end] width] \
+            [dict get $closest width] \
+            [expr {1e3 * [dict get $closest unit_margin]}] [dict get $closest unit_at] \
+            [expr {1e3 * [dict get $closest cas_margin]}] [dict get $closest cas_at]]
+    }
+    set top [tcl::mathfunc::max {*}[lmap entry $passing {dict get $entry least_margin}]]
+    foreach entry $passing {
+        if {[within_tie $top [dict get $entry least_margin]]} {
+            return $entry
+        }
+    }
+}
+
+# The highest IN target whose centred width keeps both least margins at
+# margin_aim, because a real sink needs the room at IN. When none reaches
+# the aim, the target with the greatest least margin, the higher IN on equal
+# margins. A level without a passing width has an empty width.
+proc sizing::best_level {levels} {
+    variable margin_aim
+    if {[llength $levels] == 0} {
+        error "IN levels: no IN targets"
+    }
+    set passing {}
+    foreach level $levels {
+        if {[dict get $level width] ne ""} {
+            lappend passing $level
+        }
+    }
+    if {[llength $passing] == 0} {
+        set targets [lmap level $levels {dict get $level in_target}]
+        error "IN levels: no IN target of [join $targets {, }] V has an MK width that keeps both margins"
+    }
+
+    set best {}
+    foreach level $passing {
+        if {[dict get $level least_margin] >= $margin_aim && \
+                ($best eq {} || [dict get $level in_target] > [dict get $best in_target])} {
+            set best $level
+        }
+    }
+    if {$best ne {}} {
+        return $best
+    }
+
+    foreach level $passing {
+        if {$best eq {}} {
+            set best $level
+            continue
+        }
+        set margin [dict get $level least_margin]
+        set held [dict get $best least_margin]
+        if {$margin > $held || ($margin == $held && [dict get $level in_target] > [dict get $best in_target])} {
+            set best $level
+        }
+    }
+    return $best
+}
+
+# A line for a chosen level short of margin_aim, or nothing
+proc sizing::aim_note {level} {
+    variable margin_aim
+    set margin [dict get $level least_margin]
+    if {$margin >= $margin_aim} {
+        return ""
+    }
+    return [format "IN %.3f V: no IN target keeps both least margins at %.0f mV; its least margin of %.1f mV misses the aim by %.1f mV" \
+        [dict get $level in_target] [expr {1e3 * $margin_aim}] [expr {1e3 * $margin}] \
+        [expr {1e3 * ($margin_aim - $margin)}]]
+}
+
+proc sizing::worst_swing {figures} {
+    set worst {}
+    foreach figure $figures {
+        if {$worst eq {} || [dict get $figure swing_pct] > [dict get $worst swing_pct]} {
+            set worst $figure
+        }
+    }
+    if {$worst eq {}} {
+        error "swing: no figures"
+    }
+    return $worst
+}
+
+proc sizing::k_table {title unit_w entries chosen} {
+    set rows {}
+    foreach entry $entries {
+        set width [dict get $entry width]
+        lappend rows [list [format %.3f $width] [format %.2f [expr {$unit_w / $width}]] \
+            [millivolts [dict get $entry unit_margin]] [dict get $entry unit_at] \
+            [millivolts [dict get $entry cas_margin]] [dict get $entry cas_at] \
+            [format %.1f [expr {1e3 * [dict get $entry least_margin]}]] \
+            [expr {$width == $chosen ? "chosen" : ([k_passes $entry] ? "passes" : "")}]]
+    }
+    table $title {"MK W (um)" k "unit margin (mV)" at "cascode margin (mV)" at "least margin (mV)" ""} $rows
+}
+
+# RIN is solved at tt and 200 uA for every IN target with the RS chain of
+# the unit stage, then MK replaces RS for the search, and RIN is solved
+# again with the chosen MK.
+proc sizing::choose_bias {corners sizes} {
+    variable in_levels
+    variable bias_currents
+    variable k_length
+    variable margin_aim
+    set tt [find_corner $corners tt]
+    set widths [k_widths]
+    dict set sizes k_l $k_length
+
+    # RIN at every IN target
+    set copies [dict create]
+    set index 0
+    foreach in_target $in_levels {
+        dict set copies l[incr index] [dict merge $sizes [dict create in_target $in_target]]
+    }
+    set solved [solve_batch $tt $copies]
+
+    # MK at every width, both margins at every corner, current and IBIAS
+    set bases [dict map {level base} $solved {dict remove $base rs_l rs_segments vds_target}]
+    set searches [k_search $corners $bases $widths wide]
+    set levels [dict create]
+    set passing [dict create]
+    dict for {level searched} $searches {
+        set entries [k_entries $searched]
+        set in_target [dict get $solved $level in_target]
+        if {[catch {centred_k $entries} entry]} {
+            set entry [dict create width "" reason $entry]
+        } else {
+            dict set passing $level [dict merge [dict get $bases $level] [dict create k_w [dict get $entry width]]]
+        }
+        dict set levels $level [dict merge $entry [dict create in_target $in_target entries $entries]]
+    }
+
+    # swing at the centred width of every passing level
+    if {[dict size $passing] > 0} {
+        set conditions [concat {*}[lmap ibias $bias_currents {swing_conditions $ibias}]]
+        set swings [sweep $corners $passing level_swing $conditions all]
+        foreach level [dict keys $passing] {
+            set worst [worst_swing [swing_figures [dict get $swings $level]]]
+            dict set levels $level swing_pct [dict get $worst swing_pct]
+            dict set levels $level swing_at [describe_case $worst]
+        }
+    }
+
+    set failed [catch {best_level [dict values $levels]} best]
+    set rows {}
+    dict for {level entry} $levels {
+        set row [list [format %.3f [dict get $entry in_target]]]
+        if {[dict get $entry width] eq ""} {
+            lappend row none - - - - - - - -
+        } else {
+            lappend row [format %.3f [dict get $entry width]] \
+                [format %.2f [expr {[dict get $sizes unit_w] / [dict get $entry width]}]] \
+                [millivolts [dict get $entry unit_margin]] [millivolts [dict get $entry cas_margin]] \
+                [format %.1f [expr {1e3 * [dict get $entry least_margin]}]] \
+                [volts [dict get $entry lowest_in]] [format %.3f [dict get $entry swing_pct]] \
+                [dict get $entry swing_at]
+        }
+        lappend row [expr {!$failed && $entry eq $best ? "chosen" : ""}]
+        lappend rows $row
+    }
+    table [format "IN targets at tt and 200 uA: centred MK, the width of greatest least margin over the unit and the cascode, each Vds - Vdsat - 50 mV (OUT = 0.7 V, both currents, IBIAS 9 to 11 uA, each corner with its own passives and both resistor extremes), the lowest IN there and the worst expected swing_err; the highest IN whose least margin reaches %.0f mV is chosen" \
+        [expr {1e3 * $margin_aim}]] \
+        {"IN (V)" "MK W (um)" k "unit margin (mV)" "cascode margin (mV)" "least margin (mV)" \
+         "lowest IN (V)" "swing err (%)" at ""} $rows
+    if {$failed} {
+        foreach entry [dict values $levels] {
+            if {[dict exists $entry reason]} {
+                puts [format "  IN %.3f V: %s" [dict get $entry in_target] [dict get $entry reason]]
+            }
+        }
+        error $best
+    }
+    set note [aim_note $best]
+    if {$note ne ""} {
+        puts $note
+    }
+
+    set width [dict get $best width]
+    set in_target [dict get $best in_target]
+    k_table [format "MK widths at IN %.3f V: least unit and cascode margins, each Vds - Vdsat - 50 mV, and the smaller of the two" \
+        $in_target] [dict get $sizes unit_w] [dict get $best entries] $width
+    set level [lindex [dict keys [dict filter $levels script {level entry} {expr {$entry eq $best}}]] 0]
+
+    # RIN again with MK in place of RS; when it moves, the
+    # width is searched again on the new RIN.
+    set chosen [dict get $passing $level]
+    for {set round 1} {$round <= 3} {incr round} {
+        set resolved [solve_resistors $tt $chosen $in_target]
+        if {[dict get $resolved rin_l] == [dict get $chosen rin_l] && \
+                [dict get $resolved rin_segments] == [dict get $chosen rin_segments]} {
+            return $resolved
+        }
+        set base [dict remove $resolved k_w]
+        set entries [k_entries [dict get [k_search $corners [dict create $level $base] $widths wide] $level]]
+        set entry [centred_k $entries]
+        puts [format "RIN with MK in place: %d x %.2f um; MK searched again, centred %.3f um with least margin %.1f mV" \
+            [dict get $resolved rin_segments] [dict get $resolved rin_l] [dict get $entry width] \
+            [expr {1e3 * [dict get $entry least_margin]}]]
+        set chosen [dict merge $resolved [dict create k_w [dict get $entry width]]]
+    }
+    error "bias: RIN and the MK width do not settle together at IN $in_target V"
+}
+
+# Every width for every level, with its cases at the stack conditions
+proc sizing::k_search {corners bases widths label} {
+    set copies [dict create]
+    set names [dict create]
+    dict for {level base} $bases {
+        set index 0
+        foreach width $widths {
+            set copy ${level}w[incr index]
+            dict set copies $copy [dict merge $base [dict create k_w $width]]
+            dict set names $copy [list $level $width]
+        }
+    }
+    set cases [sweep $corners $copies $label [stack_conditions] all]
+    set searches [dict create]
+    dict for {copy key} $names {
+        lassign $key level width
+        dict set searches $level $width [dict get $cases $copy]
+    }
+    return $searches
 }
 
 # ------------------------------------------------------------------------------
@@ -1972,8 +2122,8 @@ proc sizing::size_text {name value} {
     if {[string match *_units $name] || [string match *_segments $name]} {
         return [format %d $value]
     }
-    set text [format %.2f $value]
-    regsub {0$} $text {} text
+    set text [format %.3f $value]
+    regsub {0{1,2}$} $text {} text
     return $text
 }
 
@@ -2177,7 +2327,7 @@ proc sizing::choose_candidate {corners units constant} {
     set rows [lmap row $rows entry $entries {
         linsert $row end [expr {!$failed && $entry eq $best ? "chosen" : ""}]
     }]
-    table "Candidates at the first IN and NA - IN step that keeps the cascode headroom (margin over both resistor extremes and currents at OUT = 0.7 V; \"-\" where no step does); sigma is the largest over the corners, swing Rout (2R) and Rout 0.70-0.72 V the least at the corners' own passives" \
+    table "Candidates at the first IN and NA - IN step that keeps the cascode headroom, with RS in place of MK (margin over both resistor extremes and currents at OUT = 0.7 V; \"-\" where no step does); sigma is the largest over the corners, swing Rout (2R) and Rout 0.70-0.72 V the least at the corners' own passives" \
         {unit cascode "IN (V)" "NA-IN (V)" "margin (mV)" at "sigma (%)" "swing Rout (MOhm)" at \
          "swing err (%)" "Rout 0.70-0.72 (MOhm)" "area (um2)" ""} $rows
     if {$failed} {
@@ -2213,10 +2363,44 @@ proc sizing::choose_pfet {corners sizes} {
     return $chosen
 }
 
+# Rows keep the order of corner and passive setting, then fall in input
+# current and rise in IBIAS.
+proc sizing::stack_table {cases} {
+    set settings {}
+    set keyed {}
+    foreach case $cases {
+        set setting [list [dict get $case corner] [dict get $case res]]
+        if {$setting ni $settings} {
+            lappend settings $setting
+        }
+        lappend keyed [list [lsearch -exact $settings $setting] [expr {-[dict get $case iin]}] \
+            [dict get $case ibias] $case]
+    }
+    set sorted [lsort -real -index 2 $keyed]
+    set sorted [lsort -real -index 1 $sorted]
+    set sorted [lsort -integer -index 0 $sorted]
+    set rows {}
+    foreach item $sorted {
+        set case [lindex $item 3]
+        lappend rows [list [dict get $case corner] [dict get $case res] \
+            [format %.0f [expr {[dict get $case iin] * 1e6}]] \
+            [format %g [expr {[dict get $case ibias] * 1e6}]] \
+            [volts [dict get $case in]] [volts [dict get $case unit_vds]] \
+            [volts [dict get $case unit_vdsat]] \
+            [millivolts [unit_margin [dict get $case unit_vds] [dict get $case unit_vdsat]]] \
+            [volts [dict get $case cas_vds]] [volts [dict get $case cas_vdsat]] \
+            [millivolts [headroom_margin [dict get $case cas_vds] [dict get $case cas_vdsat]]]]
+    }
+    table "Headroom stack at OUT = 0.7 V on both outputs; each margin is Vds - Vdsat - 50 mV" \
+        {corner res "Iin (uA)" "IBIAS (uA)" "V(IN)" "NA-IN" "unit Vdsat" "unit margin (mV)" \
+         "cas Vds" "cas Vdsat" "cas margin (mV)"} $rows
+}
+
 proc sizing::main {} {
     variable root
     variable here
     variable input_currents
+    variable bias_current
     variable out_nominal
     variable out_low
     variable sigma_target
@@ -2225,7 +2409,6 @@ proc sizing::main {} {
     variable swing_limit
     variable rout_target
     variable local_rout_limit
-    variable bias_budget
     variable size_names
     variable pfet_length
     variable inverter_nw
@@ -2235,22 +2418,22 @@ proc sizing::main {} {
     set started [clock milliseconds]
     set corners [read_corners [file join $root signoff halver.limits.toml]]
     set nominal [lindex $input_currents 0]
-    set tt [find_corner $corners tt]
 
     # units
     set units [characterize_units $corners]
     set kept [choose_units $corners $units]
 
-    # unit, cascode and targets
+    # unit, cascode and targets, with RS standing in for MK
     set best [choose_candidate $corners $kept [dict get $units constant]]
     set sizes [dict get $best sizes]
-    set in_target [dict get $sizes in_target]
-    set vds_target [dict get $sizes vds_target]
 
     # pfet
     dict set sizes pfet_w [choose_pfet $corners $sizes]
     dict set sizes pfet_l $pfet_length
-    set sizes [solve_resistors $tt $sizes $in_target $vds_target]
+
+    # IN level and MK
+    set sizes [choose_bias $corners $sizes]
+    set in_target [dict get $sizes in_target]
 
     # trim
     set sizes [dict merge $sizes [choose_trim $corners $sizes [dict get $units constant]]]
@@ -2260,8 +2443,13 @@ proc sizing::main {} {
 
     # final corners
     set conditions [concat [halver_conditions] [swing_conditions]]
+    foreach condition [stack_conditions] {
+        if {[lindex $condition 3] != $bias_current} {
+            lappend conditions $condition
+        }
+    }
     set cases [dict get [sweep $corners [dict create c1 $sizes] final $conditions] c1]
-    set swings [swing_figures $cases]
+    set swings [swing_figures [select $cases ibias $bias_current]]
     set levels [symmetric $cases]
     set rows {}
     set rout_rows {}
@@ -2283,7 +2471,7 @@ proc sizing::main {} {
 
         set own [lindex [select $swings corner $name own 1] 0]
         set other [least [select $swings corner $name own 0] swing_rout]
-        set small [lindex [select $levels corner $name own 1 iin $nominal vout $out_low] 0]
+        set small [lindex [select $levels corner $name own 1 iin $nominal vout $out_low ibias $bias_current] 0]
         lappend rout_rows [list $name [dict get $corner res] \
             [megohms [dict get $own swing_rout]] [format %.3f [dict get $own swing_pct]] \
             [dict get $other res] [megohms [dict get $other swing_rout]] [format %.3f [dict get $other swing_pct]] \
@@ -2311,33 +2499,24 @@ proc sizing::main {} {
                 $name [expr {[dict get $own local_rout] / 1e6}] [expr {$local_rout_limit / 1e6}]]
         }
     }
-    table "Operating point at 200 uA, outputs at $out_nominal V, corner passives" \
+    table "Operating point at 200 uA, outputs at $out_nominal V, IBIAS 10 uA, corner passives" \
         {corner res "unit Vgs" "Vdsat" "gm/Id" "cas Vgs" "cas Vsb" VG VC "IBIAS room" \
          "VDD-VC" "pfet Vdsat" "bias (uA)"} $rows
-    table "Output resistance (2R) at 200 uA: swing Rout is 0.8 V over the change of Ia from OUTA = 0.7 to 1.5 V with OUTB at 1.1 V, swing err its expected dc swing_err_pct; Rout 0.70-0.72 V from the same change over 20 mV, small-signal at 0.7 V with both outputs there" \
+    table "Output resistance (2R) at 200 uA and IBIAS 10 uA: swing Rout is 0.8 V over the change of Ia from OUTA = 0.7 to 1.5 V with OUTB at 1.1 V, swing err its expected dc swing_err_pct; Rout 0.70-0.72 V from the same change over 20 mV, small-signal at 0.7 V with both outputs there" \
         {corner res "swing Rout (MOhm)" "swing err (%)" "other res" "swing Rout (MOhm)" "swing err (%)" \
          "Rout 0.70-0.72 (MOhm)" "small-signal (MOhm)" "sigma (%)"} $rout_rows
 
-    set headroom [headroom_cases $cases]
-    set rows {}
-    foreach case $headroom {
-        lappend rows [list [dict get $case corner] [dict get $case res] \
-            [format %.0f [expr {[dict get $case iin] * 1e6}]] \
-            [volts [dict get $case in]] [volts [dict get $case unit_vds]] \
-            [volts [dict get $case unit_vdsat]] [volts [dict get $case na]] \
-            [volts [dict get $case cas_vds]] [volts [dict get $case cas_vdsat]] \
-            [millivolts [headroom_margin [dict get $case cas_vds] [dict get $case cas_vdsat]]]]
-    }
-    table "Headroom stack at OUT = 0.7 V; margin is cascode Vds - Vdsat - 50 mV" \
-        {corner res "Iin (uA)" "V(IN)" "unit Vds" "unit Vdsat" "V(NA)" "cas Vds" "cas Vdsat" "margin (mV)"} $rows
+    set stack [select $levels vout $out_low]
+    stack_table $stack
 
     set rows {}
     foreach name $size_names {
         lappend rows [list halver_$name [size_text $name [dict get $sizes $name]]]
     }
-    table [format "Sizes (IN %.2f V, NA - IN %.2f V at tt and 200 uA, block about %.0f um2)" \
-        $in_target $vds_target [block_area [dict get $sizes unit_w] [dict get $sizes unit_l] \
-        [dict get $sizes cas_w]]] {variable value} $rows
+    table [format "Sizes (IN %.3f V at tt and 200 uA, k = %.2f, block about %.0f um2)" \
+        $in_target [expr {[dict get $sizes unit_w] / [dict get $sizes k_w]}] \
+        [block_area [dict get $sizes unit_w] [dict get $sizes unit_l] [dict get $sizes cas_w]]] \
+        {variable value} $rows
 
     settling_report $corners $sizes
 
@@ -2357,21 +2536,13 @@ proc sizing::main {} {
     }
 
     # checks
-    headroom_check $headroom
+    stack_check $stack
     dict for {name sigma} $corner_sigma {
         if {$sigma > $sigma_limit} {
             error [format "sigma: %s: expected sigma(Ia/Ib) %.3f %% above %.1f %%" $name $sigma $sigma_limit]
         }
     }
-    set draw [tcl::mathfunc::max {*}[lmap case $cases {dict get $case bias_draw}]]
-    if {$draw > $bias_budget} {
-        error [format "bias: %.1f uA from VDD above %.0f uA" [expr {$draw * 1e6}] [expr {$bias_budget * 1e6}]]
-    }
-    set room [least $cases bias_margin]
-    if {[dict get $room bias_margin] < 0} {
-        error [format "bias: %s: feeder or mirror room short by %.0f mV" \
-            [describe_case $room] [expr {-1e3 * [dict get $room bias_margin]}]]
-    }
+    bias_check $cases
 
     write_sizes [file join $here sizes.tcl] $sizes
     puts [format "\nWrote blocks/halver/sizes.tcl in %.1f s" [expr {([clock milliseconds] - $started) / 1e3}]]
