@@ -140,6 +140,29 @@ proc figures::require {dictionary names where} {
     }
 }
 
+# solver tolerances read back from a deck
+proc figures::check_tolerances {values where} {
+    figures::require $values {reltol abstol} $where
+    if {[dict get $values reltol] <= 0} {
+        error "$where: reltol must be positive"
+    }
+    if {[dict get $values abstol] < 0} {
+        error "$where: abstol must not be negative"
+    }
+}
+
+# resolution guard
+# A difference of two solved currents is trusted only at 100 times the
+# current tolerance of the solver at that current. The decimal limit of a
+# printed deck is rarely an exact double, so a difference printed equal to
+# it is let through by a relative slack of 1e-12.
+proc figures::check_resolution {where name difference current reltol abstol} {
+    set limit [expr {100 * ($reltol * abs($current) + $abstol)}]
+    if {abs($difference) < $limit * (1 - 1e-12)} {
+        error "$where: |$name| = [format %.7g $difference] A is below the resolution limit [format %.7g $limit] A"
+    }
+}
+
 # printed figures
 # Every value is checked before the first line goes out, so a failure never
 # leaves part of the figures on stdout. Ten digits keep a figure just under

@@ -35,15 +35,10 @@ proc rout::points {values} {
 }
 
 # resolution guard
-# The decimal limit of a printed deck is rarely an exact double, so a di
-# printed equal to it is let through by a relative slack of 1e-12.
 proc rout::check_resolution {point di i0 reltol abstol} {
-    set limit [expr {100 * ($reltol * abs($i0) + $abstol)}]
-    if {abs($di) < $limit * (1 - 1e-12)} {
-        set half [string index $point 0]
-        set segment [string index $point 1]
-        error "rout.txt half $half segment $segment: |${point}_di| = [format %.7g $di] A is below the resolution limit [format %.7g $limit] A"
-    }
+    set half [string index $point 0]
+    set segment [string index $point 1]
+    figures::check_resolution "rout.txt half $half segment $segment" ${point}_di $di $i0 $reltol $abstol
 }
 
 # one point
@@ -68,12 +63,7 @@ proc rout::point {values point} {
 
 # tolerances
 proc rout::check_tolerances {values} {
-    if {[dict get $values reltol] <= 0} {
-        error "rout.txt: reltol must be positive"
-    }
-    if {[dict get $values abstol] < 0} {
-        error "rout.txt: abstol must not be negative"
-    }
+    figures::check_tolerances $values rout.txt
 }
 
 # all figures
