@@ -8,7 +8,7 @@ ROOT    := $(CURDIR)
 KOUMAT  := $(wildcard koumat/*.tcl)
 PYTHON_EXE ?= python3
 
-.PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second centroid-check ring-check
+.PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second centroid-check ring-check crossings
 all: halver.gds halver.spice signoff
 
 include blocks/halver/netlist.mk
@@ -54,16 +54,44 @@ pex-halver: build/gds/halver.gds build/netlist/halver.spice
 signoff: build/gds/halver.gds build/netlist/halver.spice
 	signoff run signoff/halver.toml
 
-# Second methods at tt: swing_err against the rout bench, the settling model
-# against the settle bench as designed and with its drives weakened, and the
-# trim deviations at codes 0, 8 and 15 against a hand calculation.
+# Second methods at tt: swing_err against the rout bench, the mirror sink loss
+# against a hand calculation from its operating point, V(IN) and NA - IN of the
+# sizing deck against the dc bench, the settling model against the settle bench
+# as designed and with its drives weakened, and the trim deviations at codes 0,
+# 8 and 15 against a hand calculation.
 second: build/gds/halver.gds build/netlist/halver.spice
 	signoff sim signoff/halver.toml rout --corner tt --out build/second/rout
 	signoff sim signoff/halver.toml dc --corner tt --out build/second/dc
 	tclsh study/second/swing.tcl build/second/rout/spec/rout/tt build/second/dc/spec/dc/tt
+	tclsh study/second/sink.tcl build/second/dc/spec/dc/tt
+	tclsh study/second/headroom.tcl build/second/dc/spec/dc/tt
 	tclsh study/second/settle.tcl
 	signoff sim signoff/halver.toml trim --corner tt --out build/second/trim
 	tclsh study/second/trim.tcl build/second/trim/spec/trim/tt
+
+# ------------------------------------------------------------------------------
+# Crossings, run once outside CI
+# ------------------------------------------------------------------------------
+# Every bench runs even when one misses a row, because signoff sim exits 1 on a
+# miss. The report refuses a run with a value missing.
+CROSSINGS      := study/crossings/halver.toml
+CROSSINGS_AT   := ibias=9u,10u,11u
+CROSSINGS_JOBS ?= 6
+CROSSINGS_RUNS := build/crossings
+CROSSINGS_DOC  := doc/crossings.rst
+
+crossings: build/gds/halver.gds build/netlist/halver.spice
+	@corners=$$(tclsh study/crossings/report.tcl corners $(CROSSINGS)) || exit 1; \
+	benches=$$(tclsh study/crossings/report.tcl benches $(CROSSINGS)) || exit 1; \
+	mkdir -p $(CROSSINGS_RUNS); \
+	for bench in $$benches; do \
+	    command="signoff sim $(CROSSINGS) $$bench --corner $$corners --at $(CROSSINGS_AT) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_RUNS)/$$bench"; \
+	    echo "$$command"; \
+	    $$command > $(CROSSINGS_RUNS)/$$bench.log 2>&1; \
+	    echo "exit $$?, log $(CROSSINGS_RUNS)/$$bench.log"; \
+	    mkdir -p $(CROSSINGS_RUNS)/$$bench && echo "$$command" > $(CROSSINGS_RUNS)/$$bench/command; \
+	done
+	tclsh study/crossings/report.tcl report $(CROSSINGS) signoff/halver.toml $(CROSSINGS_RUNS) $(CROSSINGS_DOC)
 
 test:
 	bash tests/stages.sh

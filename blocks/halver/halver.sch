@@ -76,14 +76,24 @@ C {devices/lab_pin.sym} -440 -330 0 1 {name=l9 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} -480 -300 0 0 {name=l10 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} -440 -270 0 1 {name=l11 sig_type=std_logic lab=NAR}
 C {devices/lab_pin.sym} -440 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} -440 -170 0 0 {name=RS[3:0]
-L="tcleval($halver_rs_l)"
-model=res_high_po_0p35
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -460 -170 0 0 {name=MK
+W="tcleval($halver_k_w)"
+L="tcleval($halver_k_l)"
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
 spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} -440 -200 0 1 {name=lrs_top sig_type=std_logic lab=NAR,NRS[2:0]}
-C {devices/lab_pin.sym} -440 -140 0 1 {name=lrs_bottom sig_type=std_logic lab=NRS[2:0],INR}
-C {devices/lab_pin.sym} -460 -170 0 0 {name=l15 sig_type=std_logic lab=VSS}
+}
+C {devices/lab_pin.sym} -440 -200 0 1 {name=l13 sig_type=std_logic lab=NAR}
+C {devices/lab_pin.sym} -480 -170 0 0 {name=l14 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} -440 -140 0 1 {name=l15 sig_type=std_logic lab=INR}
+C {devices/lab_pin.sym} -440 -170 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -860 -170 0 0 {name=MVG
 W="tcleval($halver_unit_w)"
 L="tcleval($halver_unit_l)"

@@ -58,8 +58,8 @@ proc interleave {a na b nb} {
 # ------------------------------------------------------------------------------
 # Core, cascodes and bias devices
 # ------------------------------------------------------------------------------
-# The bias sits in two rows under the core: the VG replica and the resistors,
-# then the pfet pair in its own ring and the cascode replica.
+# The bias sits in two rows under the core: the VG replica, MK and the IN
+# resistor, then the pfet pair in its own ring and the cascode replica.
 koumat::unitarray halver_core -device nfet_01v8 -w $halver_unit_w -l $halver_unit_l \
     -pattern {A B B A B A A B} -rows 8 -dummies 1 -dummygate gate
 koumat::cascode halver_cas -device nfet_01v8 -match halver_core -w $halver_cas_w -l $halver_cas_l \
@@ -152,12 +152,9 @@ if {$pfet_x - $ring_room < 0} {
 koumat::origin halver_pfet $pfet_x $pfet_y
 koumat::guardring halver_pring -type n -net VDD -cells halver_pfet
 
-# resistor segments, right to left from the core's right edge: RS from NAR,
-# then RIN down to VSS, tops level with the first bias row
+# IN resistor segments, right to left from the core's right edge, tops level
+# with the first bias row
 set segments {}
-for {set i 0} {$i < $halver_rs_segments} {incr i} {
-    lappend segments [list rs$i $halver_rs_l]
-}
 for {set i 0} {$i < $halver_rin_segments} {incr i} {
     lappend segments [list rin$i $halver_rin_l]
 }
@@ -205,8 +202,36 @@ for {set k 0} {$k < [llength $ends] - 1} {incr k} {
     rect metal1 [expr {$xb - 0.25}] [expr {$y - 0.7}] [expr {$xa + 0.25}] [expr {$y + 0.7}]
     lappend joints [list [expr {($xa + $xb) / 2.0}] $y]
 }
+
+# MK, the thick-oxide triode device under the cascode replica, right of the
+# VG replica: source strip (INR) on the left, drain strip (NAR) on the right,
+# gate on VC from its top contact. The kit's generator draws it centred.
+set mk_x [expr {[dict get $vgbias width] + 5.25}]
+set mk_y [expr {$row2_top + 14.75}]
+box [koumat::draw::um $mk_x] [koumat::draw::um $mk_y] [koumat::draw::um $mk_x] [koumat::draw::um $mk_y]
+magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 mk w $halver_k_w l $halver_k_l nf 1 guard 0
+select cell mk
+lassign [box values] u0 v0 u1 v1
+set mk_w [expr {($u1 - $u0) * 0.005}]
+set mk_h [expr {($v1 - $v0) * 0.005}]
+move to [koumat::draw::um [expr {$mk_x - $mk_w / 2.0}]] [koumat::draw::um [expr {$mk_y - $mk_h / 2.0}]]
+select clear
+if {$mk_x + $mk_w / 2.0 + 1.5 > $res_x0 - 2.0 || $mk_y + $mk_h / 2.0 > $bias_top - 4.5 \
+        || $mk_y - $mk_h / 2.0 < $row2_top + 3.0} {
+    error "MK does not fit between the VG replica, the resistors and the cascode replica"
+}
+set mk_strip [expr {$halver_k_l / 2.0 + 0.145}]
+set mk_gate_x $mk_x
+set mk_gate_y [expr {$mk_y + $halver_k_w / 2.0 + 0.275}]
+set mk_drain_x [expr {$mk_x + $mk_strip + 0.5}]
+set mk_drain_y [expr {$mk_y - $halver_k_w / 2.0 + 1.0}]
+set mk_source_x [expr {$mk_x - $mk_strip - 0.5}]
+rect metal1 [expr {$mk_x + $mk_strip - 0.115}] [expr {$mk_drain_y - 0.4}] \
+    [expr {$mk_drain_x + 0.4}] [expr {$mk_drain_y + 0.4}]
+
 koumat::register halver_res [dict create kind resistors device "" tie "" origin {0 0} \
-    box [list $res_x0 [expr {$res_bottom - 0.5}] $res_x1 [expr {$res_top + 0.5}]]]
+    box [list [expr {$mk_source_x - 0.5}] [expr {min($res_bottom, $mk_y - $mk_h / 2.0) - 0.5}] \
+        $res_x1 [expr {$res_top + 0.5}]]]
 
 koumat::guardring halver_nring -type p -net VSS
 
@@ -299,17 +324,20 @@ for {set c $K} {$c < [dict get $pfet columns] - $K} {incr c} {
 }
 text VDD metal1 [expr {$nx0 + 0.34}] [expr {$ny0 + 0.34}] [expr {$nx0 + 0.63}] [expr {$ny1 - 0.34}]
 
-# NAR: first resistor's top end down to the replica cascode sources
-lassign [lindex $ends 0] xr br tr
+# NAR: MK's drain row down to the replica cascode sources
 set nar_y [expr {$row2_top - 0.8}]
 set sc_x [koumat::slot_x halver_casbias 0 left]
-stack $xr $tr metal1 metal4
-wire metal4 $xr $tr $xr $nar_y
-wire metal4 $xr $nar_y $sc_x $nar_y
+stack $mk_drain_x $mk_drain_y metal1 metal4
+wire metal4 $mk_drain_x $mk_drain_y $mk_drain_x $nar_y
+wire metal4 $mk_drain_x $nar_y $sc_x $nar_y
 stack $sc_x $nar_y metal3 metal4 0.6
 
-# INR: joint between RS and RIN to the replica sources
-lassign [lindex $joints [expr {$halver_rs_segments - 1}]] xj yj
+# VC: MK's gate out to the cascode rail on metal 2
+stack $mk_gate_x $mk_gate_y metal1 metal2 0.6
+wire metal2 $mk_gate_x $mk_gate_y $vc_x $mk_gate_y
+
+# INR: first resistor's top end and MK's source row to the replica sources
+lassign [lindex $ends 0] xj bj yj
 set inr_y [expr {[row_y halver_vgbias $K] + $b + $halver_unit_w / 2.0}]
 set s_columns {}
 for {set c $K} {$c < [dict get $vgbias columns] - $K} {incr c} {
@@ -319,24 +347,22 @@ set s_first [lindex $s_columns 0]
 set s_last [lindex $s_columns end]
 stack $xj $yj metal1 metal4
 wire metal4 $xj $yj $xj $inr_y
+rect metal1 [expr {$mk_source_x - 0.4}] [expr {$inr_y - 0.4}] \
+    [expr {$mk_x - $mk_strip + 0.115}] [expr {$inr_y + 0.4}]
+stack $mk_source_x $inr_y metal1 metal4
 wire metal4 [expr {min($s_first, $xj)}] $inr_y [expr {max($s_last, $xj)}] $inr_y 1.0
 foreach x $s_columns {
     rect via3 [expr {$x - 0.25}] [expr {$inr_y - 0.25}] [expr {$x + 0.25}] [expr {$inr_y + 0.25}]
 }
 
-# VSS: last resistor's free end to the VG replica's bottom tie bar
+# VSS: last resistor's free end out to the ring's right side
 lassign [lindex $ends end] xv bv tv
-set bar [lindex [dict get $vgbias ties] 0]
-set bar_y [expr {[row_y halver_vgbias 0] + ([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
 if {([llength $ends] - 2) % 2 == 0} {
     set yv $tv
 } else {
     set yv $bv
 }
-set vss_x [expr {$xv - 0.9}]
-wire metal1 $xv $yv $vss_x $yv 0.5
-wire metal1 $vss_x $yv $vss_x $bar_y 0.3
-wire metal1 $vss_x $bar_y [dict get $vgbias width] $bar_y 0.3
+wire metal1 $xv $yv [expr {$bx1 - 0.3}] $yv 0.5
 text VSS metal1 [expr {$bx0 + 0.14}] [expr {$by0 + 0.14}] [expr {$bx0 + 0.43}] [expr {$by1 - 0.14}]
 
 # ------------------------------------------------------------------------------
@@ -405,6 +431,6 @@ set nb_x [koumat::slot_x halver_core 1 left]
 text NA metal3 [expr {$na_x - 0.3}] 1.0 [expr {$na_x + 0.3}] 2.0
 text NB metal3 [expr {$nb_x - 0.3}] 1.0 [expr {$nb_x + 0.3}] 2.0
 text VC metal2 [expr {$vc_x - 0.3}] $feed_y [expr {$vc_x + 0.3}] $cas_rail_y
-text NAR metal4 [expr {$xr - 0.3}] $nar_y [expr {$xr + 0.3}] $tr
+text NAR metal4 [expr {$mk_drain_x - 0.3}] $nar_y [expr {$mk_drain_x + 0.3}] [expr {$mk_drain_y - 0.4}]
 text INR metal4 [expr {$xj - 0.5}] $inr_y [expr {$xj + 0.5}] $yj
 text PB metal4 [expr {$dm_x - 0.3}] $pfet_high [expr {$dm_x + 0.3}] $pb_y

@@ -2,8 +2,8 @@
 # netlist.tcl   Halver netlist with resistor chains from sizes.tcl
 # ------------------------------------------------------------------------------
 # Device sizes are tcleval() attributes of halver.sch, but xschem cannot take a
-# bus width from Tcl, so the two resistor chains are resized here from
-# sizes.tcl before the netlist is written.
+# bus width from Tcl, so the IN resistor chain is resized here from sizes.tcl
+# before the netlist is written.
 
 proc halver_instance {prefix} {
     for {set i 0} {$i < [xschem get instances]} {incr i} {
@@ -34,8 +34,7 @@ proc halver_chain {prefix segments head tail} {
     xschem setprop instance l${label}_bottom lab $bottom fast
 }
 
-# resistor chains
-halver_chain RS  $halver_rs_segments  NAR INR
+# IN resistor chain
 halver_chain RIN $halver_rin_segments INR VSS
 
 xschem netlist

@@ -8,12 +8,12 @@ set halver_cas_l         1.5
 set halver_vg_units      3
 set halver_mirror_units  2
 set halver_cas_units     2
+set halver_k_w           20.0
+set halver_k_l           4.5
 set halver_pfet_w        8.0
 set halver_pfet_l        1.0
-set halver_rin_l         5.45
+set halver_rin_l         5.02
 set halver_rin_segments  1
-set halver_rs_l          19.05
-set halver_rs_segments   2
 set halver_trim_w        2.5
 set halver_trim_l        5.75
 set halver_switch_w      0.42
