@@ -144,14 +144,17 @@ unit Vds first and lowers IN before NA - IN, and the pairs that pass do so at IN
 the 6/6 unit still sits only about 40 mV above its own Vdsat at the hot corners and its expected
 swing_err at ff_hot is 0.107 %. The script chose 9/4.5 um units (expected sigma of Ia/Ib at
 most 0.248 % against the 0.2 % target and the 0.3 % row) with 6/1.5 um cascodes, IN at 0.15 V
-and NA - IN at 0.26 V at tt. The upstream sink keeps about 0.13 V at the lowest corner (ff_cold,
-dc bench ``in_v``) instead of 0.20 V, and the settle bench must show that IN stays above 0.05 V
+and NA - IN at 0.26 V at tt. The upstream sink keeps about 0.13 V at the lowest signed-off corner
+(ff_cold, dc bench ``in_v``) instead of 0.20 V, and 0.120 V at the lowest crossing (ss, low
+resistors, -40 C, 1.62 V, nominal IBIAS). The settle bench must show that IN stays above 0.05 V
 during the input step (row settle_in_min).
 
-The chosen pair keeps 1 mV of the R1 margin at its worst case (ff_hot, high resistors,
-100 uA), which is a crossing rather than a signed-off corner, so the crossing runs must show
-the rout rows there. The 40-seed figure of the mc row at ff_cold is 0.269 %, 8 % above the
-script's expected 0.248 %, inside the 11 % standard error of a 40-sample sigma.
+The first bias was recorded as keeping 1 mV of the R1 margin at its worst case (ff, 125 C,
+high resistors, 100 uA). A later run of the same layout gave -0.6 mV there, so the cascode sat
+just inside its Vdsat + 50 mV line at that crossing (finding L3 of the design review). The
+40-seed figure of the mc row at ff_cold was 0.269 %, 8 % above the script's expected 0.248 %,
+inside the 11 % standard error of a 40-sample sigma. Section 6 gives the second bias, which
+replaced the resistor drop under the replica NA.
 
 
 Dummy rings on VG and VC
@@ -309,3 +312,162 @@ gives each finding, its severity, the change it caused and what covers it now.
      - tcltest ``pattern.test`` (``centroid-off-y-only`` in both orders,
        ``tolerance-pair-y-outside``) and ``centroid_check.test`` (``limit-y-outside``). With
        the y comparison deleted from a copy of ``koumat/pattern.tcl``, these four cases failed.
+
+6 Second bias
+=============
+
+The unit Vds is now set by MK, a device in triode under the replica cascode. The VC branch runs
+from the pfet feeder through the cascode-geometry diode MCR to the replica NA (NAR), and from
+there through MK to the replica IN (INR) and the IN resistor RIN to VSS. MK has its gate on VC,
+as in a wide-swing cascode bias of the Sooch kind, so NAR - INR is set by the device and not by
+an IR drop, and the cascode replica still stands on a replica of NA, so its body effect tracks.
+IN is still set by res_high_po (finding V2). The unit stays 9/4.5 um (finding V1).
+
+MK departs from the plan in its device. The plan asks for a device of the unit's length with its
+width reduced by a factor k. That device (nfet_01v8, 2.15/4.5 um, k = 4.2, the narrowest that
+kept both margins in the sizing script's first search) was drawn and signed off once. Its triode
+drop rose by about 90 mV from -40 to 125 C, against 58 mV of unit Vdsat, so the cold corners
+starved the unit and the hot corners the cascode. On the rc-extracted layout swing_err reached
+0.078 % at ss_cold with IBIAS at 9 uA, and the output compliance 0.66 V at ss_hot with IBIAS at
+11 uA, past the project's 0.65 V row. MK is therefore a thick-oxide device (nfet_g5v0d10v5,
+20/4.5 um). Its higher threshold leaves it a small overdrive, whose rise with temperature
+offsets the fall of mobility, so NA - IN now falls slightly with temperature while the unit
+Vdsat rises.
+
+The sizing script searches MK's width from 10 to 30 um and takes, for each IN target from 0.12
+to 0.16 V, the width whose smaller margin (unit or cascode, each Vds - Vdsat - 50 mV at
+OUT = 0.7 V over the five corners, both resistor extremes, both input currents and IBIAS 9 to
+11 uA) is greatest. It keeps the highest IN target whose width leaves both margins at 50 mV or
+more, twice the 50 mV line, because the compliance row needs the cascode about 100 mV above its
+Vdsat at the hot corners with IBIAS at 11 uA. Its last run chose IN 0.140 V at tt and 200 uA
+(RIN 5.02 um, down from 5.45 um), MK 20 um, and margins of 53 mV (unit, ff_hot, low resistors,
+200 uA, IBIAS 9 uA) and 54 mV (cascode, ff_hot, high resistors, 100 uA, IBIAS 11 uA). At IN
+0.16 V the best width leaves 39 mV.
+
+The table below compares the worst figure of each row at the five corners before and after the
+change, both from ``signoff run signoff/halver.toml`` on the rc-extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row
+     - First bias
+     - Second bias
+     - Limit
+   * - ratio_err
+     - 2.0e-4 %
+     - 4.1e-5 % (ss_cold)
+     - at most 0.1 %
+   * - swing_err
+     - 0.066 % (ff_hot)
+     - 0.062 % (ff_hot)
+     - at most 0.1 %
+   * - swing_err, IBIAS 9 and 11 uA
+     - 0.086 % (ff_hot, 9 uA)
+     - 0.065 % (ff_hot, 9 uA)
+     - at most 0.1 %
+   * - rout_dc
+     - 14.7 MOhm (ss_hot)
+     - 14.8 MOhm (ss_hot)
+     - at least 5 MOhm
+   * - rout_dc, IBIAS 9 and 11 uA
+     - 9.33 MOhm (ss_hot, 11 uA)
+     - 13.1 MOhm (ss_hot, 11 uA)
+     - at least 5 MOhm
+   * - compliance
+     - not measured
+     - 0.60 V (ss_hot)
+     - at most 0.65 V
+   * - compliance, IBIAS 9 and 11 uA
+     - not measured
+     - 0.64 V (ss_hot, 11 uA)
+     - at most 0.65 V
+   * - settle
+     - 157 ns (ff_hot)
+     - 95 ns (ff_hot)
+     - at most 1000 ns
+   * - settle_in_min
+     - 0.113 V (ff_cold)
+     - 0.105 V (ff_cold)
+     - at least 0.05 V
+   * - mc_sigma, 40 seeds
+     - 0.240 % (ff_cold)
+     - 0.239 % (ff_cold)
+     - at most 0.3 %
+   * - trim_step_max
+     - 0.168 % (ff_cold)
+     - 0.168 % (ff_cold)
+     - at most 0.2 %
+   * - area
+     - 17,951 um2
+     - 17,951 um2
+     - at most 20,000 um2
+
+The dc bench gives the levels at OUT = 0.7 V on both outputs. NA - IN lies between 0.25 V
+(ff_hot, 100 uA, IBIAS 9 uA) and 0.31 V (ss_cold, 200 uA, IBIAS 11 uA). At 200 uA, V(IN) lies
+between 0.123 V (ff_cold) and 0.165 V (ss_hot) at nominal IBIAS, and falls to 0.106 V at ff_cold
+with IBIAS at 9 uA. The aim of 0.2 V at the lowest case is missed by about 95 mV. Every
+millivolt of IN comes out of the cascode's room at the hot corners with IBIAS at 11 uA, where
+the compliance row has one 20 mV step left. An nfet mirror sink of the unit's density at IN,
+fed 200 uA, delivers 4.1 % (ss_hot, 11 uA) to 12.0 % (ff_hot, 9 uA) less than its reference
+(``sink_loss_pct``), 5.6 % at tt, so an upstream sink must be designed for this IN level.
+
+The mc row's 40-seed figure moves with the netlist, because the fixed seeds give each device
+its draw in netlist order. It was 0.298 % at ff_cold with the 1.8 V MK, 0.205 % with an 18 um
+thick-oxide MK and is 0.239 % now.
+A 200-sample run at ff_cold on the 1.8 V MK netlist gave 0.255 %
+(``signoff sim ... mc --corner ff_cold --samples 200``), close to the sizing script's expected
+0.250 %. The unit size sets this figure (finding V4).
+
+The findings of the review of the first layout and of the bias change are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The headroom levels were IR drops of IBIAS over poly resistance, so IBIAS 10 % off
+       broke rout_dc at one crossing and swing_err at another.
+     - high
+     - NA - IN from MK; own rows at IBIAS 9 and 11 uA.
+     - Rows ratio_err_ibias, swing_err_ibias, rout_dc_ibias and compliance_ibias in
+       ``signoff/halver.toml``, run by ``signoff run`` at the five corners.
+   * - L2
+     - The IN level was too low for a real sink.
+     - medium
+     - Not met. IN was lowered by about 10 mV to keep the compliance row, see above.
+     - dc bench ``in_200_v``, ``in_100_v`` and ``sink_loss_pct`` at every corner;
+       ``study/second/sink.tcl`` compares the loss with a hand calculation at tt.
+   * - L3
+     - The signed-off corners missed the crossings that set the rows.
+     - medium
+     - The crossing grid, run once outside CI with the second bias.
+     - ``make crossings`` and ``doc/crossings.rst``.
+   * - V1
+     - A longer unit left no window at OUT = 0.7 V.
+     - high
+     - The unit stays 9/4.5 um.
+     - This record; the sizing script's headroom table.
+   * - V2
+     - A device-set IN level spread more than the resistor.
+     - high
+     - IN stays set by res_high_po.
+     - dc bench ``in_200_v`` and ``in_100_v`` at every corner.
+   * - V3
+     - The wide-swing relation left out the cascode's threshold gap.
+     - medium
+     - MK chosen by simulation at every corner, both resistor extremes, both input currents
+       and IBIAS 9 to 11 uA, never from the square-law relation.
+     - The sizing script's width search and headroom table; ``study/second/headroom.tcl``
+       compares its tt operating point with the dc bench (``make second``).
+   * - V4
+     - A 0.15 % sigma target did not fit the area.
+     - medium
+     - No sigma target beyond 0.2 %.
+     - This record.

@@ -86,14 +86,22 @@ sides. The counting and the centroids are the code of the pattern check in `unit
 
 | Block | Sources | Status |
 |---|---|---|
-| halver | blocks/halver: sizing script, layout script, xschem schematic; benches/halver | Core, cascodes, the first bias and the trim section; the second bias is on `signoff/pending` |
+| halver | blocks/halver: sizing script, layout script, xschem schematic; benches/halver | Core, cascodes, the second bias and the trim section, signed off |
 | fuseread | not built yet | |
 
 The halver's sizes come from `blocks/halver/sizing.tcl`, which writes `blocks/halver/sizes.tcl`
-for the layout script and the schematic (`make sizes`). It runs two ngspice decks at a time, or
-as many as `SIZING_JOBS` gives. Its last run chose 9/4.5 um units, 6/1.5 um cascodes and an IN
-level of 0.15 V at tt. `doc/design_review.rst` says why the plan's 6/6 unit and 0.20 V IN
-level were left.
+for the layout script and the schematic (`make sizes`). It runs its ngspice decks through
+`blocks/ngspice.tcl`, two at a time or as many as `SIZING_JOBS` gives. Its last run chose
+9/4.5 um units, 6/1.5 um cascodes, a 20/4.5 um MK and an IN level of 0.140 V at tt.
+`doc/design_review.rst` says why the plan's 6/6 unit and 0.20 V IN level were left.
+
+The unit Vds is set by MK, a thick-oxide nfet (nfet_g5v0d10v5) in triode under the replica
+cascode, with its gate on VC, so it follows the device and not an IR drop of IBIAS. IN is set by
+a res_high_po resistor. The sizing script takes MK's width whose smaller headroom margin over
+the corners, both resistor extremes, both input currents and IBIAS 9 to 11 uA is greatest, and
+the highest IN that still leaves both the unit and the cascode 100 mV above their Vdsat at
+OUT = 0.7 V. Section 6 of `doc/design_review.rst` gives the reasons for the thick-oxide device
+and the IN level.
 
 The trim pins TRIM0 to TRIM3 are 1.8 V CMOS inputs, and code 8 (TRIM3 high, the others low)
 gives equal halves. Each code step moves Ia - Ib by twice one trim cell's current, and raising
@@ -102,58 +110,75 @@ device with a switch pair to NA or NB, and they share a tail under two unit-geom
 series from IN, so the trim current follows the unit current. The sizing script tried one
 0.42/8 um device per cell first, whose current drifted 78 % against the unit over the corners
 and both input currents. The divided form drifts 8.3 %, and the script chose the cell length
-that centres the expected step (0.1545 to 0.1673 %) in the 0.129 to 0.2 % window.
+that centres the expected step in the 0.129 to 0.2 % window.
 `doc/design_review.rst` describes the trim layout.
 
 The core's dummy ring carries its gates on VG and the cascode's on VC, which holds both bias
-nodes through the input step. `doc/design_review.rst` gives the reasons and the runs. In the
-last sizing run the bias drew at most 23.5 uA from VDD, IBIAS included (ff_hot), and left
-0.42 V between VDD and VC for the feeder (ss_cold).
+nodes through the input step. `doc/design_review.rst` gives the reasons and the runs.
 
-The table below gives the worst corner of each halver row that is signed off so far, from
-`signoff run signoff/halver.toml` on the rc-extracted layout at the five corners of
-`signoff/halver.limits.toml`. The rout bench takes the least over both halves, the three output
-ranges and input currents of 100 and 200 uA, and the trim bench the worst of all 16 codes at
-both input currents.
+The table below gives the worst corner of each halver row, from `signoff run
+signoff/halver.toml` on the rc-extracted layout at the five corners of
+`signoff/halver.limits.toml`. The rows marked IBIAS are the project's own, run with IBIAS at
+9 and 11 uA. The rout bench takes the least over both halves, the three output ranges and input
+currents of 100 and 200 uA, and the trim bench the worst of all 16 codes at both input
+currents. Compliance is the lowest output voltage above which each half's DC-slope Rout stays
+at least 5 MOhm, at 100 and 200 uA.
 
 | Row | Worst figure | Corner | Limit |
 |---|---|---|---|
-| ratio_err | 2.0e-4 % | ff_cold | at most 0.1 % |
-| swing_err | 0.066 % | ff_hot | at most 0.1 % |
-| rout_dc | 14.7 MOhm | ss_hot | at least 5 MOhm |
+| ratio_err | 4.1e-5 % | ss_cold | at most 0.1 % |
+| swing_err | 0.062 % | ff_hot | at most 0.1 % |
+| rout_dc | 14.8 MOhm | ss_hot | at least 5 MOhm |
 | rout_ac | 14.8 MOhm | ss_hot | at least 5 MOhm |
-| rout_agree | 0.43 % | ss_hot | at most 5 % |
-| settle | 157 ns | ff_hot | at most 1000 ns |
-| settle_in_min | 0.113 V | ff_cold | at least 0.05 V |
-| ibias_room | 0.73 V | ss_cold | at least 0.3 V |
-| mc_sigma (40 seeds) | 0.240 % | ff_cold | at most 0.3 % |
+| rout_agree | 0.18 % | ss_hot | at most 5 % |
+| settle | 95 ns | ff_hot | at most 1000 ns |
+| settle_in_min | 0.105 V | ff_cold | at least 0.05 V |
+| ibias_room | 0.74 V | ss_cold | at least 0.3 V |
+| mc_sigma (40 seeds) | 0.239 % | ff_cold | at most 0.3 % |
 | trim_step_max | 0.168 % | ff_cold | at most 0.2 % |
 | trim_step_min | 0.152 % | ss_hot | at least 0.05 % |
-| trim_span_up | 1.082 % | ss_hot | at least 0.9 % |
-| trim_span_down | 1.222 % | ss_hot | at least 0.9 % |
+| trim_span_up | 1.083 % | ss_hot | at least 0.9 % |
+| trim_span_down | 1.223 % | ss_hot | at least 0.9 % |
 | area | 17,951 um2 | | at most 20,000 um2 |
+| ratio_err, IBIAS | 5.0e-5 % | ss_cold, 9 uA | at most 0.1 % |
+| swing_err, IBIAS | 0.065 % | ff_hot, 9 uA | at most 0.1 % |
+| rout_dc, IBIAS | 13.1 MOhm | ss_hot, 11 uA | at least 5 MOhm |
+| compliance | 0.60 V | ss_hot | at most 0.65 V |
+| compliance, IBIAS | 0.64 V | ss_hot, 11 uA | at most 0.65 V |
 
-With IBIAS 10 % off, or at the crossings of process, resistor corner, temperature and supply,
-rout_dc and swing_err miss at two crossings; the figures are in section 4 of
-`doc/design_review.rst` and the crossing grid stays on `signoff/pending`.
+The same run gives the IN level at OUT = 0.7 V. At 200 uA it lies between 0.123 V (ff_cold)
+and 0.165 V (ss_hot), 0.106 V at ff_cold with IBIAS at 9 uA, and it rises by 30 to 40 mV at
+100 uA. An nfet mirror sink of the unit's density at IN delivers 4 to 12 % less than its
+200 uA reference (5.6 % at tt), so an upstream sink must be designed for this level.
+
+The crossings of process, resistor corner, temperature and supply are run once outside CI by
+`make crossings`, at IBIAS 9, 10 and 11 uA, and `doc/crossings.rst` gives every figure.
 
 `make second` compares the figures that signoff does not re-simulate with a second method at
-tt. The results of its last run are given below.
+tt. Its last run, on the second bias, gave the first four rows below and then stopped at the
+settling comparison, whose edited netlist has not described the halver since the trim section
+was added. The settling rows are therefore those of a run before the trim section, and the trim
+rows those of a run with the first bias.
 
 | Comparison | Model or prediction | Bench |
 |---|---|---|
-| swing_err from the rout bench's Rout, 1.6 V / (Rout x 100 uA) | 0.047 % | 0.044 % |
-| settle, as designed (schematic netlist) | 31 ns | 40 ns |
-| error of Ia at 500 ns, as designed | 0.023 % | 0.026 % |
-| error of Ia at 500 ns, VG and VC drives at 0.1 times | 0.0022 % | 0.0025 % |
-| Ia/Ib - 1 at trim code 0, 200 uA, from the trim cell current | -1.249 % | -1.242 % |
-| Ia/Ib - 1 at trim code 15, 200 uA, from the trim cell current | 1.106 % | 1.099 % |
-| Ia/Ib - 1 at trim code 15, 100 uA, from the trim cell current | 1.159 % | 1.154 % |
+| swing_err from the rout bench's Rout, 1.6 V / (Rout x 100 uA) | 0.040 % | 0.038 % |
+| mirror sink loss from the sink's operating point | 4.65 % | 5.55 % |
+| V(IN) at OUT = 0.7 V, 200 uA, sizing deck | 0.1405 V | 0.1421 V |
+| NA - IN at OUT = 0.7 V, 200 uA, sizing deck | 0.2859 V | 0.2865 V |
+| settle, as designed (schematic netlist), before trim | 31 ns | 40 ns |
+| error of Ia at 500 ns, as designed, before trim | 0.023 % | 0.026 % |
+| error of Ia at 500 ns, VG and VC drives at 0.1 times, before trim | 0.0022 % | 0.0025 % |
+| Ia/Ib - 1 at trim code 0, 200 uA, from the trim cell current, first bias | -1.249 % | -1.242 % |
+| Ia/Ib - 1 at trim code 15, 200 uA, from the trim cell current, first bias | 1.106 % | 1.099 % |
+| Ia/Ib - 1 at trim code 15, 100 uA, from the trim cell current, first bias | 1.159 % | 1.154 % |
 
-The trim hand values are 2 (2c - 16) I1 / (Iin - (2c - 16) I1) at code c, with the cell
-current I1 from the sizing script's deck (78.5 nA at 200 uA and 41.2 nA at 100 uA), since
-Ia + Ib stays at Iin. `study/second/trim.tcl` fails on a difference of more than 5 % or a
-change of sign.
+`study/second/sink.tcl` fails on a difference of more than 20 % and `study/second/headroom.tcl`
+on more than 10 mV. At 100 uA the headroom study gave V(IN) 0.1735 V against 0.1752 V and
+NA - IN 0.2816 V against 0.2824 V. The trim hand values are 2 (2c - 16) I1 / (Iin - (2c - 16) I1)
+at code c, with the cell current I1 from the sizing script's deck (78.5 nA at 200 uA and 41.2 nA
+at 100 uA), since Ia + Ib stays at Iin. `study/second/trim.tcl` fails on a difference of more
+than 5 % or a change of sign.
 
 The weakened drives are series resistors between the bias and the core and cascode gates in a
 copy of the schematic netlist. They slow the recovery of VG and VC tenfold but also shrink the
