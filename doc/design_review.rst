@@ -215,10 +215,10 @@ The figures above come from ``tclsh blocks/halver/sizing.tcl`` and from
 4 Bias current and first crossings
 ==================================
 
-Each row of the rout, settle and dc benches was run once more on the rc-extracted layout with
-IBIAS at 9, 10 and 11 uA, at the five corners and at four crossings: ff at 125 C with high
-resistors at 1.62 V and at 1.98 V, and ss with low resistors at -40 C and at 125 C, both at
-1.62 V. The five corners ran as ``signoff sim signoff/halver.toml BENCH --at ibias=9u,11u``
+This section records the first bias. Each row of the rout, settle and dc benches was run once
+more on the rc-extracted layout with IBIAS at 9, 10 and 11 uA, at the five corners and at four
+crossings: ff at 125 C with high resistors at 1.62 V and at 1.98 V, and ss with low resistors
+at -40 C and at 125 C, both at 1.62 V. The five corners ran as ``signoff sim signoff/halver.toml BENCH --at ibias=9u,11u``
 and the crossings as ``signoff sim study/crossings/halver.toml BENCH --at ibias=9u,10u,11u``,
 for the benches dc, rout and settle, and after the trim section was built for the trim bench
 as well. The table below gives the worst case of each row.
@@ -272,8 +272,8 @@ The settling and trim rows hold everywhere with margin; the trim figures barely 
 IBIAS, since the cells divide the unit's own current. The rout and swing rows miss at two crossings
 with IBIAS 10 % off, which are the cases of design review finding L1: the unit Vds and the IN
 level are IR drops of IBIAS over poly resistors, so they move with the resistor corner and with
-IBIAS. The second bias (architecture section 2.4) is the fix, and until it is built the
-crossing grid stays on ``signoff/pending``.
+IBIAS. The second bias of section 6 is the fix, and ``doc/crossings.rst`` gives the full
+crossing grid run on it.
 
 5 Probes of the first layout
 ============================
@@ -412,6 +412,14 @@ millivolt of IN comes out of the cascode's room at the hot corners with IBIAS at
 the compliance row has one 20 mV step left. An nfet mirror sink of the unit's density at IN,
 fed 200 uA, delivers 4.1 % (ss_hot, 11 uA) to 12.0 % (ff_hot, 9 uA) less than its reference
 (``sink_loss_pct``), 5.6 % at tt, so an upstream sink must be designed for this IN level.
+
+The crossing grid (``make crossings``: process ss and ff, both resistor extremes, -40 and
+125 C, 1.62 and 1.98 V, IBIAS 9, 10 and 11 uA, the dc, rout, settle and trim benches on the
+rc-extracted layout) met every row at every case, so no crossing was added as a corner.
+``doc/crossings.rst`` gives every figure. The closest cases were swing_err 0.067 % (ff, 125 C,
+low resistors, 1.62 V, 9 uA), compliance 0.64 V, rout_dc 11.7 MOhm (ff, 125 C, high resistors,
+1.98 V, 11 uA) and settle_in_min 0.080 V (ss, -40 C, low resistors, 1.62 V, 9 uA), where V(IN)
+at 200 uA is also at its lowest, 0.097 V.
 
 The mc row's 40-seed figure moves with the netlist, because the fixed seeds give each device
 its draw in netlist order. It was 0.298 % at ff_cold with the 1.8 V MK, 0.205 % with an 18 um
