@@ -186,9 +186,10 @@ copy of the schematic netlist. They slow the recovery of VG and VC tenfold but a
 current it costs, so that case stays inside the band after the first 18 ns of the edge, which
 the model leaves out.
 
-A whole `.ci/run` took 14 min 50 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
-of 17fd2da, with an empty HOME), of which the sign-off run took 853 s: 712 s for the rows at the
-five corners and 139 s for the seven planted faults.
+A whole `.ci/run` took 23 min 44 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
+of 27aa2a7, with an empty HOME), of which the sign-off run took 1,391 s: 1,066 s for the rows at
+the five corners and 324 s for the seven planted faults. The dc bench takes about 70 s a run on
+the extracted netlist, most of it in the 204 points of the compliance sweeps.
 
 ## 5 Own layout checks and planted faults
 
