@@ -186,3 +186,19 @@ proc figures::main {script} {
     }
     exit 0
 }
+
+# failures of a comparison
+# Each row of a second-method comparison ends with its failure text, empty
+# when the row agrees. Every failure is named in one error.
+proc figures::fail_on {rows heading} {
+    set failures {}
+    foreach row $rows {
+        set failure [lindex $row end]
+        if {$failure ne ""} {
+            lappend failures $failure
+        }
+    }
+    if {[llength $failures]} {
+        error "$heading: [join $failures {; }]"
+    }
+}

@@ -118,16 +118,7 @@ proc headroom::compare {sized bench} {
 }
 
 proc headroom::check {rows} {
-    set failures {}
-    foreach row $rows {
-        set failure [lindex $row end]
-        if {$failure ne ""} {
-            lappend failures $failure
-        }
-    }
-    if {[llength $failures]} {
-        error "sizing and dc bench differ: [join $failures {; }]"
-    }
+    figures::fail_on $rows "sizing and dc bench differ"
 }
 
 proc headroom::print {rows} {

@@ -142,16 +142,7 @@ proc trim_hand::compare {hand bench} {
 }
 
 proc trim_hand::check {rows} {
-    set failures {}
-    foreach row $rows {
-        set failure [lindex $row end]
-        if {$failure ne ""} {
-            lappend failures $failure
-        }
-    }
-    if {[llength $failures]} {
-        error "bench and hand differ: [join $failures {; }]"
-    }
+    figures::fail_on $rows "bench and hand differ"
 }
 
 proc trim_hand::print {title rows} {
