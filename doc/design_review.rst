@@ -55,9 +55,15 @@ yet says so, and its row stays on ``signoff/pending``.
        models VG and VC as two coupled nodes whose recovery reaches each half through a
        transfer capacitance.
      - settle bench at the five corners (rows settle and settle_in_min); ``sizing.test``
-       (settle cases); ``make second`` runs ``study/second/settle.tcl``, which compares the
-       model with the settle bench at tt as designed and with both drives at 0.1 times
-       their conductance.
+       (settle cases); ``make second``, a stage of ``make test``, runs
+       ``study/second/settle.tcl``. It compares the model with the settle bench at tt as
+       designed and with the trim band removed, each with both drives as drawn and at 0.1
+       times their conductance. Its last run agreed at every compared point (error of Ia at
+       500 ns 0.0116 % against 0.0132 % as designed, 0.0055 % against 0.0061 % with weakened
+       drives). The model leaves out the fall of IN and the trim band's own nodes, which set
+       the bench's 62 ns settle figure at tt; ``settle_second.test`` (the drive edit on a
+       small netlist, a netlist with a dummy or a trim cell missing, garbled netlists, the
+       factor-of-2 limits).
    * - R5
      - The CI time budget did not close with 200 long Monte Carlo runs.
      - high

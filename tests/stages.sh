@@ -36,6 +36,9 @@ for config in signoff/halver.toml; do
     stage "$(basename "$config" .toml)" signoff run "$config" || status=1
 done
 
+# second methods at tt
+stage second make --no-print-directory second || status=1
+
 echo
 echo "signoff/pending:"
 grep -vE '^\s*(#|$)' signoff/pending || echo "  (empty)"

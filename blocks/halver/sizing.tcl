@@ -1521,7 +1521,9 @@ proc sizing::k_search {corners bases widths label} {
 # They are modelled as two nodes with conductance and capacitance matrices G
 # and C (from the AC runs), and each half's current follows dVG/dt and dVC/dt
 # through a transfer capacitance x. The matrix exponential of a 2 by 2 system
-# is written out, so the error at any time costs a few lines.
+# is written out, so the error at any time costs a few lines. The fall of IN
+# itself and the trim band's own nodes are left out; on the settle bench at
+# tt they have faded by 50 and 200 ns after the edge (study/second/settle.tcl).
 proc sizing::settle_model {figures} {
     set names {half_current in_before dvgs_unit dvgs_cas cgs_unit cgs_cas g c x}
     foreach name $names {
@@ -1827,7 +1829,7 @@ proc sizing::settling_report {corners sizes} {
             [format %.4f [expr {100.0 * [settle_error $model $settle_check]}]] \
             [format %.0f [expr {1e9 * [settle_time $model $settle_band]}]]]
     }
-    table [format "Settling after the 100 to 200 uA step: drive conductance, capacitance and transfer capacitance to Ia of VG and VC at 200 uA, the time constants of the two together, the dip that the gate charge leaves on each, the lowest IN, and each half's error at %.0f ns and time into the %.1f %% band" \
+    table [format "Settling after the 100 to 200 uA step: drive conductance, capacitance and transfer capacitance to Ia of VG and VC at 200 uA, the time constants of the two together, the dip that the gate charge leaves on each, the lowest IN, and each half's error at %.0f ns and time into the %.1f %% band, of the bias recovery alone" \
         [expr {$settle_check * 1e9}] [expr {$settle_band * 100}]] \
         {corner "g VG (uS)" "C VG (pF)" "x VG (fF)" "g VC (uS)" "C VC (pF)" "x VC (fF)" \
          "slow (ns)" "fast (ns)" "VG dip (mV)" "VC dip (mV)" "IN low (V)" "error (%)" "settle (ns)"} $rows

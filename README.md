@@ -12,7 +12,7 @@ Two commands build and check everything from a fresh clone:
 
 ```
 make          # every layout and netlist from source, then signoff run on each configuration
-make test     # the tcltest suites, every layout and netlist, then every signoff run
+make test     # the tcltest suites, every layout and netlist, every signoff run, make second
 ```
 
 `make test` ends with a line `N passed, N failed`, prints `signoff/pending` and `tests/misses`,
@@ -156,10 +156,10 @@ The crossings of process, resistor corner, temperature and supply are run once o
 run met every row at all sixteen cases and took 24 min on six cores.
 
 `make second` compares the figures that signoff does not re-simulate with a second method at
-tt. Its last run, on the second bias, gave the first four rows below and then stopped at the
-settling comparison, whose edited netlist has not described the halver since the trim section
-was added. The settling rows are therefore those of a run before the trim section, and the trim
-rows those of a run with the first bias.
+tt, and runs as a stage of `make test`, so a method that stops agreeing fails CI. The rows below
+are from its run at tt with IBIAS 10 uA on the second bias (`make second`, 3 min 24 s on eight
+cores). The first four and the trim rows use the extracted netlist, the settling rows the
+schematic netlist.
 
 | Comparison | Model or prediction | Bench |
 |---|---|---|
@@ -167,24 +167,40 @@ rows those of a run with the first bias.
 | mirror sink loss from the sink's operating point | 4.65 % | 5.55 % |
 | V(IN) at OUT = 0.7 V, 200 uA, sizing deck | 0.1405 V | 0.1421 V |
 | NA - IN at OUT = 0.7 V, 200 uA, sizing deck | 0.2859 V | 0.2865 V |
-| settle, as designed (schematic netlist), before trim | 31 ns | 40 ns |
-| error of Ia at 500 ns, as designed, before trim | 0.023 % | 0.026 % |
-| error of Ia at 500 ns, VG and VC drives at 0.1 times, before trim | 0.0022 % | 0.0025 % |
-| Ia/Ib - 1 at trim code 0, 200 uA, from the trim cell current, first bias | -1.249 % | -1.242 % |
-| Ia/Ib - 1 at trim code 15, 200 uA, from the trim cell current, first bias | 1.106 % | 1.099 % |
-| Ia/Ib - 1 at trim code 15, 100 uA, from the trim cell current, first bias | 1.159 % | 1.154 % |
+| error of Ia 200 ns after the step, as designed | 0.0228 % | 0.0246 % |
+| error of Ia 500 ns after the step, as designed | 0.0116 % | 0.0132 % |
+| error of Ia 500 ns after the step, VG and VC drives at 0.1 times | 0.0055 % | 0.0061 % |
+| error of Ia 50 ns after the step, trim band removed | -0.0189 % | -0.0230 % |
+| error of Ia 50 ns after the step, trim band removed, drives at 0.1 times | 0.0107 % | 0.0121 % |
+| lowest IN during the step, as designed | 0.115 V | 0.120 V |
+| Ia/Ib - 1 at trim code 0, 200 uA, from the trim cell current | -1.246 % | -1.241 % |
+| Ia/Ib - 1 at trim code 15, 200 uA, from the trim cell current | 1.104 % | 1.098 % |
+| Ia/Ib - 1 at trim code 15, 100 uA, from the trim cell current | 1.157 % | 1.152 % |
 
 `study/second/sink.tcl` fails on a difference of more than 20 % and `study/second/headroom.tcl`
 on more than 10 mV. At 100 uA the headroom study gave V(IN) 0.1735 V against 0.1752 V and
 NA - IN 0.2816 V against 0.2824 V. The trim hand values are 2 (2c - 16) I1 / (Iin - (2c - 16) I1)
-at code c, with the cell current I1 from the sizing script's deck (78.5 nA at 200 uA and 41.2 nA
+at code c, with the cell current I1 from the sizing script's deck (78.4 nA at 200 uA and 41.1 nA
 at 100 uA), since Ia + Ib stays at Iin. `study/second/trim.tcl` fails on a difference of more
 than 5 % or a change of sign.
 
-The weakened drives are series resistors between the bias and the core and cascode gates in a
-copy of the schematic netlist. They slow the recovery of VG and VC tenfold but also shrink the
-current it costs, so that case stays inside the band after the first 18 ns of the edge, which
-the model leaves out.
+The settling model of the sizing script covers the recovery of VG and VC after the gate charge
+of the step is drawn from them. It leaves out two faster parts of the response, so the bench's
+settle figure is not compared with it:
+
+- the fall of IN itself, which holds Ia 0.13 % low 20 ns after the step and is over by 50 ns;
+- the trim band's own nodes, whose cells run in weak inversion at 78 nA and hold Ia 0.62 %
+  low at 20 ns and 0.17 % low at 50 ns.
+
+At tt the bench settles in 62 ns as designed and in 21 ns with the trim band taken out, against
+6 ns for the bias recovery alone. The study therefore compares the error of Ia from 200 ns after
+the step on the halver as drawn, and from 50 ns on a copy with the trim band removed, with the
+drives as drawn and at 0.1 times their conductance. An error agrees when it lies within a factor
+of 2 of the model or within 0.001 % of it, and the lowest IN within 20 mV. The edit reads the
+netlist: every device whose channel reaches VG (the IBIAS net) or VC without passing a port or
+supply is the bias, every other device or trim cell with a gate on them is a load, and the
+loads' gate area on each net must match the sizing deck's within 0.1 %. The weakened drives are
+series resistors between each bias net and its loads.
 
 A whole `.ci/run` took 23 min 44 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
 of 27aa2a7, with an empty HOME), of which the sign-off run took 1,391 s: 1,066 s for the rows at
