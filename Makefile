@@ -57,8 +57,9 @@ signoff: build/gds/halver.gds build/netlist/halver.spice
 # Second methods at tt: swing_err against the rout bench, the mirror sink loss
 # against a hand calculation from its operating point, V(IN) and NA - IN of the
 # sizing deck against the dc bench, the settling model against the settle bench
-# as designed and with its drives weakened, and the trim deviations at codes 0,
-# 8 and 15 against a hand calculation.
+# as designed and with the trim band removed, each with its drives as drawn and
+# weakened, and the trim deviations at codes 0, 8 and 15 against a hand
+# calculation.
 second: build/gds/halver.gds build/netlist/halver.spice
 	signoff sim signoff/halver.toml rout --corner tt --out build/second/rout
 	signoff sim signoff/halver.toml dc --corner tt --out build/second/dc
