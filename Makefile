@@ -8,7 +8,7 @@ ROOT    := $(CURDIR)
 KOUMAT  := $(wildcard koumat/*.tcl)
 PYTHON_EXE ?= python3
 
-.PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second centroid-check ring-check crossings
+.PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second centroid-check ring-check crossings trim-mc
 all: halver.gds halver.spice signoff
 
 include blocks/halver/netlist.mk
@@ -96,3 +96,23 @@ crossings: build/gds/halver.gds build/netlist/halver.spice
 
 test:
 	bash tests/stages.sh
+
+# ------------------------------------------------------------------------------
+# Trim steps over Monte Carlo samples, run once outside CI
+# ------------------------------------------------------------------------------
+# signoff sim draws samples at the corners it is given, one corner a run. It
+# exits 1 when a nominal trim row misses, so its status is printed and the
+# study decides; the study refuses a corner with a sample missing.
+TRIM_MC_SAMPLES ?= 100
+TRIM_MC_JOBS    ?= 6
+TRIM_MC_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+TRIM_MC_RUNS    := build/trim_mc
+
+trim-mc: build/gds/halver.gds build/netlist/halver.spice
+	rm -rf $(TRIM_MC_RUNS) && mkdir -p $(TRIM_MC_RUNS)
+	for corner in $(TRIM_MC_CORNERS); do \
+	    signoff sim signoff/halver.toml trim --corner $$corner --samples $(TRIM_MC_SAMPLES) \
+	        -j $(TRIM_MC_JOBS) --out $(TRIM_MC_RUNS)/$$corner > $(TRIM_MC_RUNS)/$$corner.log 2>&1; \
+	    echo "$$corner: signoff sim exit $$?, log $(TRIM_MC_RUNS)/$$corner.log"; \
+	done
+	tclsh study/trim/steps.tcl $(TRIM_MC_RUNS) $(TRIM_MC_SAMPLES) $(TRIM_MC_CORNERS)

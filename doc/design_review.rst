@@ -216,7 +216,8 @@ settle bench, a run takes about 19 s at tt, against about 3 minutes with Sparse;
 6 s per bench run is not met.
 
 The figures above come from ``tclsh blocks/halver/sizing.tcl`` and from
-``signoff run signoff/halver.toml`` on the rc-extracted layout.
+``signoff run signoff/halver.toml`` on the rc-extracted layout. They record the first trim
+section; section 7 gives the cells and series device that replaced it.
 
 4 Bias current and first crossings
 ==================================
@@ -485,3 +486,384 @@ The findings of the review of the first layout and of the bias change are covere
      - medium
      - No sigma target beyond 0.2 %.
      - This record.
+
+7 Trim steps under mismatch
+===========================
+
+Each trim step is the difference of the currents of the cells that a code change switches, so
+the cells' mismatch moves it, and the trim rows are judged on the nominal netlist only. The
+code 7 to 8 transition is the widest: bit 3's eight cells go to A while the other seven go to
+B, so its sigma is the root of 15 times one cell's. This section measures the steps over
+Monte Carlo samples, resizes the cells for a step that stays inside 0.129 to 0.2 % at mean
+plus and minus three sigma, and adds the project's own rows for it (finding F1 of "Design
+review of the architecture", section "Review of the signed-off halver").
+
+7.1 First trim section
+----------------------
+
+The trim bench ran over 100 fixed seeds at each of the five corners on the rc-extracted layout
+of 4d562dc, the 2.5/5.75 um cells under two series units
+(``signoff sim signoff/halver.toml trim --corner C --samples 100 -j 6`` for each corner, read
+by ``tclsh study/trim/steps.tcl``). The table below gives, for each corner and input current,
+the least step at mean less three sigma, the greatest at mean plus three sigma, and the sigma
+of the code 7 to 8 step against the one the sizing script expects from the cell's gm/Id and its
+Pelgrom constant. The code 7 to 8 transition was the worst at both ends everywhere. A
+one-cell transition had a sigma of 0.0037 % at tt and 200 uA, 2.4 % of a step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 16 14 14 10
+
+   * - Corner
+     - Iin (uA)
+     - Least, -3 sigma (%)
+     - Greatest, +3 sigma (%)
+     - Sigma 7 to 8 (%)
+     - Sigma sized (%)
+     - Ratio
+   * - tt
+     - 200
+     - 0.1143
+     - 0.2020
+     - 0.0146
+     - 0.0125
+     - 1.17
+   * - tt
+     - 100
+     - 0.1178
+     - 0.2138
+     - 0.0160
+     - 0.0137
+     - 1.17
+   * - ss_cold
+     - 200
+     - 0.1073
+     - 0.2125
+     - 0.0175
+     - 0.0150
+     - 1.17
+   * - ss_cold
+     - 100
+     - 0.1084
+     - 0.2238
+     - 0.0192
+     - 0.0164
+     - 1.17
+   * - ss_hot
+     - 200
+     - 0.1214
+     - 0.1894
+     - 0.0113
+     - 0.0097
+     - 1.17
+   * - ss_hot
+     - 100
+     - 0.1278
+     - 0.2026
+     - 0.0125
+     - 0.0107
+     - 1.17
+   * - ff_cold
+     - 200
+     - 0.1087
+     - 0.2156
+     - 0.0178
+     - 0.0152
+     - 1.17
+   * - ff_cold
+     - 100
+     - 0.1098
+     - 0.2270
+     - 0.0195
+     - 0.0167
+     - 1.17
+   * - ff_hot
+     - 200
+     - 0.1229
+     - 0.1916
+     - 0.0114
+     - 0.0098
+     - 1.16
+   * - ff_hot
+     - 100
+     - 0.1295
+     - 0.2050
+     - 0.0126
+     - 0.0108
+     - 1.17
+
+The window was left at both ends at every corner. The sizing script's sigma is 17 % low at
+every corner. Its Pelgrom constant is the Vgs spread of unit-size devices forced to Iin/64,
+which carries the threshold mismatch but only part of the current-factor mismatch of the
+cells, so the shortfall is the same wherever it is read. It is within the factor of 2 that the
+comparison asks for, and the sizing window below is read with it in mind.
+
+7.2 Cells for the mismatch window
+---------------------------------
+
+A cell's current mismatch is its gm/Id times its threshold spread, and at a fixed current both
+fall as the cell gets longer. The cells are therefore as long as the kit's nfet_01v8 models go
+(bins up to 20.2 um). A 20 um cell of the old width would carry too little current under two
+series units, so the tail now hangs from one unit-geometry device, and the sizing script
+searches the cell width from 1.7 to 2.5 um at 20 um for the step centre nearest 0.1606 %. It
+takes 1.9 um. The script runs every corner, both resistor extremes, both input currents and
+IBIAS 9, 10 and 11 uA, prints the expected step at mean plus and minus three sigma of the code 7
+to 8 transition for each, and stops when any leaves 0.129 to 0.2 %. Its last run
+(``SIZING_JOBS=2 tclsh blocks/halver/sizing.tcl``, 260 s) gives the table below at each
+corner's own resistor corner and IBIAS 10 uA. Over all cases the window is 0.1330 % (ss_cold,
+high resistors, 200 uA, IBIAS 11 uA) to 0.1955 % (ff_cold, low resistors, 100 uA, IBIAS 9 uA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 20 18 18
+
+   * - Corner
+     - Iin (uA)
+     - Step (%)
+     - Sigma (% of a step)
+     - -3 sigma (%)
+     - +3 sigma (%)
+   * - tt
+     - 200
+     - 0.1562
+     - 3.9
+     - 0.1381
+     - 0.1743
+   * - tt
+     - 100
+     - 0.1624
+     - 4.4
+     - 0.1410
+     - 0.1838
+   * - ss_cold
+     - 200
+     - 0.1538
+     - 4.5
+     - 0.1331
+     - 0.1745
+   * - ss_cold
+     - 100
+     - 0.1591
+     - 5.1
+     - 0.1346
+     - 0.1836
+   * - ss_hot
+     - 200
+     - 0.1506
+     - 3.2
+     - 0.1363
+     - 0.1649
+   * - ss_hot
+     - 100
+     - 0.1567
+     - 3.5
+     - 0.1400
+     - 0.1733
+   * - ff_cold
+     - 200
+     - 0.1628
+     - 4.5
+     - 0.1409
+     - 0.1847
+   * - ff_cold
+     - 100
+     - 0.1693
+     - 5.1
+     - 0.1432
+     - 0.1954
+   * - ff_hot
+     - 200
+     - 0.1580
+     - 3.2
+     - 0.1430
+     - 0.1729
+   * - ff_hot
+     - 100
+     - 0.1650
+     - 3.5
+     - 0.1475
+     - 0.1825
+
+The cells' gm/Id is 14.5 to 23.6 1/V, highest cold and at 100 uA, where the window is
+tightest. The long cells follow the unit less closely than the old ones: their current drifts
+12.6 % against the unit over the corners (8.3 % before), which widens the nominal step range
+to 0.1506 to 0.1694 %. The margins are small, about 3 % of a step at the upper edge at
+ff_cold and 100 uA, and less if the 17 % shortfall of 7.1 holds for the new cells.
+
+The band is 24.5 um tall instead of 10.2 um, and the block grew from 17,951 to 18,922 um2. The
+cells keep their places beside a 7 um gap where the second series unit was, because there the
+inverters' metal 3 risers clear every switch stub; the pitch grew to 3.1 um so that the narrow
+cell's SA stack clears its NB riser. The cells are still in bit order. The Monte Carlo samples
+have no gradient, so a common-centroid order would not move these figures, and it is left for
+a later layout.
+
+Two other changes were weighed. Cells of the old aspect but larger area (4.8/11 um under two
+series units) give the same sigma with less drift, but need two rows of cells and about
+1,400 um2 more. A thermometer code on the two upper bits (three segments of four cells, from
+one NOR2, one NAND2 and two inverters) would leave seven cells, not fifteen, in the widest
+transition and cut its sigma by a third. It is the next lever if the margins above must grow.
+
+7.3 Trim section as built
+-------------------------
+
+``make trim-mc`` ran the trim bench over the same 100 fixed seeds at each corner on the
+rc-extracted layout of the 1.9/20 um cells (``signoff sim ... trim --corner C --samples 100
+-j 6`` for each corner, then ``tclsh study/trim/steps.tcl``; 23 min 54 s on six cores). Every
+corner and input current now stays inside 0.129 to 0.2 % at three sigma. The code 7 to 8
+transition is still the worst at both ends everywhere, so the short bench of the own rows
+below, which runs codes 3, 4, 7, 8, 11 and 12, holds the worst transition. A one-cell
+transition has a sigma of 0.0013 % at tt and 200 uA, 0.8 % of a step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 16 14 14 10
+
+   * - Corner
+     - Iin (uA)
+     - Least, -3 sigma (%)
+     - Greatest, +3 sigma (%)
+     - Sigma 7 to 8 (%)
+     - Sigma sized (%)
+     - Ratio
+   * - tt
+     - 200
+     - 0.1390
+     - 0.1734
+     - 0.0057
+     - 0.0060
+     - 0.95
+   * - tt
+     - 100
+     - 0.1421
+     - 0.1828
+     - 0.0068
+     - 0.0071
+     - 0.95
+   * - ss_cold
+     - 200
+     - 0.1343
+     - 0.1737
+     - 0.0066
+     - 0.0069
+     - 0.95
+   * - ss_cold
+     - 100
+     - 0.1360
+     - 0.1828
+     - 0.0078
+     - 0.0082
+     - 0.95
+   * - ss_hot
+     - 200
+     - 0.1364
+     - 0.1636
+     - 0.0045
+     - 0.0048
+     - 0.95
+   * - ss_hot
+     - 100
+     - 0.1406
+     - 0.1723
+     - 0.0053
+     - 0.0056
+     - 0.95
+   * - ff_cold
+     - 200
+     - 0.1421
+     - 0.1838
+     - 0.0070
+     - 0.0073
+     - 0.95
+   * - ff_cold
+     - 100
+     - 0.1447
+     - 0.1944
+     - 0.0083
+     - 0.0087
+     - 0.95
+   * - ff_hot
+     - 200
+     - 0.1430
+     - 0.1714
+     - 0.0047
+     - 0.0050
+     - 0.95
+   * - ff_hot
+     - 100
+     - 0.1480
+     - 0.1813
+     - 0.0055
+     - 0.0058
+     - 0.95
+
+The sizing script's sigma is now 5 % high at every corner, so its window is slightly
+conservative for these cells. The smallest margins are 2.8 % of the ceiling (0.1944 % at
+ff_cold and 100 uA) and 4.1 % of the floor (0.1343 % at ss_cold and 200 uA).
+
+A sample's own ratio error moves the deviation at every code alike. Taken from zero, the span
+up at mean less three sigma falls to 0.28 % (ss_cold, 100 uA), because the core's mismatch
+(mc_sigma, about 0.23 %) is in it. The trim exists to cancel that error, so the range that
+matters is the one about the untrimmed part, from code 8: at least 1.038 % up and 1.175 % down
+at three sigma. The locked span rows stay on the nominal netlist, where code 8 is at zero.
+
+7.4 Own rows
+------------
+
+``signoff/halver.toml`` holds four rows of the project's own, with the locked rows' limits, 40
+fixed seeds at each of the five corners and a three-sigma statistic. They read the trim_mc
+bench (``benches/halver/trim_mc.sp``), which runs codes 0, 3, 4, 7, 8, 11, 12 and 15 at 100
+and 200 uA, and its script, which takes the largest and smallest of the three widest
+transitions and the spans from code 8. ``signoff run signoff/halver.toml -j 6`` (18 min 4 s on
+eight cores, SIGNOFF PASS, faults 7 of 7) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 26 28
+
+   * - Row
+     - Three-sigma figure
+     - Corner
+     - Limit
+   * - trim_step_max_mc
+     - 0.194 %
+     - ff_cold
+     - at most 0.2 %
+   * - trim_step_min_mc
+     - 0.138 %
+     - ss_cold
+     - at least 0.05 %
+   * - trim_span_up_mc
+     - 1.036 %
+     - ss_hot
+     - at least 0.9 %
+   * - trim_span_down_mc
+     - 1.173 %
+     - ss_hot
+     - at least 0.9 %
+
+The same run gave the nominal trim rows as 0.1478 to 0.1705 % for the step, spans of at least
+1.052 % up and 1.189 % down, the settle row 137 ns at ff_hot (95 ns before, because the long
+cells load the trim band's tail node) and the area 18,922 um2. The other rows moved little
+(swing_err 0.061 % at ff_hot, rout_dc 14.9 MOhm at ss_hot, compliance 0.60 V and 0.64 V with
+IBIAS at 11 uA), and mc_sigma, whose 40 fixed draws follow the netlist order, is 0.226 % at
+ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Mismatch moved the code 7 to 8 step past 0.2 % and below 0.129 % at three sigma at every
+       corner (0.2270 % at ff_cold and 100 uA, 100 seeds).
+     - medium
+     - Cells 1.9/20 um under one series unit. The sizing script prints the three-sigma window
+       at every corner, resistor extreme, input current and IBIAS 9 to 11 uA, and stops when
+       it leaves 0.129 to 0.2 %.
+     - Rows trim_step_max_mc, trim_step_min_mc, trim_span_up_mc and trim_span_down_mc at the
+       five corners; ``make trim-mc`` and ``study/trim/steps.tcl``; tcltest ``trim_steps.test``,
+       ``trim_mc.test`` and ``sizing.test`` (trim-9 cases).

@@ -58,12 +58,12 @@ test bias-group {the bias is the feeder, diodes, MK, mirror and RIN} -body {
     }]
 } -result {XMCR XMK XMMR XMPD XMPF XMVG XRIN}
 
-# 64 + 36 unit places and 2 trim series units of 9 x 4.5 um, 16 cells of
-# 2.5 x 5.75 um: 102 x 40.5 + 16 x 14.375 = 4361 um2. VC: 100 x 6 x 1.5.
+# 64 + 36 unit places and one trim series unit of 9 x 4.5 um, 16 cells of
+# 1.9 x 20 um: 101 x 40.5 + 16 x 38 = 4698.5 um2. VC: 100 x 6 x 1.5.
 test loads-sizing-hand {the sizing deck's loads against the hand figure} -body {
     set sizes [sizing::read_sizes [file join [file dirname $here] blocks halver sizes.tcl]]
     lmap area [second::model_loads $sizes] {format %.3f $area}
-} -result {4361.000 900.000}
+} -result {4698.500 900.000}
 
 test loads-sizing-bare {without trim_l the sizing deck keeps the core and dummies} -body {
     set sizes [sizing::read_sizes [file join [file dirname $here] blocks halver sizes.tcl]]
@@ -230,7 +230,7 @@ test case-rows-in {lowest IN 19 mV apart passes, 21 mV apart fails} -body {
 
 test case-rows-from {errors before the first compared time are printed only} -body {
     lmap pair [lrange [verdicts step 0.18] 3 end] {lindex $pair 1}
-} -result {{not compared} {not compared} {not compared} fail fail}
+} -result {{not compared} {not compared} {not compared} fail fail fail}
 
 test case-rows-final {a final Ia of half the expected current fails} -body {
     list [lindex [verdicts step 0.18] 1] [lindex [verdicts final_low 0.18] 1]

@@ -17,9 +17,10 @@ proc trim::check_row {where current code ia ib} {
 }
 
 # table to deviations
-# The result maps each current label (200 for 200 uA) to the 16 deviations
-# in percent, in code order. Currents keep the order of the file.
-proc trim::table_of {path} {
+# The result maps each current label (200 for 200 uA) to the deviations in
+# percent at the given codes, in that order. Currents keep the order of the
+# file.
+proc trim::table_of {path {wanted {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     set table [figures::table $path]
     figures::require $table {iin_ua code ratio_dev ia_ua ib_ua} "$path header"
     set numbers [lmap pair [lrange [figures::lines $path] 1 end] {lindex $pair 0}]
@@ -35,6 +36,9 @@ proc trim::table_of {path} {
         set where "$path line $number"
         trim::check_row $where $current $code $ia $ib
         set code [expr {int($code)}]
+        if {$code ni $wanted} {
+            error "$where: code $code is not among the codes [join $wanted {, }]"
+        }
         if {[dict exists $seen $current $code]} {
             error "$where: code $code given twice for [format %g $current] uA, first on line [dict get $seen $current $code]"
         }
@@ -47,19 +51,19 @@ proc trim::table_of {path} {
     set labels [dict create]
     dict for {current codes} $groups {
         set name "[format %g $current] uA"
-        if {[dict size $codes] != 16} {
-            set missing [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        if {[dict size $codes] != [llength $wanted]} {
+            set missing [lmap code $wanted {
                 if {[dict exists $codes $code]} continue
                 set code
             }]
-            error "$path: [dict size $codes] codes for $name, 16 needed (missing [join $missing {, }])"
+            error "$path: [dict size $codes] codes for $name, [llength $wanted] needed (missing [join $missing {, }])"
         }
         set label [format %.0f $current]
         if {[dict exists $labels $label]} {
             error "$path: $name and [dict get $labels $label] both print as ${label}u"
         }
         dict set labels $label $name
-        dict set result $label [lmap code [lsort -integer [dict keys $codes]] {dict get $codes $code}]
+        dict set result $label [lmap code $wanted {dict get $codes $code}]
     }
     return $result
 }

@@ -246,24 +246,6 @@ C {devices/lab_pin.sym} 340 -200 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l48 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 340 -140 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 -170 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -300 0 0 {name=MT2
-W="tcleval($halver_unit_w)"
-L="tcleval($halver_unit_l)"
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 600 -330 0 1 {name=l51 sig_type=std_logic lab=TT}
-C {devices/lab_pin.sym} 560 -300 0 0 {name=l52 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 600 -270 0 1 {name=l53 sig_type=std_logic lab=TX}
-C {devices/lab_pin.sym} 600 -300 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -170 0 0 {name=MT1
 W="tcleval($halver_unit_w)"
 L="tcleval($halver_unit_l)"
@@ -278,7 +260,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 600 -200 0 1 {name=l55 sig_type=std_logic lab=TX}
+C {devices/lab_pin.sym} 600 -200 0 1 {name=l55 sig_type=std_logic lab=TT}
 C {devices/lab_pin.sym} 560 -170 0 0 {name=l56 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 600 -140 0 1 {name=l57 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 600 -170 0 1 {name=l58 sig_type=std_logic lab=VSS}

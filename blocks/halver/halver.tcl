@@ -90,7 +90,7 @@ foreach bit $inverter_bits offset $inverter_offsets {
 # the VDD riser rises from the middle of the n ring's left side
 set in_x [koumat::column_x halver_core 1]
 set trim_sizes [list $halver_unit_w $halver_unit_l $halver_trim_w $halver_trim_l \
-    $halver_switch_w $halver_switch_l]
+    $halver_switch_w $halver_switch_l $halver_trim_series]
 set trim_ring_room [expr {$koumat::rules::well_over + 0.5 + $koumat::rules::ring_band + 0.2}]
 set vdd_riser [expr {$inverter_x - 0.3 - $trim_ring_room + 0.2 + 0.285}]
 dict set risers VDD $vdd_riser

@@ -14,8 +14,9 @@ set halver_pfet_w        8.0
 set halver_pfet_l        1.0
 set halver_rin_l         5.02
 set halver_rin_segments  1
-set halver_trim_w        2.5
-set halver_trim_l        5.75
+set halver_trim_w        1.9
+set halver_trim_l        20.0
+set halver_trim_series   1
 set halver_switch_w      0.42
 set halver_switch_l      0.15
 set halver_inverter_nw   0.42

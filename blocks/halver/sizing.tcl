@@ -77,16 +77,18 @@ namespace eval sizing {
     # trim
     # The step window is that of the trim rows; the target is its geometric
     # centre. Cells are copies of one divider device under a chain of
-    # unit-geometry devices, searched over the lengths below.
+    # unit-geometry devices, searched over the widths below. Their length is
+    # the longest that the kit's nfet_01v8 bins model, to keep the cells'
+    # gm/Id and mismatch low.
     variable trim_window      {0.129 0.2}
     variable trim_target      0.1606
     variable trim_drift_limit 0.15
     variable trim_cells       16
-    variable trim_series      2
+    variable trim_series      1
     variable trim_direct_w    0.42
     variable trim_direct_l    8.0
-    variable trim_width       2.5
-    variable trim_lengths     {4.5 4.75 5.0 5.25 5.5 5.75 6.0 6.25 6.5 6.75 7.0 7.25 7.5}
+    variable trim_length      20.0
+    variable trim_widths      {1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5}
     variable switch_w         0.42
     variable switch_l         0.15
     variable inverter_nw      0.42
@@ -114,7 +116,7 @@ namespace eval sizing {
     variable size_names {
         unit_w unit_l cas_w cas_l vg_units mirror_units cas_units k_w k_l
         pfet_w pfet_l rin_l rin_segments
-        trim_w trim_l switch_w switch_l inverter_nw inverter_pw inverter_l
+        trim_w trim_l trim_series switch_w switch_l inverter_nw inverter_pw inverter_l
     }
 }
 
@@ -641,17 +643,22 @@ proc sizing::headroom_conditions {} {
 }
 
 # Both outputs at 0.7 V, both input currents and every IBIAS
-proc sizing::stack_conditions {} {
+# every input current and IBIAS with both outputs at vout
+proc sizing::bias_conditions {vout} {
     variable input_currents
     variable bias_currents
-    variable out_low
     set conditions {}
     foreach iin $input_currents {
         foreach ibias $bias_currents {
-            lappend conditions [list $iin $out_low $out_low $ibias]
+            lappend conditions [list $iin $vout $vout $ibias]
         }
     }
     return $conditions
+}
+
+proc sizing::stack_conditions {} {
+    variable out_low
+    return [bias_conditions $out_low]
 }
 
 proc sizing::local_point {} {
@@ -1523,7 +1530,7 @@ proc sizing::k_search {corners bases widths label} {
 # through a transfer capacitance x. The matrix exponential of a 2 by 2 system
 # is written out, so the error at any time costs a few lines. The fall of IN
 # itself and the trim band's own nodes are left out; on the settle bench at
-# tt they have faded by 50 and 200 ns after the edge (study/second/settle.tcl).
+# tt they have faded by 50 and 300 ns after the edge (study/second/settle.tcl).
 proc sizing::settle_model {figures} {
     set names {half_current in_before dvgs_unit dvgs_cas cgs_unit cgs_cas g c x}
     foreach name $names {
@@ -1871,10 +1878,11 @@ proc sizing::trim_lines {copy sizes} {
     set unit [geometry [dict get $sizes unit_w] [dict get $sizes unit_l]]
     set switch [geometry [dict get $sizes switch_w] [dict get $sizes switch_l]]
     set half "m=[expr {$trim_cells / 2}]"
+    set series [expr {[dict exists $sizes trim_series] ? [dict get $sizes trim_series] : $trim_series}]
     set lines {}
     set node ${p}in
-    for {set k 1} {$k <= $trim_series} {incr k} {
-        set next [expr {$k == $trim_series ? "${p}tt" : "${p}tx$k"}]
+    for {set k 1} {$k <= $series} {incr k} {
+        set next [expr {$k == $series ? "${p}tt" : "${p}tx$k"}]
         lappend lines "x${p}tm$k $next ${p}vg $node 0 $nfet $unit"
         set node $next
     }
@@ -1953,7 +1961,7 @@ proc sizing::trim_inside {spread} {
     return [expr {[dict get $spread low] >= $floor && [dict get $spread high] <= $ceiling}]
 }
 
-# The length whose step range is centred nearest the target, on a log scale
+# The candidate whose step range is centred nearest the target, on a log scale
 proc sizing::trim_nearest {spreads} {
     variable trim_target
     set best ""
@@ -1966,7 +1974,7 @@ proc sizing::trim_nearest {spreads} {
         }
     }
     if {$best eq ""} {
-        error "trim: no candidate length"
+        error "trim: no candidate size"
     }
     return $best
 }
@@ -1977,10 +1985,39 @@ proc sizing::trim_step_sigma {gm_id constant width length} {
     return [expr {100.0 * sqrt(15.0) * $gm_id * $constant / sqrt($width * $length)}]
 }
 
+# Step at mean less and plus three sigma of the code 7 to 8 transition, for
+# each case, and the least and greatest over all cases.
+proc sizing::trim_sigma_window {cases constant width length} {
+    if {[llength $cases] == 0} {
+        error "trim: no cases"
+    }
+    set rows {}
+    set low Inf
+    set high -Inf
+    foreach case $cases {
+        foreach name {trim_step trim_gm_id} {
+            if {![dict exists $case $name]} {
+                error "trim: a case without $name"
+            }
+            set value [dict get $case $name]
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
+                error "trim: $name is '$value', not a positive number"
+            }
+        }
+        set step [dict get $case trim_step]
+        set sigma [expr {[trim_step_sigma [dict get $case trim_gm_id] $constant $width $length] / 100.0}]
+        set below [expr {$step * (1.0 - 3.0 * $sigma)}]
+        set above [expr {$step * (1.0 + 3.0 * $sigma)}]
+        lappend rows [dict merge $case [dict create step_sigma $sigma step_low $below step_high $above]]
+        set low [expr {min($low, $below)}]
+        set high [expr {max($high, $above)}]
+    }
+    return [dict create low $low high $high rows $rows]
+}
+
 proc sizing::trim_conditions {} {
-    variable input_currents
     variable out_nominal
-    return [lmap iin $input_currents {list $iin $out_nominal}]
+    return [bias_conditions $out_nominal]
 }
 
 proc sizing::trim_table {title cases} {
@@ -1988,18 +2025,33 @@ proc sizing::trim_table {title cases} {
     foreach case $cases {
         lappend rows [list [dict get $case corner] [dict get $case res] \
             [format %.0f [expr {[dict get $case iin] * 1e6}]] \
+            [format %.0f [expr {[dict get $case ibias] * 1e6}]] \
             [format %.1f [expr {[dict get $case trim_cell] * 1e9}]] \
+            [format %.1f [dict get $case trim_gm_id]] \
             [format %.2f [dict get $case trim_ratio]] [format %.4f [dict get $case trim_step]]]
     }
-    table $title {corner res "Iin (uA)" "cell (nA)" "unit/cell" "step (%)"} $rows
+    table $title {corner res "Iin (uA)" "IBIAS (uA)" "cell (nA)" "cell gm/Id (1/V)" "unit/cell" "step (%)"} $rows
+}
+
+proc sizing::trim_window_table {title window} {
+    set rows {}
+    foreach case [dict get $window rows] {
+        lappend rows [list [dict get $case corner] [dict get $case res] \
+            [format %.0f [expr {[dict get $case iin] * 1e6}]] \
+            [format %.0f [expr {[dict get $case ibias] * 1e6}]] \
+            [format %.4f [dict get $case trim_step]] \
+            [format %.1f [expr {100 * [dict get $case step_sigma]}]] \
+            [format %.4f [dict get $case step_low]] [format %.4f [dict get $case step_high]]]
+    }
+    table $title {corner res "Iin (uA)" "IBIAS (uA)" "step (%)" "sigma (% of step)" "-3 sigma (%)" "+3 sigma (%)"} $rows
 }
 
 proc sizing::choose_trim {corners sizes constant} {
     variable trim_direct_w
     variable trim_direct_l
     variable trim_drift_limit
-    variable trim_width
-    variable trim_lengths
+    variable trim_length
+    variable trim_widths
     variable trim_window
     variable trim_target
     variable switch_w
@@ -2024,34 +2076,38 @@ proc sizing::choose_trim {corners sizes constant} {
 
     # divided form over the candidate lengths
     set copies [dict create]
-    foreach length $trim_lengths {
-        dict set copies $length [dict merge $sizes [dict create trim_w $trim_width trim_l $length]]
+    foreach width $trim_widths {
+        dict set copies $width [dict merge $sizes [dict create trim_w $width trim_l $trim_length \
+            trim_series $trim_series]]
     }
     set swept [sweep $corners $copies trim_divided $conditions]
     set spreads [dict create]
     set rows {}
-    dict for {length cases} $swept {
+    dict for {width cases} $swept {
         set spread [trim_spread $cases]
-        dict set spreads $length $spread
-        lappend rows [list [format %.2f $length] [format %.4f [dict get $spread low]] \
+        set window [trim_sigma_window $cases $constant $width $trim_length]
+        dict set spreads $width $spread
+        lappend rows [list [format %.2f $width] [format %.4f [dict get $spread low]] \
             [format %.4f [dict get $spread high]] [format %.4f [dict get $spread centre]] \
             [format %.1f [expr {100 * [dict get $spread drift]}]] \
-            [expr {[trim_inside $spread] ? "inside" : "outside"}]]
+            [format %.4f [dict get $window low]] [format %.4f [dict get $window high]] \
+            [expr {[trim_inside $window] ? "inside" : "outside"}]]
     }
     lassign $trim_window floor ceiling
-    table [format "Trim step, divided form: %d unit devices in series over %d cells of width %.2f um, window %.3f to %.1f %%, target %.4f %%" \
-        $trim_series $trim_cells $trim_width $floor $ceiling $trim_target] \
-        {"cell L (um)" "least (%)" "greatest (%)" "centre (%)" "drift (%)" window} $rows
+    table [format "Trim step, divided form: %d unit devices in series over %d cells of length %.2f um, IBIAS 9 to 11 uA, window %.3f to %.1f %% at three sigma, target %.4f %%" \
+        $trim_series $trim_cells $trim_length $floor $ceiling $trim_target] \
+        {"cell W (um)" "least (%)" "greatest (%)" "centre (%)" "drift (%)" "-3 sigma (%)" "+3 sigma (%)" window} $rows
 
-    set length [trim_nearest $spreads]
-    set spread [dict get $spreads $length]
-    set cases [dict get $swept $length]
-    trim_table [format "Trim step, divided form with %.2f/%.2f um cells" $trim_width $length] $cases
+    set width [trim_nearest $spreads]
+    set length $trim_length
+    set spread [dict get $spreads $width]
+    set cases [dict get $swept $width]
+    trim_table [format "Trim step, divided form with %.2f/%.2f um cells" $width $length] $cases
     set sigma [tcl::mathfunc::max {*}[lmap case $cases {
-        trim_step_sigma [dict get $case trim_gm_id] $constant $trim_width $length
+        trim_step_sigma [dict get $case trim_gm_id] $constant $width $length
     }]]
     puts [format "Chosen %.2f/%.2f um cells: step %.4f to %.4f %%, drift %.1f %%, span up about %.3f %% and down about %.3f %% at the least step, sigma of the code 7 to 8 step %.1f %% of a step" \
-        $trim_width $length [dict get $spread low] [dict get $spread high] \
+        $width $length [dict get $spread low] [dict get $spread high] \
         [expr {100 * [dict get $spread drift]}] [expr {7 * [dict get $spread low]}] \
         [expr {8 * [dict get $spread low]}] $sigma]
 
@@ -2063,7 +2119,17 @@ proc sizing::choose_trim {corners sizes constant} {
         error [format "trim: steps %.4f to %.4f %% leave the %.3f to %.1f %% window" \
             [dict get $spread low] [dict get $spread high] $floor $ceiling]
     }
-    return [dict create trim_w $trim_width trim_l $length switch_w $switch_w switch_l $switch_l]
+
+    # mismatch window at each corner
+    set window [trim_sigma_window $cases $constant $width $length]
+    trim_window_table [format "Expected trim step at three sigma of the code 7 to 8 transition, %.2f/%.2f um cells, Pelgrom constant %.2f mV um" \
+        $width $length [expr {$constant * 1e3}]] $window
+    if {![trim_inside $window]} {
+        error [format "trim: the three-sigma steps %.4f to %.4f %% leave the %.3f to %.1f %% window" \
+            [dict get $window low] [dict get $window high] $floor $ceiling]
+    }
+    return [dict create trim_w $width trim_l $length trim_series $trim_series \
+        switch_w $switch_w switch_l $switch_l]
 }
 
 # ------------------------------------------------------------------------------
@@ -2121,7 +2187,7 @@ proc sizing::microamps {value} {
 # ------------------------------------------------------------------------------
 
 proc sizing::size_text {name value} {
-    if {[string match *_units $name] || [string match *_segments $name]} {
+    if {[string match *_units $name] || [string match *_segments $name] || [string match *_series $name]} {
         return [format %d $value]
     }
     set text [format %.3f $value]

@@ -1,21 +1,22 @@
 # ------------------------------------------------------------------------------
 # trimcell.tcl   Halver trim cell, trim band and inverters
 # ------------------------------------------------------------------------------
-# The trim band sits under the core: two unit-geometry devices in series from
-# IN to the tail TT, then sixteen copies of one cell. Each cell is a divider
-# device from TT with its gate on VG and a switch pair that steers its drain
-# to NA or NB. Cells are placed in bit order, bit 3 on the left and the fixed
+# The trim band sits under the core: one or more unit-geometry devices in
+# series from IN to the tail TT, then sixteen copies of one cell. Each cell is
+# a divider device from TT with its gate on VG and a switch pair that steers
+# its drain to NA or NB. Cells are placed in bit order, bit 3 on the left and the fixed
 # cell last. The switch gates of a bit are joined by local interconnect and
 # reach metal 4 tracks, which the inverters below feed through metal 3 risers.
 
 namespace import -force koumat::draw::rect koumat::draw::text koumat::draw::stack
 
 namespace eval trim {
-    variable pitch_gap  0.6
+    variable pitch_gap  1.2
     variable strip_gap  0.9
     variable track_step 0.7
     variable track_base 0.6
-    variable band_gap   1.25
+    # The cells start where the inverters' risers clear every switch stub.
+    variable band_gap   7.0
     variable groups     {{3 8} {2 4} {1 2} {0 1} {F 1}}
 }
 
@@ -101,8 +102,11 @@ proc trim::cell {name w l switch_w switch_l} {
     rect metal2 $left $na_bus $edge [expr {$na_bus + 0.3}]
     rect metal2 $left $nb_bus $edge [expr {$nb_bus + 0.3}]
 
+    # A group's SA stack sits right of its last cell, and on a narrow cell
+    # it must still clear that cell's NB riser by the metal 1 spacing.
     return [dict create pitch $pitch height [expr {$nb_bus + 0.3}] tt {0.04 0.33} \
-        sa [list $sa_x $sa_y] sb [list $sb_x $sb_y] na_bus $na_bus nb_bus $nb_bus]
+        sa [list $sa_x $sa_y] sb [list $sb_x $sb_y] na_bus $na_bus nb_bus $nb_bus \
+        stack_x [expr {max($w + 0.1, $nb_x + 0.29 + 0.14 + 0.3 + 0.06)}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -116,7 +120,10 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
     variable groups
     variable track_step
     variable track_base
-    lassign $sizes unit_w unit_l w l switch_w switch_l
+    lassign $sizes unit_w unit_l w l switch_w switch_l series
+    if {![string is integer -strict $series] || $series < 1} {
+        error "trim band: '$series' series devices, at least 1 needed"
+    }
     set cell [trim::cell $cell_name $w $l $switch_w $switch_l]
     set pitch [dict get $cell pitch]
 
@@ -126,14 +133,18 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
     # series devices, each drawn as a core unit
     set unit_pitch [koumat::draw::least_pitch $unit_l 2]
     set x1 1.5
-    set x2 [expr {$x1 + $unit_pitch}]
+    set series_x {}
+    for {set k 0} {$k < $series} {incr k} {
+        lappend series_x [expr {$x1 + $k * $unit_pitch}]
+    }
+    set last_x [lindex $series_x end]
     set diff_w [expr {$unit_l + 2 * $koumat::rules::sd}]
-    foreach x [list $x1 $x2] {
+    foreach x $series_x {
         koumat::draw::unit $x 0 $unit_w $unit_l ndiff ndiffc active 0 0
     }
 
     # series gate strip, tied to the cells' gate and out to VG
-    set cells_x [expr {$x2 + $diff_w + $band_gap}]
+    set cells_x [expr {$last_x + $diff_w + $band_gap}]
     set poly_x [expr {$cells_x - 0.8}]
     rect poly [expr {$x1 + $koumat::rules::sd}] 0 [expr {$poly_x + 0.4}] 0.35
     rect pc [expr {$x1 + $koumat::rules::sd + 0.05}] 0.09 [expr {$poly_x - 0.3}] 0.26
@@ -146,16 +157,18 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
     rect poly $poly_x 0 [expr {$poly_x + 0.4}] [expr {$gate_y0 + 0.5}]
     rect poly $poly_x $gate_y0 [expr {$cells_x - 0.3}] [expr {$gate_y0 + $l}]
 
-    # series joint and the tail TT
+    # series joints and the tail TT
     set joint_y [expr {$b + $unit_w / 2.0}]
-    rect metal1 [expr {$x1 + $diff_w - 0.31}] [expr {$joint_y - 0.3}] [expr {$x2 + 0.31}] [expr {$joint_y + 0.3}]
+    foreach x [lrange $series_x 0 end-1] next [lrange $series_x 1 end] {
+        rect metal1 [expr {$x + $diff_w - 0.31}] [expr {$joint_y - 0.3}] [expr {$next + 0.31}] [expr {$joint_y + 0.3}]
+    }
     set tt [dict get $cell tt]
     set count 0
     foreach group $groups {
         incr count [lindex $group 1]
     }
     set cells_end [expr {$cells_x + $count * $pitch}]
-    rect metal1 [expr {$x2 + $diff_w - 0.31}] [expr {$yc + [lindex $tt 0]}] \
+    rect metal1 [expr {$last_x + $diff_w - 0.31}] [expr {$yc + [lindex $tt 0]}] \
         [expr {$cells_end - $pitch + $w}] [expr {$yc + [lindex $tt 1]}]
 
     # IN from the core strap above, down to the first device's source
@@ -190,7 +203,7 @@ proc trim::band {name cell_name sizes vg_x in_x risers} {
     dict for {bit span} $ends {
         lassign $span first last
         set sb_stack [expr {$first + 0.35}]
-        set sa_stack [expr {$last + $w + 0.1}]
+        set sa_stack [expr {$last + [dict get $cell stack_x]}]
         rect locali [expr {$sb_stack - 0.085}] [expr {$sb_y - 0.085}] [expr {$last + $sb_x + 0.085}] [expr {$sb_y + 0.085}]
         rect locali [expr {$first + $sa_x - 0.085}] [expr {$sa_y - 0.085}] [expr {$sa_stack + 0.165}] [expr {$sa_y + 0.085}]
         if {$bit eq "F"} {

@@ -10,7 +10,7 @@ namespace eval second {
     variable netlist [file join $root build netlist halver.spice]
     variable bench   [file join $root benches halver settle.sp]
     variable block   HALVER
-    variable times   {20e-9 50e-9 100e-9 200e-9 500e-9}
+    variable times   {20e-9 50e-9 100e-9 200e-9 300e-9 500e-9}
     variable scale   0.1
 
     # VG is the IBIAS pin and VC an inner net. The sizing deck prefixes both
@@ -646,7 +646,7 @@ proc second::main {} {
     set bare_text [without_trim $text $expected_bare]
     set cases {}
     foreach {name label figures netlist loads from} [list \
-            designed "as designed" full $text $expected 200e-9 \
+            designed "as designed" full $text $expected 300e-9 \
             bare "trim band removed" bare $bare_text $expected_bare 50e-9] {
         lappend cases [dict create name $name label $label figures $figures scale 1 from $from \
             netlist $netlist]

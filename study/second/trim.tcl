@@ -59,15 +59,18 @@ proc trim_hand::hand {cases} {
     return $hand
 }
 
-# cell current of the sizing deck at tt, code 8 and 1.1 V outputs
+# cell current of the sizing deck at tt, code 8, 1.1 V outputs and nominal IBIAS
 proc trim_hand::cell_cases {} {
     variable root
     set sizing::build [file join $root build second trim_cell]
     set sizes [sizing::read_sizes [file join $root blocks halver sizes.tcl]]
     set corners [sizing::read_corners [file join $root signoff halver.limits.toml]]
     set corner [sizing::find_corner $corners tt]
-    set cases [sizing::sweep [list $corner] [dict create c1 $sizes] second_trim \
-        [sizing::trim_conditions] own]
+    set conditions [lmap condition [sizing::trim_conditions] {
+        if {[lindex $condition 3] != $sizing::bias_current} continue
+        set condition
+    }]
+    set cases [sizing::sweep [list $corner] [dict create c1 $sizes] second_trim $conditions own]
     return [dict get $cases c1]
 }
 

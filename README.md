@@ -105,82 +105,104 @@ and the IN level.
 
 The trim pins TRIM0 to TRIM3 are 1.8 V CMOS inputs, and code 8 (TRIM3 high, the others low)
 gives equal halves. Each code step moves Ia - Ib by twice one trim cell's current, and raising
-the code raises Ia/Ib. The sixteen trim cells are copies of one cell, a 2.5/5.75 um divider
-device with a switch pair to NA or NB, and they share a tail under two unit-geometry devices in
-series from IN, so the trim current follows the unit current. The sizing script tried one
-0.42/8 um device per cell first, whose current drifted 78 % against the unit over the corners
-and both input currents. The divided form drifts 8.3 %, and the script chose the cell length
-that centres the expected step in the 0.129 to 0.2 % window.
-`doc/design_review.rst` describes the trim layout.
+the code raises Ia/Ib. The sixteen trim cells are copies of one cell, a 1.9/20 um divider
+device with a switch pair to NA or NB, and they share a tail under one unit-geometry device
+from IN, so the trim current follows the unit current. The cells are as long as the kit's
+nfet_01v8 models go (20.2 um), because the cells' mismatch sets the spread of each step: the
+code 7 to 8 step sets bit 3's eight cells against the other seven. The sizing script chose the
+cell width that centres the step, and stops when the step at mean plus or minus three sigma,
+from the cell's gm/Id and a Pelgrom constant, leaves the 0.129 to 0.2 % window at any corner,
+input current or IBIAS from 9 to 11 uA. Its last run (`SIZING_JOBS=2 tclsh
+blocks/halver/sizing.tcl`) expects 0.133 to 0.196 %. The cells drift 12.6 % against the unit
+over the corners.
+`doc/design_review.rst` describes the trim layout and the Monte Carlo runs behind it.
 
 The core's dummy ring carries its gates on VG and the cascode's on VC, which holds both bias
 nodes through the input step. `doc/design_review.rst` gives the reasons and the runs.
 
 The table below gives the worst corner of each halver row, from `signoff run
-signoff/halver.toml` on the rc-extracted layout at the five corners of
-`signoff/halver.limits.toml`. The rows marked IBIAS are the project's own, run with IBIAS at
-9 and 11 uA. The rout bench takes the least over both halves, the three output ranges and input
-currents of 100 and 200 uA, and the trim bench the worst of all 16 codes at both input
-currents. Compliance is the lowest output voltage above which each half's DC-slope Rout stays
+signoff/halver.toml -j 6` (18 min on eight cores, SIGNOFF PASS) on the rc-extracted layout at
+the five corners of `signoff/halver.limits.toml`. The rows marked IBIAS are the project's own,
+run with IBIAS at 9 and 11 uA. The rows marked mismatch are the project's own too, at mean plus
+or minus three sigma over 40 fixed seeds at each corner. They read the trim_mc bench, which
+runs the codes of the three transitions that switch the most cells (3 to 4, 7 to 8 and 11 to
+12) and codes 0, 8 and 15 at both input currents, and take each span from code 8, so that a
+part's own ratio error, which the trim exists to cancel, does not count against its range. The
+rout bench takes the least over both halves, the three output ranges and input currents of 100
+and 200 uA, and the trim bench the worst of all 16 codes at both input currents. Compliance is the lowest output voltage above which each half's DC-slope Rout stays
 at least 5 MOhm, at 100 and 200 uA.
 
 | Row | Worst figure | Corner | Limit |
 |---|---|---|---|
-| ratio_err | 4.1e-5 % | ss_cold | at most 0.1 % |
-| swing_err | 0.062 % | ff_hot | at most 0.1 % |
-| rout_dc | 14.8 MOhm | ss_hot | at least 5 MOhm |
-| rout_ac | 14.8 MOhm | ss_hot | at least 5 MOhm |
+| ratio_err | 3.6e-5 % | ff_cold | at most 0.1 % |
+| swing_err | 0.061 % | ff_hot | at most 0.1 % |
+| rout_dc | 14.9 MOhm | ss_hot | at least 5 MOhm |
+| rout_ac | 14.9 MOhm | ss_hot | at least 5 MOhm |
 | rout_agree | 0.18 % | ss_hot | at most 5 % |
-| settle | 95 ns | ff_hot | at most 1000 ns |
+| settle | 137 ns | ff_hot | at most 1000 ns |
 | settle_in_min | 0.105 V | ff_cold | at least 0.05 V |
 | ibias_room | 0.74 V | ss_cold | at least 0.3 V |
-| mc_sigma (40 seeds) | 0.239 % | ff_cold | at most 0.3 % |
-| trim_step_max | 0.168 % | ff_cold | at most 0.2 % |
-| trim_step_min | 0.152 % | ss_hot | at least 0.05 % |
-| trim_span_up | 1.083 % | ss_hot | at least 0.9 % |
-| trim_span_down | 1.223 % | ss_hot | at least 0.9 % |
-| area | 17,951 um2 | | at most 20,000 um2 |
-| ratio_err, IBIAS | 5.0e-5 % | ss_cold, 9 uA | at most 0.1 % |
-| swing_err, IBIAS | 0.065 % | ff_hot, 9 uA | at most 0.1 % |
-| rout_dc, IBIAS | 13.1 MOhm | ss_hot, 11 uA | at least 5 MOhm |
+| mc_sigma (40 seeds) | 0.226 % | ff_cold | at most 0.3 % |
+| trim_step_max | 0.170 % | ff_cold | at most 0.2 % |
+| trim_step_min | 0.148 % | ss_hot | at least 0.05 % |
+| trim_span_up | 1.052 % | ss_hot | at least 0.9 % |
+| trim_span_down | 1.189 % | ss_hot | at least 0.9 % |
+| area | 18,922 um2 | | at most 20,000 um2 |
+| ratio_err, IBIAS | 4.3e-5 % | ff_cold, 9 uA | at most 0.1 % |
+| swing_err, IBIAS | 0.064 % | ff_hot, 9 uA | at most 0.1 % |
+| rout_dc, IBIAS | 13.2 MOhm | ss_hot, 11 uA | at least 5 MOhm |
 | compliance | 0.60 V | ss_hot | at most 0.65 V |
 | compliance, IBIAS | 0.64 V | ss_hot, 11 uA | at most 0.65 V |
+| trim_step_max, mismatch | 0.194 % | ff_cold | at most 0.2 % |
+| trim_step_min, mismatch | 0.138 % | ss_cold | at least 0.05 % |
+| trim_span_up, mismatch | 1.036 % | ss_hot | at least 0.9 % |
+| trim_span_down, mismatch | 1.173 % | ss_hot | at least 0.9 % |
 
 The same run gives the IN level at OUT = 0.7 V. At 200 uA it lies between 0.123 V (ff_cold)
 and 0.165 V (ss_hot), 0.106 V at ff_cold with IBIAS at 9 uA, and it rises by 30 to 40 mV at
 100 uA. An nfet mirror sink of the unit's density at IN delivers 4 to 12 % less than its
-200 uA reference (5.6 % at tt), so an upstream sink must be designed for this level.
+200 uA reference (5.5 % at tt), so an upstream sink must be designed for this level.
 
 The crossings of process, resistor corner, temperature and supply are run once outside CI by
 `make crossings`, at IBIAS 9, 10 and 11 uA, and `doc/crossings.rst` gives every figure. Its last
 run met every row at all sixteen cases and took 24 min on six cores.
 
+The trim steps under mismatch are run once outside CI by `make trim-mc`: the trim bench over
+100 fixed seeds at each corner, read by `study/trim/steps.tcl`, which prints every
+transition's mean and sigma at both input currents, the step at mean plus and minus three
+sigma, and the sizing script's expected sigma of the code 7 to 8 step beside the measured one.
+It fails when a step leaves 0.129 to 0.2 % at three sigma or the two sigmas are more than a
+factor of 2 apart. Its last run stayed inside at every corner, from 0.1343 % (ss_cold, 200 uA)
+to 0.1944 % (ff_cold, 100 uA), with the measured sigma 0.95 times the expected one, and took
+23 min 54 s on six cores. Section 7 of `doc/design_review.rst` gives the tables before and
+after the cells were resized.
+
 `make second` compares the figures that signoff does not re-simulate with a second method at
 tt, and runs as a stage of `make test`, so a method that stops agreeing fails CI. The rows below
-are from its run at tt with IBIAS 10 uA on the second bias (`make second`, 3 min 24 s on eight
-cores). The first four and the trim rows use the extracted netlist, the settling rows the
+are from its run at tt with IBIAS 10 uA, with the 1.9/20 um trim cells (`make second` on two
+cores, 5 min 29 s). The first four and the trim rows use the extracted netlist, the settling rows the
 schematic netlist.
 
 | Comparison | Model or prediction | Bench |
 |---|---|---|
-| swing_err from the rout bench's Rout, 1.6 V / (Rout x 100 uA) | 0.040 % | 0.038 % |
+| swing_err from the rout bench's Rout, 1.6 V / (Rout x 100 uA) | 0.040 % | 0.037 % |
 | mirror sink loss from the sink's operating point | 4.65 % | 5.55 % |
 | V(IN) at OUT = 0.7 V, 200 uA, sizing deck | 0.1405 V | 0.1421 V |
 | NA - IN at OUT = 0.7 V, 200 uA, sizing deck | 0.2859 V | 0.2865 V |
-| error of Ia 200 ns after the step, as designed | 0.0228 % | 0.0246 % |
-| error of Ia 500 ns after the step, as designed | 0.0116 % | 0.0132 % |
-| error of Ia 500 ns after the step, VG and VC drives at 0.1 times | 0.0055 % | 0.0061 % |
+| error of Ia 300 ns after the step, as designed | 0.0191 % | 0.0238 % |
+| error of Ia 500 ns after the step, as designed | 0.0117 % | 0.0151 % |
+| error of Ia 500 ns after the step, VG and VC drives at 0.1 times | 0.0058 % | 0.0061 % |
 | error of Ia 50 ns after the step, trim band removed | -0.0189 % | -0.0230 % |
 | error of Ia 50 ns after the step, trim band removed, drives at 0.1 times | 0.0107 % | 0.0121 % |
-| lowest IN during the step, as designed | 0.115 V | 0.120 V |
-| Ia/Ib - 1 at trim code 0, 200 uA, from the trim cell current | -1.246 % | -1.241 % |
-| Ia/Ib - 1 at trim code 15, 200 uA, from the trim cell current | 1.104 % | 1.098 % |
-| Ia/Ib - 1 at trim code 15, 100 uA, from the trim cell current | 1.157 % | 1.152 % |
+| lowest IN during the step, as designed | 0.116 V | 0.120 V |
+| Ia/Ib - 1 at trim code 0, 200 uA, from the trim cell current | -1.242 % | -1.236 % |
+| Ia/Ib - 1 at trim code 15, 200 uA, from the trim cell current | 1.100 % | 1.094 % |
+| Ia/Ib - 1 at trim code 15, 100 uA, from the trim cell current | 1.143 % | 1.138 % |
 
 `study/second/sink.tcl` fails on a difference of more than 20 % and `study/second/headroom.tcl`
 on more than 10 mV. At 100 uA the headroom study gave V(IN) 0.1735 V against 0.1752 V and
-NA - IN 0.2816 V against 0.2824 V. The trim hand values are 2 (2c - 16) I1 / (Iin - (2c - 16) I1)
-at code c, with the cell current I1 from the sizing script's deck (78.4 nA at 200 uA and 41.1 nA
+NA - IN 0.2817 V against 0.2824 V. The trim hand values are 2 (2c - 16) I1 / (Iin - (2c - 16) I1)
+at code c, with the cell current I1 from the sizing script's deck (78.1 nA at 200 uA and 40.6 nA
 at 100 uA), since Ia + Ib stays at Iin. `study/second/trim.tcl` fails on a difference of more
 than 5 % or a change of sign.
 
@@ -189,11 +211,12 @@ of the step is drawn from them. It leaves out two faster parts of the response, 
 settle figure is not compared with it:
 
 - the fall of IN itself, which holds Ia 0.13 % low 20 ns after the step and is over by 50 ns;
-- the trim band's own nodes, whose cells run in weak inversion at 78 nA and hold Ia 0.62 %
-  low at 20 ns and 0.17 % low at 50 ns.
+- the trim band's own tail node, which the sixteen 1.9/20 um cells load and whose 78 nA cells
+  recover it slowly, so that it holds Ia 1.04 % low at 20 ns, 0.47 % at 50 ns and 0.11 % at
+  100 ns.
 
-At tt the bench settles in 62 ns as designed and in 21 ns with the trim band taken out, against
-6 ns for the bias recovery alone. The study therefore compares the error of Ia from 200 ns after
+At tt the bench settles in 102 ns as designed and in 21 ns with the trim band taken out, against
+6 ns for the bias recovery alone. The study therefore compares the error of Ia from 300 ns after
 the step on the halver as drawn, and from 50 ns on a copy with the trim band removed, with the
 drives as drawn and at 0.1 times their conductance. An error agrees when it lies within a factor
 of 2 of the model or within 0.001 % of it, and the lowest IN within 20 mV. The edit reads the
