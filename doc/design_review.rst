@@ -846,7 +846,11 @@ The same run gave the nominal trim rows as 0.1478 to 0.1705 % for the step, span
 cells load the trim band's tail node) and the area 18,922 um2. The other rows moved little
 (swing_err 0.061 % at ff_hot, rout_dc 14.9 MOhm at ss_hot, compliance 0.60 V and 0.64 V with
 IBIAS at 11 uA), and mc_sigma, whose 40 fixed draws follow the netlist order, is 0.226 % at
-ff_cold.
+ff_cold. The crossing grid was run again on this layout (``make crossings``, 25 min 19 s on six
+cores) and met every row at every case. Its largest nominal step is 0.1706 % (ff, -40 C, low
+passives, 1.62 V, IBIAS 9 uA), next to the 0.1705 % of the ff_cold corner, where the own rows
+were drawn, and its longest settling 143 ns (ff, 125 C, low passives, 1.62 V, IBIAS 9 uA). The
+Monte Carlo rows were not run at the crossings.
 
 .. list-table::
    :header-rows: 1

@@ -165,7 +165,8 @@ and 0.165 V (ss_hot), 0.106 V at ff_cold with IBIAS at 9 uA, and it rises by 30 
 
 The crossings of process, resistor corner, temperature and supply are run once outside CI by
 `make crossings`, at IBIAS 9, 10 and 11 uA, and `doc/crossings.rst` gives every figure. Its last
-run met every row at all sixteen cases and took 24 min on six cores.
+run, with the 1.9/20 um trim cells, met every row at all sixteen cases and took 25 min 19 s on
+six cores.
 
 The trim steps under mismatch are run once outside CI by `make trim-mc`: the trim bench over
 100 fixed seeds at each corner, read by `study/trim/steps.tcl`, which prints every
