@@ -226,9 +226,10 @@ supply is the bias, every other device or trim cell with a gate on them is a loa
 loads' gate area on each net must match the sizing deck's within 0.1 %. The weakened drives are
 series resistors between each bias net and its loads.
 
-A whole `.ci/run` took 23 min 44 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
-of 27aa2a7, with an empty HOME), of which the sign-off run took 1,391 s: 1,066 s for the rows at
-the five corners and 324 s for the seven planted faults. The dc bench takes about 70 s a run on
+A whole `.ci/run` took 41 min 51 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
+of 608e78e, with an empty HOME), of which the sign-off run took 2,143 s: 1,807 s for the rows at
+the five corners, with the 200 runs of the trim_mc bench for the mismatch rows, and 334 s for
+the seven planted faults. `make second` took 334 s. The dc bench takes about 70 s a run on
 the extracted netlist, most of it in the 204 points of the compliance sweeps.
 
 ## 5 Own layout checks and planted faults
