@@ -1010,6 +1010,20 @@ proc sizing::mismatch_deck {} {
     return "[join $lines \n]\n"
 }
 
+# mean and sample sigma of a list
+proc sizing::mean_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "$count samples, at least 2 needed for a sigma"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
 proc sizing::pelgrom_constant {blocks} {
     variable unit_sizes
     variable mc_samples
@@ -1022,12 +1036,7 @@ proc sizing::pelgrom_constant {blocks} {
         for {set k 1} {$k <= $mc_samples} {incr k} {
             lappend values [value $blocks mismatch v(g${tag}_$k)]
         }
-        set mean [expr {[tcl::mathop::+ {*}$values] / $mc_samples}]
-        set squares 0.0
-        foreach value $values {
-            set squares [expr {$squares + ($value - $mean) ** 2}]
-        }
-        set spread [expr {sqrt($squares / ($mc_samples - 1))}]
+        set spread [lindex [mean_sigma $values] 1]
         if {$spread <= 0} {
             error "mismatch run shows no spread of Vgs at [size_label $size]"
         }

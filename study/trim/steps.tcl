@@ -55,19 +55,6 @@ proc steps::read_samples {folders} {
 # Statistics
 # ------------------------------------------------------------------------------
 
-proc steps::mean_sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "$count samples, at least 2 needed for a sigma"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
-}
-
 # Cells that a transition from code c switches: bit j's 2^j cells in and the
 # 2^j - 1 cells of the lower bits out, j being the lowest clear bit of c.
 proc steps::switched {code} {
@@ -88,12 +75,12 @@ proc steps::transitions {samples} {
         set values [lmap deviations $samples {
             expr {[lindex $deviations [expr {$code + 1}]] - [lindex $deviations $code]}
         }]
-        lappend rows [mean_sigma $values]
+        lappend rows [sizing::mean_sigma $values]
     }
-    set up [mean_sigma [lmap deviations $samples {lindex $deviations 15}]]
-    set down [mean_sigma [lmap deviations $samples {expr {-[lindex $deviations 0]}}]]
-    set up_mid [mean_sigma [lmap deviations $samples {expr {[lindex $deviations 15] - [lindex $deviations 8]}}]]
-    set down_mid [mean_sigma [lmap deviations $samples {expr {[lindex $deviations 8] - [lindex $deviations 0]}}]]
+    set up [sizing::mean_sigma [lmap deviations $samples {lindex $deviations 15}]]
+    set down [sizing::mean_sigma [lmap deviations $samples {expr {-[lindex $deviations 0]}}]]
+    set up_mid [sizing::mean_sigma [lmap deviations $samples {expr {[lindex $deviations 15] - [lindex $deviations 8]}}]]
+    set down_mid [sizing::mean_sigma [lmap deviations $samples {expr {[lindex $deviations 8] - [lindex $deviations 0]}}]]
     return [dict create steps $rows up $up down $down up_mid $up_mid down_mid $down_mid]
 }
 
