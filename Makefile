@@ -8,7 +8,8 @@ ROOT    := $(CURDIR)
 KOUMAT  := $(wildcard koumat/*.tcl)
 PYTHON_EXE ?= python3
 
-.PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second centroid-check ring-check crossings trim-mc
+.PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second centroid-check ring-check crossings trim-mc \
+        mc sqrtn
 all: halver.gds halver.spice signoff
 
 include blocks/halver/netlist.mk
@@ -116,3 +117,55 @@ trim-mc: build/gds/halver.gds build/netlist/halver.spice
 	    echo "$$corner: signoff sim exit $$?, log $(TRIM_MC_RUNS)/$$corner.log"; \
 	done
 	tclsh study/trim/steps.tcl $(TRIM_MC_RUNS) $(TRIM_MC_SAMPLES) $(TRIM_MC_CORNERS)
+
+# ------------------------------------------------------------------------------
+# Monte Carlo over 500 seeds, run outside CI
+# ------------------------------------------------------------------------------
+# The mc bench over 500 fixed seeds at tt, on the schematic and on the
+# extracted netlist, and on the extracted netlist at the corner where CI's
+# 40-sample sigma is worst, at 200 and 100 uA input. CI's 40-sample run is
+# repeated first (same seeds, same netlists) to find that corner. signoff sim
+# exits 1 when a row misses, so its status is printed and the table decides;
+# the table refuses a run with a sample missing.
+MC_SAMPLES := 500
+MC_AT      := iin=200u,100u
+MC_JOBS    ?= 6
+MC_RUNS    := build/mc
+MC_DOC     := doc/mc.rst
+
+mc: build/gds/halver.gds build/netlist/halver.spice
+	rm -rf $(MC_RUNS) && mkdir -p $(MC_RUNS)
+	signoff sim signoff/halver.toml mc --samples 40 -j $(MC_JOBS) --out $(MC_RUNS)/ci > $(MC_RUNS)/ci.log 2>&1; \
+	    echo "ci (40 samples, every corner, extracted): signoff sim exit $$?"
+	corner=$$(tclsh study/mc/table.tcl worst $(MC_RUNS)/ci/spec/mc 40) || exit 1; \
+	echo "worst corner of CI's 40 samples: $$corner"; \
+	echo $$corner > $(MC_RUNS)/worst; \
+	runs="schematic:tt extracted:tt"; [ "$$corner" = tt ] || runs="$$runs extracted:$$corner"; \
+	for run in $$runs; do \
+	    view=$${run%%:*}; at=$${run#*:}; \
+	    flag=; [ $$view = schematic ] && flag=--schematic; \
+	    signoff sim signoff/halver.toml mc $$flag --corner $$at --samples $(MC_SAMPLES) --at $(MC_AT) \
+	        -j $(MC_JOBS) --out $(MC_RUNS)/$${view}_$$at > $(MC_RUNS)/$${view}_$$at.log 2>&1; \
+	    echo "$$view $$at ($(MC_SAMPLES) samples): signoff sim exit $$?"; \
+	done
+	tclsh study/mc/table.tcl table $(MC_RUNS) $(MC_SAMPLES) $(MC_DOC)
+
+# ------------------------------------------------------------------------------
+# Square-root study over 1,000 samples at tt, run outside CI
+# ------------------------------------------------------------------------------
+# The sqrtn bench of signoff/halver.toml with 1,000 samples for each size, on
+# the schematic (the study reads only the unit's size from it). The report
+# compares the fitted sigma at 64 units with make mc's schematic run at tt.
+SQRTN_SAMPLES ?= 1000
+SQRTN_JOBS    ?= 6
+SQRTN_RUNS    := build/sqrtn
+SQRTN_DOC     := doc/sqrtn.rst
+
+sqrtn: build/netlist/halver.spice
+	test -d $(MC_RUNS)/schematic_tt || { echo "make mc first: the report needs its schematic run at tt"; exit 1; }
+	rm -rf $(SQRTN_RUNS)
+	SQRTN_SAMPLES=$(SQRTN_SAMPLES) SQRTN_JOBS=$(SQRTN_JOBS) signoff sim signoff/halver.toml sqrtn \
+	    --schematic --corner tt --out $(SQRTN_RUNS) > $(SQRTN_RUNS).log 2>&1; \
+	    echo "sqrtn ($(SQRTN_SAMPLES) samples, tt): signoff sim exit $$?"
+	tclsh study/sqrtn/report.tcl $(SQRTN_RUNS)/spec/sqrtn/tt $(SQRTN_SAMPLES) \
+	    $(MC_RUNS)/schematic_tt/spec/mc $(MC_SAMPLES) $(SQRTN_DOC)

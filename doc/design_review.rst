@@ -108,8 +108,12 @@ yet says so, and its row stays on ``signoff/pending``.
    * - R11
      - The square-root slope estimate was too noisy at 40 samples.
      - low
-     - 200 samples for each size in CI, 1,000 in ``make sqrtn``.
-     - Not built yet (square-root study).
+     - 200 samples for each size in CI, 1,000 in ``make sqrtn``. The plan ("koumat
+       architecture", section 8.6) now sets 100 for CI, a standard error near 0.04, and CI
+       runs 100.
+     - The sqrtn bench of ``signoff/halver.toml`` at every corner (row sqrtn_slope, and the own
+       row sqrtn_pelgrom); ``make sqrtn`` (``doc/sqrtn.rst``); tcltest ``stats.test``,
+       ``sqrtn.test`` and ``sqrtn_report.test``. Section 8 gives the runs.
 
 2 Second review of the plan
 ===========================
@@ -871,3 +875,149 @@ Monte Carlo rows were not run at the crossings.
      - Rows trim_step_max_mc, trim_step_min_mc, trim_span_up_mc and trim_span_down_mc at the
        five corners; ``make trim-mc`` and ``study/trim/steps.tcl``; tcltest ``trim_steps.test``,
        ``trim_mc.test`` and ``sizing.test`` (trim-9 cases).
+
+8 Square-root study and Monte Carlo over 500 seeds
+==================================================
+
+8.1 Square-root study
+---------------------
+
+The specification asks that the thesis's claim, that mismatch averages with the square root of
+the unit count, be reproduced and not assumed. ``study/sqrtn/sqrtn.tcl`` builds source-coupled
+splitters of 8, 32 and 128 units: common gate from a replica of the halver's VG device (three
+units, fed 3 x 200 uA / 64), common source sunk by N x 200 uA / 64, halves A and B in the
+halver's pattern (``A B B A B A A B``, every second row reversed), no cascodes, NA and NB held
+at 0.43 V with the replica's source at 0.14 V, the halver's levels at tt from the dc bench.
+It takes the unit's W and L from the halver's own netlist (the 64 devices with their gate on
+IBIAS and their channel from IN to NA or NB, 9/4.5 um) and fails when they differ from
+``sizes.tcl``.
+
+Every unit is its own instance with ``mult=1``. The kit draws one threshold shift for each
+instance and divides it by the square root of ``mult``, so a half drawn as one instance of
+``mult`` N/2 would give the square-root law by the model's own formula, and the study would
+assume what it measures. Each sample is its own ngspice run on one thread, in its own folder,
+with seed i x 100000 + k for the k-th sample of the i-th size, so the sizes draw apart and the
+CI samples are the first ones of ``make sqrtn``.
+
+The Pelgrom estimate beside each sigma is 2 (gm/Id) sigma(VT) / sqrt(N), with gm/Id from the
+study's own operating point at that corner, and sigma(VT) from the kit's threshold constant for
+nfet_01v8 (3.356 mV um, read from the model files the run includes) times the kit's geometry
+factor at 9/4.5 um (0.9988) over sqrt(W L). The kit's nfet_01v8 carries no current-factor
+mismatch term (its mobility term is a comment), so that term is zero; the study reads the
+subcircuit and fails if any other line draws on the mismatch switch. The own row
+sqrtn_pelgrom holds the largest deviation at each corner to 25 %, which catches a factor of 2
+and the factor of sqrt(2) between one device's and a pair's mismatch.
+
+``make sqrtn`` ran the bench with 1,000 samples for each size at tt on the schematic netlist
+(``SQRTN_SAMPLES=1000 signoff sim signoff/halver.toml sqrtn --schematic --corner tt``, 2 min
+48 s with seven runs at once on eight cores); ``doc/sqrtn.rst`` holds its table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 26 16 16
+
+   * - Units
+     - Sigma (%)
+     - 95 % interval (%)
+     - Pelgrom (%)
+     - Deviation
+   * - 8
+     - 0.5843
+     - 0.5597 to 0.6111
+     - 0.5785
+     - 1.0 %
+   * - 32
+     - 0.2862
+     - 0.2742 to 0.2993
+     - 0.2893
+     - 1.1 %
+   * - 128
+     - 0.1443
+     - 0.1382 to 0.1509
+     - 0.1446
+     - 0.2 %
+
+The fitted slope is -0.5044 with a standard error of 0.0114, so the square-root law holds in
+the kit's models to within one standard error. At 64 units the fit gives 0.2037 % (0.1977 to
+0.2098 %), and the halver's own 500-sample schematic run at tt and 200 uA (``make mc``) gives
+0.2031 % (0.1912 to 0.2165 %), 0.3 % apart: whatever the cascodes and the trim cells add is
+below what 500 samples resolve, about 6 % of the sigma.
+
+CI runs 100 samples for each size at each of the five corners. The five slopes agree to four
+digits, -0.4332 with a standard error of 0.0362 (``signoff sim signoff/halver.toml sqrtn
+--schematic``), because the kit's mismatch is a threshold shift alone: the same seeds draw the
+same shifts at every corner, and each corner's gm/Id scales the three sigmas alike, which
+leaves the slope where it was. The first 100 seeds read 1.9 standard errors flatter than the
+1,000-sample slope, inside the row's -0.6 to -0.4 but 0.033 from its edge. This is the spread
+that finding R11 foresaw: at 200 samples the standard error would be 0.026. The row is a
+stretch row, printed and not gating; its 1,000-sample figure is the one to read. The largest
+Pelgrom deviation in CI is 9.9 % (ff_hot), where the 8-unit sigma reads 9.5 % under its
+estimate and the 128-unit sigma 9 % over it, each about 1.3 of its own standard errors.
+
+8.2 Monte Carlo over 500 seeds
+------------------------------
+
+``make mc`` runs CI's 40 seeds again at every corner on the extracted netlist to find the
+corner where that sigma is worst (ff_cold, 0.2262 %, as in CI), then 500 seeds at 200 and
+100 uA on the schematic at tt and on the extracted netlist at tt and ff_cold. The bench gained
+a parameter ``iin`` (200 uA by default, so the row mc_sigma reads what it read before).
+``study/mc/table.tcl`` writes ``doc/mc.rst`` with each sigma's 95 % interval and CI's
+40-sample figure beside it, and requires CI's 40 values to be the long run's first 40. The
+run took 17 min 40 s with six runs at once on eight cores (``make mc MC_JOBS=6``); its table
+step stopped once on a check of CI's values that was tighter than the solver's last digits
+(1e-10 of a value), was loosened to 1e-6 of a value, and was run again on the same samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 14 24 14
+
+   * - View
+     - Corner
+     - Input
+     - Sigma (%)
+     - 95 % interval (%)
+     - 40 seeds (%)
+   * - schematic
+     - tt
+     - 200 uA
+     - 0.2031
+     - 0.1912 to 0.2165
+     - 0.2066
+   * - schematic
+     - tt
+     - 100 uA
+     - 0.2437
+     - 0.2295 to 0.2598
+     - 0.2480
+   * - extracted
+     - tt
+     - 200 uA
+     - 0.1974
+     - 0.1859 to 0.2105
+     - 0.1919
+   * - extracted
+     - tt
+     - 100 uA
+     - 0.2370
+     - 0.2232 to 0.2527
+     - 0.2304
+   * - extracted
+     - ff_cold
+     - 200 uA
+     - 0.2327
+     - 0.2191 to 0.2481
+     - 0.2262
+   * - extracted
+     - ff_cold
+     - 100 uA
+     - 0.2797
+     - 0.2634 to 0.2982
+     - 0.2718
+
+Every 40-seed figure lies inside its 500-sample interval. CI's own figures are the extracted
+200 uA lines; the others are the same run's first 40 seeds, since CI runs no such case. The
+row mc_sigma (at most 0.3 %) reads 200 uA, where the worst corner's 500-sample sigma is
+0.233 %, 22 % under the limit. At 100 uA no row applies, and the sigma at ff_cold is 0.280 %,
+within 7 % of 0.3 % with its interval reaching 0.298 %: at the low end of the input range the
+halver keeps the mismatch limit by a thin margin, and lower mismatch is left to dynamic element
+matching ("koumat architecture", section 10.2).

@@ -79,7 +79,7 @@ test spans-from-mid {spans about code 8} -body {
 } -result {{1.120000 0.000000} {1.280000 0.010000}}
 
 test mean-sigma-one {one sample gives no sigma and fails} -body {
-    verdict {sizing::mean_sigma {0.16}}
+    verdict {stats::mean_sigma {0.16}}
 } -result {error: 1 samples, at least 2 needed for a sigma}
 
 test switched {cells switched by each transition} -body {

@@ -4,12 +4,13 @@ halver mc bench
 * ------------------------------------------------------------------------------
 
 .param vdd = 1.8
+.param iin = 200u
 
 xdut in outa outb ibias trim0 trim1 trim2 trim3 vdd vss halver
 
 vdd    vdd   0      {vdd}
 vss    vss   0      0
-iin    in    0      200u
+iin    in    0      {iin}
 voa    outa  0      1.1
 vob    outb  0      1.1
 ibias  vdd   ibias  10u

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] ngspice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] stats.tcl]
 
 namespace eval sizing {
     variable here  [file dirname [file normalize [info script]]]
@@ -10,6 +11,7 @@ namespace eval sizing {
     variable build [file join $root build sizing]
 
     namespace import ::ngspice::*
+    namespace import ::stats::mean_sigma
 
     # specification and budgets
     variable input_currents   {200e-6 100e-6}
@@ -1008,20 +1010,6 @@ proc sizing::mismatch_deck {} {
     }
     lappend lines .control op "echo block mismatch" "print all" .endc .end
     return "[join $lines \n]\n"
-}
-
-# mean and sample sigma of a list
-proc sizing::mean_sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "$count samples, at least 2 needed for a sigma"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
 }
 
 proc sizing::pelgrom_constant {blocks} {

@@ -4,8 +4,10 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root blocks halver sizing.tcl]
 source [file join $root benches halver settle.tcl]
+source [file join $root blocks spice_read.tcl]
 
 namespace eval second {
+    namespace import ::spice_read::*
     variable root $::root
     variable netlist [file join $root build netlist halver.spice]
     variable bench   [file join $root benches halver settle.sp]
@@ -29,152 +31,6 @@ namespace eval second {
 # ------------------------------------------------------------------------------
 # Netlist reading
 # ------------------------------------------------------------------------------
-
-# continuations joined, comments and blank lines dropped
-proc second::logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "netlist starts with a continuation line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
-# subcircuit name to pins and body lines; lines outside any go under ""
-proc second::subckts {lines} {
-    set result [dict create "" [dict create pins {} body {}]]
-    set name ""
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt"} {
-            if {$name ne ""} {
-                error "subcircuit $name has no .ends"
-            }
-            set name [string toupper [lindex $words 1]]
-            if {$name eq "" || [dict exists $result $name]} {
-                error "subcircuit '$name' defined twice or without a name"
-            }
-            set pins [lmap word [lrange $words 2 end] {
-                if {[string first = $word] >= 0} break
-                string toupper $word
-            }]
-            dict set result $name [dict create pins $pins body {}]
-        } elseif {$head eq ".ends"} {
-            if {$name eq ""} {
-                error ".ends outside a subcircuit"
-            }
-            set name ""
-        } else {
-            dict with result $name {
-                lappend body $line
-            }
-        }
-    }
-    if {$name ne ""} {
-        error "subcircuit $name has no .ends"
-    }
-    return $result
-}
-
-proc second::parameter {line key default} {
-    if {![regexp -nocase "(?:^|\\s)$key\\s*=\\s*(\[^\\s'\]+)" $line - value]} {
-        if {$default eq ""} {
-            error "[lindex $line 0]: no $key"
-        }
-        return $default
-    }
-    if {![string is double -strict $value] || $value <= 0} {
-        error "[lindex $line 0]: $key is '$value', not a positive number"
-    }
-    return $value
-}
-
-# One element line as a dictionary: kind (mos, call, path or cap), nodes,
-# and for a MOSFET its gate area W L m in um2.
-proc second::element {line subckts} {
-    set words [regexp -all -inline {\S+} $line]
-    set name [string toupper [lindex $words 0]]
-    set nodes {}
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0} {
-            break
-        }
-        lappend nodes [string toupper $word]
-    }
-    set element [dict create name $name line $line model "" m 1.0]
-    if {[string index $line 0] eq "."} {
-        return [dict merge $element [dict create kind control nodes {}]]
-    }
-    switch -- [string index $name 0] {
-        X {
-            set model [lindex $nodes end]
-            set nodes [lrange $nodes 0 end-1]
-            dict set element model $model
-            dict set element m [parameter $line m 1.0]
-            if {[dict exists $subckts $model] && $model ne ""} {
-                set pins [dict get $subckts $model pins]
-                if {[llength $nodes] != [llength $pins]} {
-                    error "$name: [llength $nodes] nodes for the [llength $pins] pins of $model"
-                }
-                set kind call
-            } elseif {[regexp -nocase {__[np]fet_} $model]} {
-                set kind mos
-            } elseif {[regexp -nocase {__res_} $model]} {
-                set kind path
-            } elseif {[regexp -nocase {__cap_} $model]} {
-                set kind cap
-            } else {
-                error "$name: device '$model' not known"
-            }
-        }
-        M {
-            dict set element model [lindex $nodes 4]
-            dict set element m [parameter $line m 1.0]
-            set kind mos
-        }
-        R - V - I - L {
-            set kind path
-        }
-        C {
-            set kind cap
-        }
-        default {
-            error "$name: element not read"
-        }
-    }
-    if {$kind eq "mos"} {
-        if {[llength $nodes] < 4} {
-            error "$name: a MOSFET with [llength $nodes] nodes"
-        }
-        set nodes [lrange $nodes 0 3]
-        dict set element area [expr {[parameter $line w ""] * [parameter $line l ""] * [dict get $element m]}]
-    } elseif {$kind in {path cap} && [llength $nodes] < 2} {
-        error "$name: [llength $nodes] nodes"
-    }
-    return [dict merge $element [dict create kind $kind nodes $nodes]]
-}
-
-proc second::elements {body subckts} {
-    set result {}
-    foreach line $body {
-        set element [element $line $subckts]
-        if {[dict get $element kind] ne "control"} {
-            lappend result $element
-        }
-    }
-    return $result
-}
 
 # Gate area on one pin of a subcircuit, and whether a channel or resistor
 # inside reaches that pin.

@@ -9,32 +9,13 @@ namespace eval steps {
 }
 source [file join $steps::root benches halver trim.tcl]
 source [file join $steps::root blocks halver sizing.tcl]
+namespace eval steps {
+    namespace import ::stats::sample_folders
+}
 
 # ------------------------------------------------------------------------------
 # Samples
 # ------------------------------------------------------------------------------
-
-# Sample folders of one corner, named CORNER_sample_N, in sample order. Every
-# sample from 1 to the count must be there.
-proc steps::sample_folders {folder corner count} {
-    if {![file isdirectory $folder]} {
-        error "folder $folder not found"
-    }
-    set found [dict create]
-    foreach path [glob -nocomplain -directory $folder -types d ${corner}_sample_*] {
-        if {[regexp "^[string map {. \\.} $corner]_sample_(\[0-9\]+)\$" [file tail $path] - number]} {
-            dict set found [scan $number %d] $path
-        }
-    }
-    set folders {}
-    for {set sample 1} {$sample <= $count} {incr sample} {
-        if {![dict exists $found $sample]} {
-            error "$corner: sample $sample of $count not found in $folder ([dict size $found] found)"
-        }
-        lappend folders [dict get $found $sample]
-    }
-    return $folders
-}
 
 # Deviations of every sample: current label to a list of 16-entry lists
 proc steps::read_samples {folders} {
@@ -75,12 +56,12 @@ proc steps::transitions {samples} {
         set values [lmap deviations $samples {
             expr {[lindex $deviations [expr {$code + 1}]] - [lindex $deviations $code]}
         }]
-        lappend rows [sizing::mean_sigma $values]
+        lappend rows [stats::mean_sigma $values]
     }
-    set up [sizing::mean_sigma [lmap deviations $samples {lindex $deviations 15}]]
-    set down [sizing::mean_sigma [lmap deviations $samples {expr {-[lindex $deviations 0]}}]]
-    set up_mid [sizing::mean_sigma [lmap deviations $samples {expr {[lindex $deviations 15] - [lindex $deviations 8]}}]]
-    set down_mid [sizing::mean_sigma [lmap deviations $samples {expr {[lindex $deviations 8] - [lindex $deviations 0]}}]]
+    set up [stats::mean_sigma [lmap deviations $samples {lindex $deviations 15}]]
+    set down [stats::mean_sigma [lmap deviations $samples {expr {-[lindex $deviations 0]}}]]
+    set up_mid [stats::mean_sigma [lmap deviations $samples {expr {[lindex $deviations 15] - [lindex $deviations 8]}}]]
+    set down_mid [stats::mean_sigma [lmap deviations $samples {expr {[lindex $deviations 8] - [lindex $deviations 0]}}]]
     return [dict create steps $rows up $up down $down up_mid $up_mid down_mid $down_mid]
 }
 

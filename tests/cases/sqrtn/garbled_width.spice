@@ -1,0 +1,5 @@
+* a unit whose width is not a number
+.subckt halver IN OUTA OUTB IBIAS VDD VSS
+XMA NA IBIAS IN VSS sky130_fd_pr__nfet_01v8 L=4.5 W=9.0x mult=32 m=32
+XMB NB IBIAS IN VSS sky130_fd_pr__nfet_01v8 L=4.5 W=9.0 mult=32 m=32
+.ends

@@ -157,6 +157,8 @@ at least 5 MOhm, at 100 and 200 uA.
 | trim_step_min, mismatch | 0.138 % | ss_cold | at least 0.05 % |
 | trim_span_up, mismatch | 1.036 % | ss_hot | at least 0.9 % |
 | trim_span_down, mismatch | 1.173 % | ss_hot | at least 0.9 % |
+| sqrtn_slope (stretch, 100 seeds a size) | -0.433 | every corner | -0.6 to -0.4 |
+| sqrtn_pelgrom | 9.9 % | ff_hot | at most 25 % |
 
 The same run gives the IN level at OUT = 0.7 V. At 200 uA it lies between 0.123 V (ff_cold)
 and 0.165 V (ss_hot), 0.106 V at ff_cold with IBIAS at 9 uA, and it rises by 30 to 40 mV at
@@ -177,6 +179,24 @@ factor of 2 apart. Its last run stayed inside at every corner, from 0.1343 % (ss
 to 0.1944 % (ff_cold, 100 uA), with the measured sigma 0.95 times the expected one, and took
 23 min 54 s on six cores. Section 7 of `doc/design_review.rst` gives the tables before and
 after the cells were resized.
+
+The square-root study (`study/sqrtn/sqrtn.tcl`, the sqrtn command bench of
+`signoff/halver.toml`) runs source-coupled splitters of 8, 32 and 128 halver units, each unit
+its own instance and each sample its own ngspice run with a fixed seed, and prints each sigma
+of Ia/Ib with its 95 % interval, the weighted log-log slope with its standard error, and the
+Pelgrom estimate from the unit's gm/Id and the kit's mismatch terms. CI runs 100 samples for
+each size at every corner. `make sqrtn` runs 1,000 at tt and writes `doc/sqrtn.rst`: its last
+run (`make sqrtn SQRTN_JOBS=7`, 2 min 48 s on eight cores) gave a slope of -0.504 with a
+standard error of 0.011, every sigma within 1.1 % of its Pelgrom estimate, and at 64 units
+0.2037 % from the fit against 0.2031 % from the halver's own 500-sample run. CI's 100 samples
+read -0.433, 1.9 standard errors flatter; the row is a stretch row.
+
+`make mc` runs the mc bench over 500 fixed seeds at 200 and 100 uA, at tt on the schematic and
+the extracted netlist and on the extracted netlist at ff_cold, where CI's 40-sample sigma is
+worst, and writes `doc/mc.rst` with each sigma's 95 % interval and the 40-sample figure beside
+it. Its last run (`make mc MC_JOBS=6`, 17 min 40 s on eight cores) gave 0.233 % at ff_cold and
+200 uA (0.219 to 0.248 %), with CI's 0.226 % inside, and 0.280 % at ff_cold and 100 uA, where
+no row applies. Section 8 of `doc/design_review.rst` gives both studies.
 
 `make second` compares the figures that signoff does not re-simulate with a second method at
 tt, and runs as a stage of `make test`, so a method that stops agreeing fails CI. The rows below
