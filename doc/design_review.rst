@@ -944,8 +944,8 @@ the kit's models to within one standard error. At 64 units the fit gives 0.2037 
 below what 500 samples resolve, about 6 % of the sigma.
 
 CI runs 100 samples for each size at each of the five corners. The five slopes agree to four
-digits, -0.4332 with a standard error of 0.0362 (``signoff sim signoff/halver.toml sqrtn
---schematic``), because the kit's mismatch is a threshold shift alone: the same seeds draw the
+digits, -0.4332 with a standard error of 0.0362 (the sign-off run of ``.ci/run`` on two cores
+at f97737d, on the extracted netlist), because the kit's mismatch is a threshold shift alone: the same seeds draw the
 same shifts at every corner, and each corner's gm/Id scales the three sigmas alike, which
 leaves the slope where it was. The first 100 seeds read 1.9 standard errors flatter than the
 1,000-sample slope, inside the row's -0.6 to -0.4 but 0.033 from its edge. This is the spread

@@ -246,11 +246,13 @@ supply is the bias, every other device or trim cell with a gate on them is a loa
 loads' gate area on each net must match the sizing deck's within 0.1 %. The weakened drives are
 series resistors between each bias net and its loads.
 
-A whole `.ci/run` took 41 min 51 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
-of 608e78e, with an empty HOME), of which the sign-off run took 2,143 s: 1,807 s for the rows at
-the five corners, with the 200 runs of the trim_mc bench for the mismatch rows, and 334 s for
-the seven planted faults. `make second` took 334 s. The dc bench takes about 70 s a run on
-the extracted netlist, most of it in the 204 points of the compliance sweeps.
+A whole `.ci/run` took 41 min 26 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
+of f97737d, with an empty HOME), of which the sign-off run took 2,152 s: 1,863 s for the rows at
+the five corners, with the 200 runs of the trim_mc bench for the mismatch rows and the 1,515
+runs of the sqrtn bench, and 288 s for the seven planted faults. `make second` took 300 s. The
+sqrtn rows of the table above are from that run, and the other rows gave the same figures in it
+to the digits the table shows. The dc bench takes about 70 s a run on the extracted netlist,
+most of it in the 204 points of the compliance sweeps.
 
 ## 5 Own layout checks and planted faults
 
