@@ -36,7 +36,7 @@ proc kit_header {global_folder fet_folder} {
 
 set header "* corner tt\n.param MC_MM_SWITCH=0\n.option seed=1\n.temp 27"
 set unit   [dict create w 9 l 4.5 a 32 b 32]
-set sizes  [dict create halver_unit_w 9.0 halver_unit_l 4.5 halver_vg_units 3]
+set sizes  [dict create unit_w 9.0 unit_l 4.5 vg_units 3]
 set kit    [dict create constant 3.356e-3 factor 1 beta 0.0]
 
 # ------------------------------------------------------------------------------
@@ -75,10 +75,10 @@ test unit-garbled {a garbled W fails} -body {
     verdict {unit_of garbled_width.spice}
 } -result {error: XMA: w is '9.0x', not a positive number}
 
-test sizes-read {the unit of sizes.tcl} -body {
-    set read [sqrtn::read_sizes [file join $root blocks halver sizes.tcl]]
-    lsort [dict keys $read]
-} -result {halver_unit_l halver_unit_w halver_vg_units}
+test sizes-read {the sizing script's reader gives the sizes the study uses} -body {
+    set read [sizing::read_sizes [file join $root blocks halver sizes.tcl]]
+    lmap key {unit_w unit_l vg_units} {dict exists $read $key}
+} -result {1 1 1}
 
 test check-equal {the netlist's unit against sizes.tcl} -body {
     verdict {sqrtn::check_unit $unit $sizes}

@@ -145,7 +145,7 @@ proc report::main {arguments} {
     set limits [sqrtn::slope_limits [file join $root signoff halver.limits.toml]]
     set lines [document $rows $comparison $limits $count $count_mc]
     ngspice::write_text $doc [join $lines \n]
-    puts [join [lrange $lines 21 end] \n]
+    puts [join [lrange $lines [lsearch -glob $lines "Fitted slope*"] end] \n]
     puts "wrote $doc"
     if {![dict get $comparison agrees]} {
         error "the fitted sigma at 64 units and the halver's own differ by [format %.1f [dict get $comparison deviation]] %"

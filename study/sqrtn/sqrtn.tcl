@@ -13,8 +13,7 @@
 namespace eval sqrtn {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
-source [file join $sqrtn::root blocks ngspice.tcl]
-source [file join $sqrtn::root blocks stats.tcl]
+source [file join $sqrtn::root blocks halver sizing.tcl]
 source [file join $sqrtn::root blocks spice_read.tcl]
 source [file join $sqrtn::root benches halver figures.tcl]
 source [file join $sqrtn::root koumat pattern.tcl]
@@ -57,27 +56,6 @@ namespace eval sqrtn {
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
-
-# The variables of blocks/halver/sizes.tcl, read in a safe interpreter
-proc sqrtn::read_sizes {path} {
-    if {![file isfile $path]} {
-        error "sizes file $path not found"
-    }
-    set reader [interp create -safe]
-    try {
-        $reader eval [read_text $path]
-        set sizes [dict create]
-        foreach name {halver_unit_w halver_unit_l halver_vg_units} {
-            if {![$reader eval [list info exists $name]]} {
-                error "$path sets no $name"
-            }
-            dict set sizes $name [$reader eval [list set $name]]
-        }
-    } finally {
-        interp delete $reader
-    }
-    return $sizes
-}
 
 # A net's name as drawn: the extracted netlist adds __label... to each piece
 proc sqrtn::base_net {node} {
@@ -140,7 +118,7 @@ proc sqrtn::unit_from_netlist {text} {
 
 # The unit in the netlist must be the one sizes.tcl gives
 proc sqrtn::check_unit {unit sizes} {
-    foreach {key name} {w halver_unit_w l halver_unit_l} {
+    foreach {key name} {w unit_w l unit_l} {
         set drawn [dict get $unit $key]
         set sized [dict get $sizes $name]
         if {abs($drawn - $sized) > 1e-6 * $sized} {
@@ -201,7 +179,7 @@ proc sqrtn::deck {header count unit sizes nominal} {
     set w [dict get $unit w]
     set l [dict get $unit l]
     set current [unit_current $unit]
-    set replicas [dict get $sizes halver_vg_units]
+    set replicas [dict get $sizes vg_units]
     set lines [list "sqrtn splitter of $count units" {*}$header]
     lappend lines "ivg 0 vg [format %.6g [expr {$replicas * $current}]]"
     lappend lines "xvg vg vg inr 0 $nfet w=$w l=$l mult=$replicas m=$replicas"
@@ -525,7 +503,7 @@ proc sqrtn::bench {} {
     set header_text [read_text [environment SIGNOFF_HEADER]]
     set folder [environment SIGNOFF_DIR]
     set unit [unit_from_netlist [read_text [environment SIGNOFF_NETLIST]]]
-    set sizes [read_sizes [file join $root blocks halver sizes.tcl]]
+    set sizes [sizing::read_sizes [file join $root blocks halver sizes.tcl]]
     check_unit $unit $sizes
     set kit [kit_mismatch $header_text]
 
