@@ -9,13 +9,15 @@ proc koumat::draw::um {value} {
     return [format %.3fum [koumat::rules::snap $value]]
 }
 
+# The box is set through box values, which is silent. The plain four-number
+# form prints Magic's box report on every call.
 proc koumat::draw::rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
 }
 
 proc koumat::draw::text {name layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
 }
 
@@ -354,7 +356,7 @@ proc koumat::draw::unit {x0 y0 w l diff cont kind pitch_y pitch_x} {
 
 # an instance of cell with its origin at x y of the edit cell
 proc koumat::draw::place {cell x y} {
-    box [um $x] [um $y] [um $x] [um $y]
+    box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 

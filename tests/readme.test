@@ -24,7 +24,12 @@ test session-found {the README holds a session of five commands} -body {
     llength [session]
 } -result 5
 
-test session-runs {the session runs in Magic with TCLLIBPATH at the clone} -body {
+# Magic's output of the session, run once
+proc session_output {} {
+    global root session_log
+    if {[info exists session_log]} {
+        return $session_log
+    }
     set script ""
     foreach command [session] {
         append script "if {\[catch {$command} message\]} {puts \"SESSION-ERROR: \$message\"}\n"
@@ -33,9 +38,18 @@ test session-runs {the session runs in Magic with TCLLIBPATH at the clone} -body
     append script "quit -noprompt\n"
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set ::env(TCLLIBPATH) $root
-    catch {exec -ignorestderr magic -dnull -noconsole -rcfile $rc << $script 2>@1} output
+    catch {exec -ignorestderr magic -dnull -noconsole -rcfile $rc << $script 2>@1} session_log
+    return $session_log
+}
+
+test session-runs {the session runs in Magic with TCLLIBPATH at the clone} -body {
+    set output [session_output]
     list [regexp -all {SESSION-ERROR[^\n]*} $output] [regexp -inline {SESSION-CELLS: [^\n]*} $output] \
         [regexp -all -line {^  D_[AB] +32 +27\.8750 +25\.3500$} $output]
 } -result {0 {{SESSION-CELLS: halver_cas halver_core}} 2}
+
+test session-quiet {drawing prints no box report} -body {
+    regexp -all {Root cell box} [session_output]
+} -result 0
 
 cleanupTests

@@ -168,7 +168,7 @@ set index 0
 foreach segment $segments {
     lassign $segment instance length
     set x [expr {$resistor_x0 - $index * $resistor_pitch}]
-    box [koumat::draw::um [expr {$x - 0.175}]] 0 [koumat::draw::um [expr {$x - 0.175}]] 0
+    box values [koumat::draw::um [expr {$x - 0.175}]] 0 [koumat::draw::um [expr {$x - 0.175}]] 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $instance l $length guard 0 nx 1
     select cell $instance
     lassign [box values] u0 v0 u1 v1
@@ -208,7 +208,7 @@ for {set k 0} {$k < [llength $ends] - 1} {incr k} {
 # gate on VC from its top contact. The kit's generator draws it centred.
 set mk_x [expr {[dict get $vgbias width] + 5.25}]
 set mk_y [expr {$row2_top + 14.75}]
-box [koumat::draw::um $mk_x] [koumat::draw::um $mk_y] [koumat::draw::um $mk_x] [koumat::draw::um $mk_y]
+box values [koumat::draw::um $mk_x] [koumat::draw::um $mk_y] [koumat::draw::um $mk_x] [koumat::draw::um $mk_y]
 magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 mk w $halver_k_w l $halver_k_l nf 1 guard 0
 select cell mk
 lassign [box values] u0 v0 u1 v1
