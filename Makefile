@@ -8,11 +8,27 @@ ROOT    := $(CURDIR)
 KOUMAT  := $(wildcard koumat/*.tcl)
 PYTHON_EXE ?= python3
 
+# signoff's own -j, given to every signoff run and signoff sim when set
+SIGNOFF_JOBS   ?=
+SIGNOFF_OPTION  = $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS))
+
 .PHONY: all halver.gds lvs-halver pex-halver signoff test sizes second centroid-check ring-check crossings trim-mc \
-        mc sqrtn
+        mc sqrtn no-kit
 all: halver.gds halver.spice signoff
 
 include blocks/halver/netlist.mk
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+# Without the kit Magic and xschem run with no technology and stop late on a
+# missing cell, so the targets that read the kit are refused before they start.
+ifeq ($(wildcard $(MAGICRC)),)
+build/gds/halver.gds build/netlist/halver.spice centroid-check test: | no-kit
+
+no-kit:
+	@echo "$(if $(PDK_ROOT),PDK_ROOT ($(PDK_ROOT)) holds no sky130A/libs.tech/magic/sky130A.magicrc,PDK_ROOT is not set). Set PDK_ROOT to the folder that holds sky130A." >&2; exit 1
+endif
 
 # ------------------------------------------------------------------------------
 # Layouts
@@ -47,13 +63,13 @@ ring-check: build/gds/halver.gds build/gds/halver.rings
 	$(PYTHON_EXE) koumat/ring_check.py build/gds/halver.gds build/gds/halver.rings
 
 lvs-halver: build/gds/halver.gds build/netlist/halver.spice
-	signoff run signoff/halver.toml --only lvs
+	signoff run signoff/halver.toml --only lvs $(SIGNOFF_OPTION)
 
 pex-halver: build/gds/halver.gds build/netlist/halver.spice
 	signoff extract signoff/halver.toml halver
 
 signoff: build/gds/halver.gds build/netlist/halver.spice
-	signoff run signoff/halver.toml
+	signoff run signoff/halver.toml $(SIGNOFF_OPTION)
 
 # Second methods at tt: swing_err against the rout bench, the mirror sink loss
 # against a hand calculation from its operating point, V(IN) and NA - IN of the
@@ -62,13 +78,13 @@ signoff: build/gds/halver.gds build/netlist/halver.spice
 # weakened, and the trim deviations at codes 0, 8 and 15 against a hand
 # calculation.
 second: build/gds/halver.gds build/netlist/halver.spice
-	signoff sim signoff/halver.toml rout --corner tt --out build/second/rout
-	signoff sim signoff/halver.toml dc --corner tt --out build/second/dc
+	signoff sim signoff/halver.toml rout --corner tt $(SIGNOFF_OPTION) --out build/second/rout
+	signoff sim signoff/halver.toml dc --corner tt $(SIGNOFF_OPTION) --out build/second/dc
 	tclsh study/second/swing.tcl build/second/rout/spec/rout/tt build/second/dc/spec/dc/tt
 	tclsh study/second/sink.tcl build/second/dc/spec/dc/tt
 	tclsh study/second/headroom.tcl build/second/dc/spec/dc/tt
 	tclsh study/second/settle.tcl
-	signoff sim signoff/halver.toml trim --corner tt --out build/second/trim
+	signoff sim signoff/halver.toml trim --corner tt $(SIGNOFF_OPTION) --out build/second/trim
 	tclsh study/second/trim.tcl build/second/trim/spec/trim/tt
 
 # ------------------------------------------------------------------------------
@@ -78,7 +94,7 @@ second: build/gds/halver.gds build/netlist/halver.spice
 # miss. The report refuses a run with a value missing.
 CROSSINGS      := study/crossings/halver.toml
 CROSSINGS_AT   := ibias=9u,10u,11u
-CROSSINGS_JOBS ?= 6
+CROSSINGS_JOBS ?= $(or $(SIGNOFF_JOBS),6)
 CROSSINGS_RUNS := build/crossings
 CROSSINGS_DOC  := doc/crossings.rst
 
@@ -105,7 +121,7 @@ test:
 # exits 1 when a nominal trim row misses, so its status is printed and the
 # study decides; the study refuses a corner with a sample missing.
 TRIM_MC_SAMPLES ?= 100
-TRIM_MC_JOBS    ?= 6
+TRIM_MC_JOBS    ?= $(or $(SIGNOFF_JOBS),6)
 TRIM_MC_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TRIM_MC_RUNS    := build/trim_mc
 
@@ -129,7 +145,7 @@ trim-mc: build/gds/halver.gds build/netlist/halver.spice
 # the table refuses a run with a sample missing.
 MC_SAMPLES := 500
 MC_AT      := iin=200u,100u
-MC_JOBS    ?= 6
+MC_JOBS    ?= $(or $(SIGNOFF_JOBS),6)
 MC_RUNS    := build/mc
 MC_DOC     := doc/mc.rst
 
@@ -165,7 +181,7 @@ sqrtn: build/netlist/halver.spice
 	test -d $(MC_RUNS)/schematic_tt || { echo "make mc first: the report needs its schematic run at tt"; exit 1; }
 	rm -rf $(SQRTN_RUNS)
 	SQRTN_SAMPLES=$(SQRTN_SAMPLES) SQRTN_JOBS=$(SQRTN_JOBS) signoff sim signoff/halver.toml sqrtn \
-	    --schematic --corner tt --out $(SQRTN_RUNS) > $(SQRTN_RUNS).log 2>&1; \
+	    --schematic --corner tt $(SIGNOFF_OPTION) --out $(SQRTN_RUNS) > $(SQRTN_RUNS).log 2>&1; \
 	    echo "sqrtn ($(SQRTN_SAMPLES) samples, tt): signoff sim exit $$?"
 	tclsh study/sqrtn/report.tcl $(SQRTN_RUNS)/spec/sqrtn/tt $(SQRTN_SAMPLES) \
 	    $(MC_RUNS)/schematic_tt/spec/mc $(MC_SAMPLES) $(SQRTN_DOC)

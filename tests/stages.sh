@@ -33,7 +33,7 @@ stage rings make --no-print-directory ring-check || status=1
 
 # sign-off runs
 for config in signoff/halver.toml; do
-    stage "$(basename "$config" .toml)" signoff run "$config" || status=1
+    stage "$(basename "$config" .toml)" signoff run "$config" ${SIGNOFF_JOBS:+-j "$SIGNOFF_JOBS"} || status=1
 done
 
 # second methods at tt

@@ -15,9 +15,16 @@ make          # every layout and netlist from source, then signoff run on each c
 make test     # the tcltest suites, every layout and netlist, every signoff run, make second
 ```
 
-`make test` ends with a line `N passed, N failed`, prints `signoff/pending` and `tests/misses`,
-and fails when a sign-off run fails. `.ci/run` installs the packages that CI uses and runs
-`make test` with an empty HOME.
+`make test` prints `signoff/pending` and `tests/misses` and ends with a line
+`N passed, N failed`. The failed count includes the cases listed in `tests/misses`, which do
+not fail the run, so a passing run can end with a failed count above 0. The run fails when any
+other case, a build, a layout check or a sign-off run fails. `.ci/run` installs the packages
+that CI uses and runs `make test` with an empty HOME.
+
+Unless `SIGNOFF_JOBS` is set, every `signoff run` and `signoff sim` starts as many simulations
+as there are cores. `SIGNOFF_JOBS` passes `-j` to each of them (for example
+`make test SIGNOFF_JOBS=2`), and is also the default of `CROSSINGS_JOBS`, `TRIM_MC_JOBS` and
+`MC_JOBS`, which are 6 without it.
 
 ## 2 Tools
 
@@ -56,6 +63,9 @@ The primitives are listed below.
 | `koumat::cascode NAME -device D -match CORE [-w W] [-l L] [-dummygate tie\|gate]` | Cascode array on the grid and pattern of CORE, placed above it |
 | `koumat::guardring NAME -type p\|n -net NET [-space S] [-cells LIST]` | The cells drawn since the last ring, inside a closed tap ring |
 | `koumat::centroid_check CELL` | Nothing; prints and returns each group's unit count and centroid, read from the drawn cell |
+
+The primitives `koumat::pnparray`, `koumat::resarray` and `koumat::mim` are not built yet, and a
+call to one of them gives `invalid command name`.
 
 A flat pattern is the first row. Its length is the column count, and it repeats over `-rows`
 with every second row reversed, so the session above draws an 8 by 8 array. A list of lists is
