@@ -169,6 +169,12 @@ test rows-ci-differs {a CI run that differs from the long run's first samples fa
     verdict {row_summary $folder}
 } -result {error: tt: CI's samples differ from the first 3 of the long run (0.25 against 0.2)}
 
+test rows-ci-below {a CI sample below the long run's fails as one above does} -body {
+    set folder [runs below]
+    write_file [file join $folder ci spec mc tt_sample_2 run.log] "ratio_dev_pct = 1.5e-01"
+    verdict {row_summary $folder}
+} -result {error: tt: CI's samples differ from the first 3 of the long run (0.15 against 0.2)}
+
 test rows-ci-digits {a CI run that differs only in the last digits is taken} -body {
     set folder [runs digits]
     write_file [file join $folder ci spec mc tt_sample_2 run.log] "ratio_dev_pct = 2.00000001e-01"

@@ -356,4 +356,22 @@ test environment-unset {an unset name fails} -setup {
     verdict {sqrtn::environment SQRTN_TEST_UNSET}
 } -result {error: SQRTN_TEST_UNSET is not set; run this as the sqrtn bench of signoff/halver.toml}
 
+# ------------------------------------------------------------------------------
+# Zero sizes and negative deviations
+# ------------------------------------------------------------------------------
+
+test element-zero {a W, L or m of 0 fails naming it} -body {
+    lmap line {
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=0 l=0.5}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=0}
+    } {verdict {spice_read::element $line {}}}
+} -result {{error: XM1: w is '0', not a positive number} {error: XM1: l is '0', not a positive number} {error: XM1: m is '0', not a positive number}}
+
+test collect-split-negative {a deviation of -60 % fails as +60 % does} -body {
+    set results [results 3]
+    dict set results n32_s1 split ratio_dev_pct -60
+    verdict {sqrtn::collect $results $unit 3}
+} -result {error: run n32_s1: Ia/Ib - 1 is -60.0 %, the splitter does not split}
+
 cleanupTests

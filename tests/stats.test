@@ -197,6 +197,13 @@ test at-interval {the interval holds the value} -body {
     expr {$low < $value && $value < $high}
 } -result 1
 
+# Weights 3 x 198 = 594 and sxx 1584 (ln 2)^2, with 64 units ln 2 above the
+# mean: 0.125 exp(-/+ 1.96 sqrt(1 / 594 + 1 / 1584)).
+test at-interval-hand {the interval at 64 units by hand} -body {
+    set fit [stats::loglog_fit [power_points -0.5 100]]
+    rounded [lrange [stats::fit_at $fit 64] 1 2]
+} -result {0.113751 0.137361}
+
 test at-zero {N = 0 is refused} -body {
     verdict {stats::fit_at [stats::loglog_fit [power_points -0.5 100]] 0}
 } -result {error: fit at N = '0': not a positive number}

@@ -46,6 +46,19 @@ test spread-spans {the span figures are the lesser of both currents} -body {
     pick [figures_of spread] span_up_200u_pct span_up_100u_pct span_up_pct
 } -result {1.0900 1.1500 1.0900}
 
+# Down from code 8 it is 4 x 0.16 + 0.19 + 3 x 0.16 = 1.31 % at 200 uA and
+# 4 x 0.16 + 0.13 + 3 x 0.16 = 1.25 % at 100 uA.
+test spread-down-spans {the span down is the lesser of both currents} -body {
+    pick [figures_of spread] span_down_200u_pct span_down_100u_pct span_down_pct
+} -result {1.3100 1.2500 1.2500}
+
+test spread-spans-swapped {with the currents' tables exchanged the lesser spans move to 200 uA} -body {
+    set groups [trim::table_of [file join $cases spread trim.txt] $trim_mc::codes]
+    set swapped [dict create 200 [dict get $groups 100] 100 [dict get $groups 200]]
+    pick [trim_mc::figures $swapped] span_up_200u_pct span_up_100u_pct span_up_pct \
+        span_down_200u_pct span_down_100u_pct span_down_pct
+} -result {1.1500 1.0900 1.0900 1.2500 1.3100 1.2500}
+
 test no-100 {a table without its 100 uA rows fails} -body {
     verdict {figures_of no_100}
 } -match glob -result {error: *: no rows for 100 uA}

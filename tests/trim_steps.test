@@ -108,6 +108,16 @@ test worst-split {a larger mean with a smaller sigma takes the high end only} -b
         [dict get [steps::worst {{0.17 0.005} {0.15 0.01}}] low_code]
 } -result {1 0 0 1}
 
+# Values are exact in binary, so the tied ends are equal to the last bit:
+# 0.125 + 3 x 0.015625 = 0.171875 and 0.125 - 3 x 0.015625 = 0.078125.
+test worst-tie {a tie at either end goes to the first code, in both orders} -body {
+    set rows {{0.125 0.015625} {0.171875 0} {0.078125 0}}
+    lmap order [list $rows [lreverse $rows]] {
+        set worst [steps::worst $order]
+        list [dict get $worst high_code] [dict get $worst low_code]
+    }
+} -result {{0 0} {1 0}}
+
 test worst-empty {no transitions fail} -body {
     verdict {steps::worst {}}
 } -result {error: no transitions}
