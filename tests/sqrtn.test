@@ -135,12 +135,37 @@ test deck-probes {the device probes only in the nominal deck} -body {
 } -result {4 0}
 
 test jobs-seeds {run names, and each size's seeds from its own block} -body {
-    set jobs [sqrtn::jobs $header $unit $sizes 2]
+    set jobs [sqrtn::jobs $header $unit $sizes 2 0]
     set settings {^\.(param|option) }
     list [dict keys $jobs] \
         [lsearch -all -inline -regexp [split [dict get $jobs n32_s2] \n] $settings] \
         [lsearch -all -inline -regexp [split [dict get $jobs n8_nominal] \n] $settings]
 } -result {{n8_nominal n8_s1 n8_s2 n32_nominal n32_s1 n32_s2 n128_nominal n128_s1 n128_s2} {{.param MC_MM_SWITCH=1} {.option seed=200002}} {{.param MC_MM_SWITCH=0} {.option seed=1}}}
+
+test jobs-block {the corner's block shifts every sample seed} -body {
+    set jobs [sqrtn::jobs $header $unit $sizes 2 800000]
+    lsearch -all -inline -regexp [split [dict get $jobs n128_s1] \n] {^\.option seed}
+} -result {{.option seed=1100001}}
+
+test jobs-stride {as many samples as the stride fail} -body {
+    verdict {sqrtn::jobs $header $unit $sizes 100000 0}
+} -result {error: 100000 samples do not fit a seed stride of 100000}
+
+test seed-corners {the five corners draw five blocks, and another signoff seed others} -body {
+    set corners {tt ss_cold ss_hot ff_cold ff_hot}
+    set plain [lmap corner $corners {sqrtn::seed_block "" $corner}]
+    set other [lmap corner $corners {sqrtn::seed_block 10001 $corner}]
+    list [llength [lsort -unique $plain]] [llength [lsort -unique [concat $plain $other]]]
+} -result {5 10}
+
+test seed-range {every block and its seeds stay below 2^31} -body {
+    set worst [expr {($sqrtn::seed_blocks - 1) * $sqrtn::seed_block_size + 3 * $sqrtn::seed_stride + 99999}]
+    list [expr {$worst < 2 ** 31}] [expr {[sqrtn::seed_block "" tt] % $sqrtn::seed_block_size}]
+} -result {1 0}
+
+test seed-garbled {a garbled SIGNOFF_SEED or an empty corner fails} -body {
+    list [verdict {sqrtn::seed_block 12x tt}] [verdict {sqrtn::seed_block "" ""}]
+} -result {{error: SIGNOFF_SEED is '12x', not a whole number} {error: no corner for the seed block}}
 
 # ------------------------------------------------------------------------------
 # Kit mismatch terms

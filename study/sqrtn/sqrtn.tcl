@@ -39,8 +39,12 @@ namespace eval sqrtn {
     variable in_level 0.14
     variable na_level 0.43
 
-    # Seeds: sample k of the i-th size runs with seed i * stride + k
+    # Seeds: sample k of the i-th size runs with seed block + i * stride + k.
+    # The block is drawn from SIGNOFF_SEED and the corner, so each corner and
+    # each signoff seed gives its own draw, and every seed stays below 2^31.
     variable seed_stride 100000
+    variable seed_blocks 5000
+    variable seed_block_size 400000
 
     # Measured sigma against the Pelgrom estimate, and the fitted sigma at 64
     # units against the halver's own run: at most 25 % apart, which catches a
@@ -208,10 +212,27 @@ proc sqrtn::deck {header count unit sizes nominal} {
     return "[join $lines \n]\n"
 }
 
+# First seed of a corner's block. Signoff leaves SIGNOFF_SEED empty for a row
+# without samples, which is the study's own case under signoff run.
+proc sqrtn::seed_block {seed corner} {
+    variable seed_blocks
+    variable seed_block_size
+    if {$seed ne "" && ![string is integer -strict $seed]} {
+        error "SIGNOFF_SEED is '$seed', not a whole number"
+    }
+    if {$corner eq ""} {
+        error "no corner for the seed block"
+    }
+    return [expr {([zlib crc32 "$seed/$corner"] % $seed_blocks) * $seed_block_size}]
+}
+
 # Run names: n<count>_nominal, and n<count>_s<k> with its seed
-proc sqrtn::jobs {header_text unit sizes samples} {
+proc sqrtn::jobs {header_text unit sizes samples block} {
     variable counts
     variable seed_stride
+    if {$samples >= $seed_stride} {
+        error "$samples samples do not fit a seed stride of $seed_stride"
+    }
     set jobs [dict create]
     set index 0
     foreach count $counts {
@@ -219,7 +240,7 @@ proc sqrtn::jobs {header_text unit sizes samples} {
         dict set jobs n${count}_nominal \
             [deck [header_with $header_text 0 1] $count $unit $sizes 1]
         for {set k 1} {$k <= $samples} {incr k} {
-            set seed [expr {$index * $seed_stride + $k}]
+            set seed [expr {$block + $index * $seed_stride + $k}]
             dict set jobs n${count}_s$k [deck [header_with $header_text 1 $seed] $count $unit $sizes 0]
         }
     }
@@ -506,14 +527,19 @@ proc sqrtn::bench {} {
     set sizes [sizing::read_sizes [file join $root blocks halver sizes.tcl]]
     check_unit $unit $sizes
     set kit [kit_mismatch $header_text]
+    if {![info exists ::env(SIGNOFF_SEED)]} {
+        error "SIGNOFF_SEED is not set; run this as the sqrtn bench of signoff/halver.toml"
+    }
+    set block [seed_block $::env(SIGNOFF_SEED) [environment SIGNOFF_CORNER]]
 
-    set results [ngspice::run_batch [file join $folder runs] [jobs $header_text $unit $sizes $samples]]
+    set results [ngspice::run_batch [file join $folder runs] [jobs $header_text $unit $sizes $samples $block]]
     set measured [collect $results $unit $samples]
     set summary [summary $measured $kit $unit]
     write_table [file join $folder sqrtn.txt] [dict get $summary rows]
 
-    puts [format "unit %g/%g um from the netlist, %d units in the halver; %d samples for each size" \
-        [dict get $unit w] [dict get $unit l] [expr {[dict get $unit a] + [dict get $unit b]}] $samples]
+    puts [format "unit %g/%g um from the netlist, %d units in the halver; %d samples for each size, seeds from %d" \
+        [dict get $unit w] [dict get $unit l] [expr {[dict get $unit a] + [dict get $unit b]}] $samples \
+        [expr {$block + 100001}]]
     puts [join [table_lines [dict get $summary rows]] \n]
     puts [format "kit threshold constant %.4g mV um, current-factor term %g" \
         [expr {1e3 * [dict get $kit constant]}] [dict get $kit beta]]
