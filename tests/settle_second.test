@@ -175,11 +175,26 @@ test empty-text {an empty netlist fails} -body {
 # Comparison
 # ------------------------------------------------------------------------------
 
-test agree-factor {just inside and just past a factor of 2, both ways} -body {
-    list [second::agree 1e-3 1.99e-3] [second::agree 1e-3 2.01e-3] \
-        [second::agree 1e-3 0.51e-3] [second::agree 1e-3 0.49e-3] \
-        [second::agree 2.01e-3 1e-3] [second::agree 0.49e-3 1e-3]
+test agree-edges {at and just past a factor of 1.5, both ways} -body {
+    list [second::agree 1e-3 1.5e-3] [second::agree 1e-3 1.51e-3] \
+        [second::agree 1.5e-3 1e-3] [second::agree 1.51e-3 1e-3] \
+        [second::agree -1e-3 -1.5e-3] [second::agree -1e-3 -1.51e-3]
+} -result {1 0 1 0 1 0}
+
+test agree-factor-2 {a model off by 2 fails either way} -body {
+    list [second::agree 1e-3 2e-3] [second::agree 2e-3 1e-3] \
+        [second::agree -1e-3 -2e-3] [second::agree -2e-3 -1e-3]
+} -result {0 0 0 0}
+
+test agree-time-edges {settling times at and just past a factor of 1.5, both ways} -body {
+    list [second::agree_time 100 150] [second::agree_time 100 151] \
+        [second::agree_time 150 100] [second::agree_time 151 100] \
+        [second::agree_time 100 200] [second::agree_time 200 100]
 } -result {1 0 1 0 0 0}
+
+test agree-time-zero {a settling time of zero on either side fails} -body {
+    list [second::agree_time 0 100] [second::agree_time 100 0] [second::agree_time 0 0]
+} -result {0 0 0}
 
 # a hundredth of the 0.1 % band is 1e-5
 test agree-absolute {a sign change agrees only within 1e-5} -body {
@@ -213,12 +228,12 @@ test row-verdicts {compared rows pass or fail, others are printed only} -body {
 proc model {in_before} {
     sizing::settle_model [dict create half_current 100e-6 in_before $in_before \
         dvgs_unit 0.03 dvgs_cas 0.03 cgs_unit 3.333333e-12 cgs_cas 3.333333e-12 \
-        g {1e-4 0 0 1e-4} c {10e-12 0 0 10e-12} x {1e-12 1e-12}]
+        g {1e-4 0 0 1e-4} c {10e-12 0 0 10e-12} x {1e-12 1e-12} y {0 0} start {0 0}]
 }
 
-proc verdicts {folder in_before} {
+proc verdicts {folder in_before {judge 0}} {
     global cases
-    set case [dict create label case from 200e-9]
+    set case [dict create label case from 200e-9 judge_time $judge]
     lmap row [second::case_rows $case [model $in_before] [file join $cases $folder]] {
         list [lindex $row 1] [lindex $row 4]
     }
@@ -235,5 +250,27 @@ test case-rows-from {errors before the first compared time are printed only} -bo
 test case-rows-final {a final Ia of half the expected current fails} -body {
     list [lindex [verdicts step 0.18] 1] [lindex [verdicts final_low 0.18] 1]
 } -result {{{final Ia (uA)} ok} {{final Ia (uA)} fail}}
+
+test case-rows-time {the settling time is judged only where the case asks} -body {
+    list [lindex [verdicts step 0.18 0] 0] [lindex [verdicts step 0.18 1] 0]
+} -result {{{settle (ns)} {not compared}} {{settle (ns)} fail}}
+
+# ------------------------------------------------------------------------------
+# Drive resistors in the model
+# ------------------------------------------------------------------------------
+
+# Taking the second drive from g11 gives 5.263e-05 in place of 1e-05.
+test series-drive-diagonal {drives at a tenth of their conductance, two nodes} -body {
+    lmap value [second::series_drive {1e-3 0 0 1e-4} 0.1] {format %.4g $value}
+} -result {0.0001 0 0 1e-05}
+
+# (G^-1 + R)^-1 by hand, with R of 9 and 90 kOhm
+test series-drive-coupled {coupled drives at a tenth of their conductance} -body {
+    lmap value [second::series_drive {1e-3 -2e-4 -2e-4 1e-4} 0.1] {format %.4g $value}
+} -result {9.467e-05 -2.959e-06 -2.959e-06 9.467e-06}
+
+test series-drive-tail {a tail node's row and column stay as they are} -body {
+    lmap value [second::series_drive {1e-3 0 0 0 1e-4 0 -5e-5 0 6e-5} 0.1] {format %.4g $value}
+} -result {0.0001 0 0 0 1e-05 0 -5e-05 0 6e-05}
 
 cleanupTests

@@ -1520,16 +1520,18 @@ proc sizing::k_search {corners bases widths label} {
 # ------------------------------------------------------------------------------
 
 # The input step asks every unit and cascode for more Vgs. The gate charge for
-# it is drawn out of VG and VC at once, and the two nodes then recover
-# together: the bias ties them, so a dip of VG also pulls VC down for a while.
-# They are modelled as two nodes with conductance and capacitance matrices G
-# and C (from the AC runs), and each half's current follows dVG/dt and dVC/dt
-# through a transfer capacitance x. The matrix exponential of a 2 by 2 system
-# is written out, so the error at any time costs a few lines. The fall of IN
-# itself and the trim band's own nodes are left out; on the settle bench at
-# tt they have faded by 50 and 300 ns after the edge (study/second/settle.tcl).
+# it is drawn out of VG and VC at once, and the nodes then recover together:
+# the bias ties them, so a dip of VG also pulls VC down for a while. With the
+# divided trim, the tail node TT is a third node. It starts where the 100 uA
+# point left it, less what the VG dip couples onto it through the cells' gate
+# capacitance, and discharges through MT1 and the cells. The nodes are
+# modelled with conductance and capacitance matrices G and C from the AC
+# runs. Each half's current follows the nodes through a conductance y and
+# their slopes through a transfer capacitance x, so Ia - Ia(final) is
+# (y - x A) v with A = C^-1 G. The fall of IN itself is left out. On the
+# settle bench at tt it is over by 50 ns (study/second/settle.tcl).
 proc sizing::settle_model {figures} {
-    set names {half_current in_before dvgs_unit dvgs_cas cgs_unit cgs_cas g c x}
+    set names {half_current in_before dvgs_unit dvgs_cas cgs_unit cgs_cas g c x y start}
     foreach name $names {
         if {![dict exists $figures $name]} {
             error "settling model: no $name"
@@ -1538,28 +1540,47 @@ proc sizing::settle_model {figures} {
     foreach name {half_current in_before dvgs_unit dvgs_cas cgs_unit cgs_cas} {
         set $name [settle_number $figures $name [expr {$name ne "in_before"}]]
     }
+    set count [llength [dict get $figures x]]
+    if {$count != 2 && $count != 3} {
+        error "settling model: x has $count entries, not 2 or 3"
+    }
+    foreach name {x y start} {
+        set $name [settle_list $figures $name $count]
+    }
     foreach name {g c} {
-        set $name [settle_list $figures $name 4]
-        if {[lindex [set $name] 0] <= 0 || [lindex [set $name] 3] <= 0} {
-            error "settling model: $name has a diagonal that is not positive"
+        set $name [settle_list $figures $name [expr {$count * $count}]]
+        for {set i 0} {$i < $count} {incr i} {
+            if {[lindex [set $name] [expr {$i * ($count + 1)}]] <= 0} {
+                error "settling model: $name has a diagonal that is not positive"
+            }
         }
     }
-    set x [settle_list $figures x 2]
 
-    # A = C^-1 G, and the kick v0 = -C^-1 q
+    # A = C^-1 G, the kick -C^-1 q, and the current row y - x A
     set inverse [matrix_inverse $c]
     set a [matrix_product $inverse $g]
-    lassign [matrix_apply $inverse [list [expr {$cgs_unit * $dvgs_unit}] [expr {$cgs_cas * $dvgs_cas}]]] q0 q1
-    set kick [list [expr {-$q0}] [expr {-$q1}]]
-    lassign $a a11 a12 a21 a22
-    set s [expr {($a11 + $a22) / 2.0}]
-    set q2 [expr {$s * $s - ($a11 * $a22 - $a12 * $a21)}]
-    set slowest [expr {$q2 > 0 ? $s - sqrt($q2) : $s}]
+    set charge [lrepeat $count 0.0]
+    lset charge 0 [expr {$cgs_unit * $dvgs_unit}]
+    lset charge 1 [expr {$cgs_cas * $dvgs_cas}]
+    set kick [lmap value [matrix_apply $inverse $charge] {expr {-$value}}]
+    set initial [lmap value $start shift $kick {expr {$value + $shift}}]
+    set row {}
+    for {set j 0} {$j < $count} {incr j} {
+        set sum [lindex $y $j]
+        for {set i 0} {$i < $count} {incr i} {
+            set sum [expr {$sum - [lindex $x $i] * [lindex $a [expr {$i * $count + $j}]]}]
+        }
+        lappend row $sum
+    }
+
+    set rates [eigenvalues $a]
+    set real [lmap rate $rates {lindex $rate 0}]
+    set slowest [tcl::mathfunc::min {*}$real]
     if {$slowest <= 0} {
         error "settling model: the bias nodes do not recover (slowest rate [format %.3g $slowest] 1/s)"
     }
-    return [dict create half_current $half_current a $a kick $kick x $x s $s q2 $q2 \
-        slowest [expr {1.0 / $slowest}] fastest [expr {1.0 / ($q2 > 0 ? $s + sqrt($q2) : $s)}] \
+    return [dict create half_current $half_current a $a kick $kick initial $initial row $row \
+        rates $rates slowest [expr {1.0 / $slowest}] fastest [expr {1.0 / [tcl::mathfunc::max {*}$real]}] \
         in_low [expr {$in_before - $dvgs_unit + [lindex $kick 0]}]]
 }
 
@@ -1574,7 +1595,7 @@ proc sizing::settle_number {figures name positive} {
     return $value
 }
 
-# a vector (2) or a flat 2 by 2 matrix (4) of numbers
+# a vector or a flat square matrix of numbers
 proc sizing::settle_list {figures name count} {
     set values [dict get $figures $name]
     if {[llength $values] != $count} {
@@ -1588,63 +1609,200 @@ proc sizing::settle_list {figures name count} {
     return $values
 }
 
-# 2 by 2 matrices as flat lists {m11 m12 m21 m22}
+# ------------------------------------------------------------------------------
+# Matrices, flat lists of n by n entries row by row
+# ------------------------------------------------------------------------------
+
+proc sizing::matrix_order {m} {
+    set order [expr {int(round(sqrt([llength $m])))}]
+    if {$order == 0 || $order * $order != [llength $m]} {
+        error "settling model: a matrix of [llength $m] entries is not square"
+    }
+    return $order
+}
+
+proc sizing::matrix_identity {order} {
+    set m {}
+    for {set i 0} {$i < $order} {incr i} {
+        for {set j 0} {$j < $order} {incr j} {
+            lappend m [expr {$i == $j ? 1.0 : 0.0}]
+        }
+    }
+    return $m
+}
+
+# Gauss-Jordan with partial pivoting
 proc sizing::matrix_inverse {m} {
-    lassign $m m11 m12 m21 m22
-    set det [expr {$m11 * $m22 - $m12 * $m21}]
-    if {$det == 0} {
+    set order [matrix_order $m]
+    set scale [tcl::mathfunc::max {*}[lmap entry $m {expr {abs($entry)}}]]
+    if {$scale == 0} {
         error "settling model: a singular matrix"
     }
-    return [list [expr {$m22 / $det}] [expr {-$m12 / $det}] [expr {-$m21 / $det}] [expr {$m11 / $det}]]
+    set rows {}
+    set unit [matrix_identity $order]
+    for {set i 0} {$i < $order} {incr i} {
+        lappend rows [concat [lrange $m [expr {$i * $order}] [expr {$i * $order + $order - 1}]] \
+            [lrange $unit [expr {$i * $order}] [expr {$i * $order + $order - 1}]]]
+    }
+    for {set k 0} {$k < $order} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $order} {incr i} {
+            if {abs([lindex $rows $i $k]) > abs([lindex $rows $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $rows $pivot $k]) <= 1e-13 * $scale} {
+            error "settling model: a singular matrix"
+        }
+        set swap [lindex $rows $k]
+        lset rows $k [lindex $rows $pivot]
+        lset rows $pivot $swap
+        set head [expr {double([lindex $rows $k $k])}]
+        lset rows $k [lmap entry [lindex $rows $k] {expr {$entry / $head}}]
+        for {set i 0} {$i < $order} {incr i} {
+            if {$i != $k} {
+                set factor [lindex $rows $i $k]
+                lset rows $i [lmap entry [lindex $rows $i] top [lindex $rows $k] {
+                    expr {$entry - $factor * $top}
+                }]
+            }
+        }
+    }
+    set inverse {}
+    foreach row $rows {
+        lappend inverse {*}[lrange $row $order end]
+    }
+    return $inverse
 }
 
 proc sizing::matrix_product {m n} {
-    lassign $m m11 m12 m21 m22
-    lassign $n n11 n12 n21 n22
-    return [list [expr {$m11 * $n11 + $m12 * $n21}] [expr {$m11 * $n12 + $m12 * $n22}] \
-        [expr {$m21 * $n11 + $m22 * $n21}] [expr {$m21 * $n12 + $m22 * $n22}]]
+    set order [matrix_order $m]
+    set result {}
+    for {set i 0} {$i < $order} {incr i} {
+        for {set j 0} {$j < $order} {incr j} {
+            set sum 0.0
+            for {set k 0} {$k < $order} {incr k} {
+                set sum [expr {$sum + [lindex $m [expr {$i * $order + $k}]] * [lindex $n [expr {$k * $order + $j}]]}]
+            }
+            lappend result $sum
+        }
+    }
+    return $result
 }
 
 proc sizing::matrix_apply {m v} {
-    lassign $m m11 m12 m21 m22
-    lassign $v v1 v2
-    return [list [expr {$m11 * $v1 + $m12 * $v2}] [expr {$m21 * $v1 + $m22 * $v2}]]
+    set order [matrix_order $m]
+    set result {}
+    for {set i 0} {$i < $order} {incr i} {
+        set sum 0.0
+        for {set k 0} {$k < $order} {incr k} {
+            set sum [expr {$sum + [lindex $m [expr {$i * $order + $k}]] * [lindex $v $k]}]
+        }
+        lappend result $sum
+    }
+    return $result
 }
 
-# VG and VC away from their final values, t seconds after the edge
-proc sizing::settle_nodes {model t} {
-    dict with model {}
-    if {$q2 > 0} {
-        set root [expr {sqrt($q2)}]
-        set even [expr {cosh($root * $t)}]
-        set odd [expr {$root * $t < 1e-9 ? $t : sinh($root * $t) / $root}]
-    } elseif {$q2 < 0} {
-        set root [expr {sqrt(-$q2)}]
-        set even [expr {cos($root * $t)}]
-        set odd [expr {$root * $t < 1e-9 ? $t : sin($root * $t) / $root}]
-    } else {
-        set even 1.0
-        set odd $t
+# exp(-m t), by Taylor terms of a scaled matrix squared back up
+proc sizing::matrix_exponential {m t} {
+    set order [matrix_order $m]
+    set norm 0.0
+    for {set i 0} {$i < $order} {incr i} {
+        set sum 0.0
+        foreach entry [lrange $m [expr {$i * $order}] [expr {$i * $order + $order - 1}]] {
+            set sum [expr {$sum + abs($entry)}]
+        }
+        set norm [expr {max($norm, $sum * abs($t))}]
     }
-    lassign $a a11 a12 a21 a22
-    set decay [expr {exp(-$s * $t)}]
-    set shifted [list [expr {$a11 - $s}] $a12 $a21 [expr {$a22 - $s}]]
-    lassign [matrix_apply $shifted $kick] k1 k2
-    return [list [expr {$decay * ($even * [lindex $kick 0] - $odd * $k1)}] \
-        [expr {$decay * ($even * [lindex $kick 1] - $odd * $k2)}]]
+    set squarings [expr {$norm > 0.5 ? int(ceil(log($norm / 0.5) / log(2.0))) : 0}]
+    set factor [expr {-$t / pow(2.0, $squarings)}]
+    set scaled [lmap entry $m {expr {$entry * $factor}}]
+    set result [matrix_identity $order]
+    set term $result
+    for {set k 1} {$k <= 18} {incr k} {
+        set term [lmap entry [matrix_product $term $scaled] {expr {$entry / $k}}]
+        set result [lmap sum $result entry $term {expr {$sum + $entry}}]
+    }
+    for {set i 0} {$i < $squarings} {incr i} {
+        set result [matrix_product $result $result]
+    }
+    return $result
+}
+
+# Eigenvalues of a 2 by 2 or 3 by 3 matrix as {re im} pairs. The 3 by 3
+# characteristic polynomial has a real root, found by bisection inside
+# Cauchy's bound, and the rest is a quadratic.
+proc sizing::eigenvalues {m} {
+    set order [matrix_order $m]
+    if {$order == 2} {
+        lassign $m m11 m12 m21 m22
+        return [quadratic_roots [expr {-($m11 + $m22)}] [expr {$m11 * $m22 - $m12 * $m21}]]
+    }
+    if {$order != 3} {
+        error "settling model: eigenvalues of a $order by $order matrix"
+    }
+    lassign $m m11 m12 m13 m21 m22 m23 m31 m32 m33
+    set p [expr {-($m11 + $m22 + $m33)}]
+    set q [expr {$m11 * $m22 - $m12 * $m21 + $m11 * $m33 - $m13 * $m31 + $m22 * $m33 - $m23 * $m32}]
+    set r [expr {-($m11 * ($m22 * $m33 - $m23 * $m32) - $m12 * ($m21 * $m33 - $m23 * $m31) \
+        + $m13 * ($m21 * $m32 - $m22 * $m31))}]
+    set high [expr {1.0 + max(abs($p), abs($q), abs($r))}]
+    set low [expr {-$high}]
+    for {set i 0} {$i < 400} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$middle == $low || $middle == $high} {
+            break
+        }
+        if {(($middle + $p) * $middle + $q) * $middle + $r > 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set root [expr {($low + $high) / 2.0}]
+    return [concat [list [list $root 0.0]] \
+        [quadratic_roots [expr {$p + $root}] [expr {$q + $root * ($p + $root)}]]]
+}
+
+# roots of l^2 + b l + c
+proc sizing::quadratic_roots {b c} {
+    set half [expr {-$b / 2.0}]
+    set discriminant [expr {$half * $half - $c}]
+    if {$discriminant >= 0} {
+        set root [expr {sqrt($discriminant)}]
+        return [list [list [expr {$half - $root}] 0.0] [list [expr {$half + $root}] 0.0]]
+    }
+    set root [expr {sqrt(-$discriminant)}]
+    return [list [list $half [expr {-$root}]] [list $half $root]]
+}
+
+# ------------------------------------------------------------------------------
+# Settling error and time
+# ------------------------------------------------------------------------------
+
+# the nodes away from their final values, t seconds after the edge
+proc sizing::settle_nodes {model t} {
+    return [matrix_apply [matrix_exponential [dict get $model a] $t] [dict get $model initial]]
+}
+
+# signed error of a half as a fraction of its current, for node values v
+proc sizing::settle_fraction {model v} {
+    set current 0.0
+    foreach weight [dict get $model row] value $v {
+        set current [expr {$current + $weight * $value}]
+    }
+    return [expr {$current / [dict get $model half_current]}]
 }
 
 # signed error of a half, as a fraction of its current, t seconds after the edge
 proc sizing::settle_error {model t} {
-    set slope [matrix_apply [dict get $model a] [settle_nodes $model $t]]
-    lassign [dict get $model x] x1 x2
-    set current [expr {-($x1 * [lindex $slope 0] + $x2 * [lindex $slope 1])}]
-    return [expr {$current / [dict get $model half_current]}]
+    return [settle_fraction $model [settle_nodes $model $t]]
 }
 
 # The error may change sign, so it can leave the band again after a first
-# entry. The last exit is found on a fine grid out to where the slowest mode
-# has decayed past any reach of the band, then refined by bisection.
+# entry. The nodes are stepped out to where the slowest mode has decayed past
+# any reach of the band, the last exit is taken, and then refined by
+# bisection.
 proc sizing::settle_time {model band} {
     set start [expr {abs([settle_error $model 0.0])}]
     if {$start <= $band} {
@@ -1652,9 +1810,17 @@ proc sizing::settle_time {model band} {
     }
     set horizon [expr {[dict get $model slowest] * (log($start / $band) + 6.0)}]
     set steps 20000
+    set step [expr {$horizon / $steps}]
+    set propagator [matrix_exponential [dict get $model a] $step]
+    set v [dict get $model initial]
+    set states [list $v]
+    for {set i 1} {$i <= $steps} {incr i} {
+        set v [matrix_apply $propagator $v]
+        lappend states $v
+    }
     set last -1
     for {set i $steps} {$i >= 0} {incr i -1} {
-        if {abs([settle_error $model [expr {$horizon * $i / $steps}]]) > $band} {
+        if {abs([settle_fraction $model [lindex $states $i]]) > $band} {
             set last $i
             break
         }
@@ -1662,31 +1828,48 @@ proc sizing::settle_time {model band} {
     if {$last < 0} {
         return 0.0
     }
-    set low [expr {$horizon * $last / $steps}]
-    set high [expr {$horizon * ($last + 1) / $steps}]
+    set base [lindex $states $last]
+    set low 0.0
+    set high $step
     for {set i 0} {$i < 40} {incr i} {
         set middle [expr {($low + $high) / 2.0}]
-        if {abs([settle_error $model $middle]) > $band} {
+        set v [matrix_apply [matrix_exponential [dict get $model a] $middle] $base]
+        if {abs([settle_fraction $model $v]) > $band} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    return $high
+    return [expr {$last * $step + $high}]
 }
 
-# Small-signal drive of VG and VC at 200 uA, and the device charges at 100
-# and 200 uA. A unit AC current goes into one bias node at a time.
+# ------------------------------------------------------------------------------
+# Settling runs
+# ------------------------------------------------------------------------------
+
+# VG and VC, and TT where the trim is divided
+proc sizing::settling_nodes {sizes} {
+    if {[trim_form $sizes] eq "divided"} {
+        return {vg vc tt}
+    }
+    return {vg vc}
+}
+
+# Small-signal drive of the nodes at 200 uA, and the device charges at 100
+# and 200 uA. A unit AC current goes into one node at a time.
 proc sizing::settling_deck {corner sizes} {
     variable input_currents
     variable out_nominal
     variable drive_frequencies
+    set nodes [settling_nodes $sizes]
     set lines [deck_head "halver settling [dict get $corner name]" \
         [dict get $corner process] [dict get $corner res] [dict get $corner temp]]
     lappend lines ".option reltol=1e-7 abstol=1e-15 vntol=1e-9"
     lappend lines "vdd vdd 0 [dict get $corner vdd]"
     lappend lines {*}[halver_lines c1 $sizes]
-    lappend lines "ic1_drive_vg 0 c1_vg dc 0 ac 0" "ic1_drive_vc 0 c1_vc dc 0 ac 0"
+    foreach node $nodes {
+        lappend lines "ic1_drive_$node 0 c1_$node dc 0 ac 0"
+    }
     set probes [settling_probes]
     lappend lines {*}[save_lines $probes]
     lappend lines .control
@@ -1694,11 +1877,14 @@ proc sizing::settling_deck {corner sizes} {
         lappend lines "alter ic1_in $iin" "alter vc1_outa $out_nominal" "alter vc1_outb $out_nominal" op \
             "echo block [condition_name $iin $out_nominal]" "print all"
     }
-    foreach node {vg vc} other {vc vg} {
-        lappend lines "alter @ic1_drive_$node\[acmag\] = 1" "alter @ic1_drive_$other\[acmag\] = 0"
+    foreach node $nodes {
+        foreach other $nodes {
+            lappend lines "alter @ic1_drive_$other\[acmag\] = [expr {$other eq $node}]"
+        }
         foreach frequency $drive_frequencies band {low high} {
             lappend lines "ac lin 1 $frequency $frequency" "echo block drive_${node}_$band"
-            foreach {name vector} {vg v(c1_vg) vc v(c1_vc) ia -i(vc1_outa)} {
+            foreach name [concat $nodes ia] {
+                set vector [expr {$name eq "ia" ? "-i(vc1_outa)" : "v(c1_$name)"}]
                 lappend lines "let ${name}_re = real($vector)" "let ${name}_im = imag($vector)" \
                     "print ${name}_re ${name}_im"
             }
@@ -1715,12 +1901,12 @@ proc sizing::settling_probes {} {
     return $probes
 }
 
-# Model inputs from one settling run. The gate charge is taken at 200 uA.
-# With a unit current into VG and then into VC, the node voltages form the
-# impedance matrix Z and the output current the row Ia / I. Its inverse Y
-# gives G from the low frequency and C from the high one, and Ia = x' V
-# gives the transfer capacitances.
-proc sizing::settling_figures {blocks} {
+# Model inputs from one settling run. The gate charge is taken at 200 uA,
+# and each node starts at its 100 uA value less its 200 uA one. With a unit
+# current into each node in turn, the node voltages form the impedance
+# matrix Z and the output current the row Ia / I. Its inverse Y gives G and
+# y from the low frequency and C and x from the high one.
+proc sizing::settling_figures {blocks nodes} {
     variable nfet
     variable input_currents
     variable out_nominal
@@ -1735,48 +1921,98 @@ proc sizing::settling_figures {blocks} {
         set unit($key) [expr {$vg - $in($key)}]
         set cas($key) [expr {$vc - [value $blocks $block v(c1_na)]}]
     }
+    set start [lmap node $nodes {
+        expr {[value $blocks $before v(c1_$node)] - [value $blocks $after v(c1_$node)]}
+    }]
     set ua_cgs [expr {abs([value $blocks $after [device xc1_ua $nfet cgs]])}]
     set ca_cgs [expr {abs([value $blocks $after [device xc1_ca $nfet cgs]])}]
 
     foreach band {low high} frequency $drive_frequencies {
         set omega [expr {2 * acos(-1) * $frequency}]
-        foreach name {vg vc ia} {
-            foreach node {vg vc} {
-                set run drive_${node}_$band
-                set $name.$node [list [value $blocks $run ${name}_re] [value $blocks $run ${name}_im]]
+        set z {}
+        foreach row $nodes {
+            foreach column $nodes {
+                set run drive_${column}_$band
+                lappend z [list [value $blocks $run ${row}_re] [value $blocks $run ${row}_im]]
             }
         }
-        set y [complex_inverse [list ${vg.vg} ${vg.vc} ${vc.vg} ${vc.vc}]]
+        set ia [lmap column $nodes {
+            list [value $blocks drive_${column}_$band ia_re] [value $blocks drive_${column}_$band ia_im]
+        }]
+        set admittance [complex_inverse $z]
+        set transfer [complex_row $ia $admittance]
         if {$band eq "low"} {
-            set g [lmap entry $y {lindex $entry 0}]
+            set g [lmap entry $admittance {lindex $entry 0}]
+            set y [lmap entry $transfer {lindex $entry 0}]
         } else {
-            set c [lmap entry $y {expr {[lindex $entry 1] / $omega}}]
-            set admittance [complex_row ${ia.vg} ${ia.vc} $y]
-            set x [lmap entry $admittance {expr {[lindex $entry 1] / $omega}}]
+            set c [lmap entry $admittance {expr {[lindex $entry 1] / $omega}}]
+            set x [lmap entry $transfer {expr {[lindex $entry 1] / $omega}}]
         }
     }
     return [dict create half_current [expr {$high / 2.0}] in_before $in(low) \
         dvgs_unit [expr {$unit(high) - $unit(low)}] dvgs_cas [expr {$cas(high) - $cas(low)}] \
-        cgs_unit [expr {2.0 * $ua_cgs}] cgs_cas [expr {2.0 * $ca_cgs}] g $g c $c x $x]
+        cgs_unit [expr {2.0 * $ua_cgs}] cgs_cas [expr {2.0 * $ca_cgs}] g $g c $c x $x y $y \
+        start $start nodes $nodes]
 }
 
-# complex 2 by 2 inverse, entries as {re im}
+# complex square inverse, entries as {re im}, by Gauss-Jordan
 proc sizing::complex_inverse {m} {
-    lassign $m m11 m12 m21 m22
-    set det [complex_sub [complex_mul $m11 $m22] [complex_mul $m12 $m21]]
-    if {[lindex $det 0] == 0 && [lindex $det 1] == 0} {
-        error "settling: the two drive runs do not separate VG from VC"
+    set order [matrix_order $m]
+    set rows {}
+    for {set i 0} {$i < $order} {incr i} {
+        set row [lrange $m [expr {$i * $order}] [expr {$i * $order + $order - 1}]]
+        for {set j 0} {$j < $order} {incr j} {
+            lappend row [list [expr {$i == $j ? 1.0 : 0.0}] 0.0]
+        }
+        lappend rows $row
     }
-    set minus {-1.0 0.0}
-    return [list [complex_div $m22 $det] [complex_div [complex_mul $minus $m12] $det] \
-        [complex_div [complex_mul $minus $m21] $det] [complex_div $m11 $det]]
+    for {set k 0} {$k < $order} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $order} {incr i} {
+            if {[complex_abs [lindex $rows $i $k]] > [complex_abs [lindex $rows $pivot $k]]} {
+                set pivot $i
+            }
+        }
+        if {[complex_abs [lindex $rows $pivot $k]] == 0} {
+            error "settling: the drive runs do not separate the nodes"
+        }
+        set swap [lindex $rows $k]
+        lset rows $k [lindex $rows $pivot]
+        lset rows $pivot $swap
+        set head [lindex $rows $k $k]
+        lset rows $k [lmap entry [lindex $rows $k] {complex_div $entry $head}]
+        for {set i 0} {$i < $order} {incr i} {
+            if {$i != $k} {
+                set factor [lindex $rows $i $k]
+                lset rows $i [lmap entry [lindex $rows $i] top [lindex $rows $k] {
+                    complex_sub $entry [complex_mul $factor $top]
+                }]
+            }
+        }
+    }
+    set inverse {}
+    foreach row $rows {
+        lappend inverse {*}[lrange $row $order end]
+    }
+    return $inverse
 }
 
-# row vector times a complex 2 by 2 matrix
-proc sizing::complex_row {r1 r2 m} {
-    lassign $m m11 m12 m21 m22
-    return [list [complex_add [complex_mul $r1 $m11] [complex_mul $r2 $m21]] \
-        [complex_add [complex_mul $r1 $m12] [complex_mul $r2 $m22]]]
+# row vector times a complex square matrix
+proc sizing::complex_row {row m} {
+    set order [llength $row]
+    set result {}
+    for {set j 0} {$j < $order} {incr j} {
+        set sum {0.0 0.0}
+        for {set i 0} {$i < $order} {incr i} {
+            set sum [complex_add $sum [complex_mul [lindex $row $i] [lindex $m [expr {$i * $order + $j}]]]]
+        }
+        lappend result $sum
+    }
+    return $result
+}
+
+proc sizing::complex_abs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
 }
 
 proc sizing::complex_mul {a b} {
@@ -1795,7 +2031,7 @@ proc sizing::complex_sub {a b} {
 
 proc sizing::complex_div {a b} {
     lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
+    set norm [expr {double($br * $br + $bi * $bi)}]
     return [complex_mul $a [list [expr {$br / $norm}] [expr {-$bi / $norm}]]]
 }
 
@@ -1809,7 +2045,7 @@ proc sizing::settling_sweep {corners sizes} {
     set result [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
-        dict set result $name [settling_figures [dict get $outputs settling_$name]]
+        dict set result $name [settling_figures [dict get $outputs settling_$name] [settling_nodes $sizes]]
     }
     return $result
 }
@@ -1817,26 +2053,36 @@ proc sizing::settling_sweep {corners sizes} {
 proc sizing::settling_report {corners sizes} {
     variable settle_band
     variable settle_check
+    set nodes [settling_nodes $sizes]
+    set count [llength $nodes]
     set rows {}
     set sweep [settling_sweep $corners $sizes]
     dict for {name figures} $sweep {
         set model [settle_model $figures]
-        lassign [dict get $figures g] g11 - - g22
-        lassign [dict get $figures c] c11 - - c22
-        lassign [dict get $figures x] x1 x2
-        lassign [dict get $model kick] kick1 kick2
-        lappend rows [list $name \
-            [format %.1f [expr {$g11 * 1e6}]] [format %.2f [expr {$c11 * 1e12}]] [format %.0f [expr {$x1 * 1e15}]] \
-            [format %.1f [expr {$g22 * 1e6}]] [format %.2f [expr {$c22 * 1e12}]] [format %.0f [expr {$x2 * 1e15}]] \
-            [format %.0f [expr {[dict get $model slowest] * 1e9}]] [format %.0f [expr {[dict get $model fastest] * 1e9}]] \
-            [millivolts $kick1] [millivolts $kick2] [volts [dict get $model in_low]] \
+        set row [list $name]
+        set index 0
+        foreach node $nodes {
+            set diagonal [expr {$index * ($count + 1)}]
+            lappend row [format %.1f [expr {[lindex [dict get $figures g] $diagonal] * 1e6}]] \
+                [format %.2f [expr {[lindex [dict get $figures c] $diagonal] * 1e12}]] \
+                [format %.0f [expr {[lindex [dict get $figures x] $index] * 1e15}]] \
+                [millivolts [lindex [dict get $model initial] $index]]
+            incr index
+        }
+        lappend row [format %.0f [expr {[dict get $model slowest] * 1e9}]] \
+            [format %.0f [expr {[dict get $model fastest] * 1e9}]] [volts [dict get $model in_low]] \
             [format %.4f [expr {100.0 * [settle_error $model $settle_check]}]] \
-            [format %.0f [expr {1e9 * [settle_time $model $settle_band]}]]]
+            [format %.0f [expr {1e9 * [settle_time $model $settle_band]}]]
+        lappend rows $row
     }
-    table [format "Settling after the 100 to 200 uA step: drive conductance, capacitance and transfer capacitance to Ia of VG and VC at 200 uA, the time constants of the two together, the dip that the gate charge leaves on each, the lowest IN, and each half's error at %.0f ns and time into the %.1f %% band, of the bias recovery alone" \
-        [expr {$settle_check * 1e9}] [expr {$settle_band * 100}]] \
-        {corner "g VG (uS)" "C VG (pF)" "x VG (fF)" "g VC (uS)" "C VC (pF)" "x VC (fF)" \
-         "slow (ns)" "fast (ns)" "VG dip (mV)" "VC dip (mV)" "IN low (V)" "error (%)" "settle (ns)"} $rows
+    set header [list corner]
+    foreach node $nodes {
+        set label [string toupper $node]
+        lappend header "g $label (uS)" "C $label (pF)" "x $label (fF)" "$label start (mV)"
+    }
+    lappend header "slow (ns)" "fast (ns)" "IN low (V)" "error (%)" "settle (ns)"
+    table [format "Settling after the 100 to 200 uA step: conductance, capacitance, transfer capacitance to Ia and start of each node at 200 uA, the slowest and fastest time constants, the lowest IN, and each half's error at %.0f ns and time into the %.1f %% band, without the fall of IN" \
+        [expr {$settle_check * 1e9}] [expr {$settle_band * 100}]] $header $rows
     return $sweep
 }
 

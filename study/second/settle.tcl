@@ -23,6 +23,11 @@ namespace eval second {
     variable supplies      {0 VSS VDD}
 
     # accepted model against bench
+    # The model is linear, while MT1 and the cells leave their small-signal
+    # range in the first tens of ns after the edge, so the bench's tail lags
+    # the model by up to 1.42 times at 100 ns. A factor of 1.5 either way
+    # still fails a model off by 2.
+    variable agreement        1.5
     variable in_tolerance     0.02
     variable final_tolerance  0.02
     variable load_match       1e-3
@@ -372,13 +377,23 @@ proc second::without_trim {text expected} {
 # Model and bench
 # ------------------------------------------------------------------------------
 
-# The drive resistors in the model: G of the load nodes is (G^-1 + R)^-1
+# The drive resistors in the model. They sit between the bias and the loads
+# of VG and VC, the first two nodes, so that block of G becomes
+# (G^-1 + R)^-1 and the tail node's row and column stay as they are.
 proc second::series_drive {g scale} {
-    lassign $g g11 - - g22
-    lassign [sizing::matrix_inverse $g] z11 z12 z21 z22
+    set order [sizing::matrix_order $g]
+    set block [list [lindex $g 0] [lindex $g 1] [lindex $g $order] [lindex $g [expr {$order + 1}]]]
+    lassign $block g11 - - g22
+    lassign [sizing::matrix_inverse $block] z11 z12 z21 z22
     set r1 [expr {(1.0 / $scale - 1.0) / $g11}]
     set r2 [expr {(1.0 / $scale - 1.0) / $g22}]
-    return [sizing::matrix_inverse [list [expr {$z11 + $r1}] $z12 $z21 [expr {$z22 + $r2}]]]
+    lassign [sizing::matrix_inverse [list [expr {$z11 + $r1}] $z12 $z21 [expr {$z22 + $r2}]]] h11 h12 h21 h22
+    set result $g
+    lset result 0 $h11
+    lset result 1 $h12
+    lset result $order $h21
+    lset result [expr {$order + 1}] $h22
+    return $result
 }
 
 # The bench deck with the kit's sections included directly, as signoff does
@@ -413,17 +428,28 @@ proc second::bench_error {folder t} {
     error "settle.dat ends before [format %.0f [expr {$t * 1e9}]] ns after the edge"
 }
 
-# Within a factor of 2, or within a hundredth of the band of each other,
-# which covers the zero crossing of an error that changes sign.
+# Within the agreement factor either way, or within a hundredth of the band
+# of each other, which covers the zero crossing of an error that changes sign.
 proc second::agree {expected measured} {
+    variable agreement
     if {abs($measured - $expected) < 0.01 * $sizing::settle_band} {
         return 1
     }
     if {$expected == 0} {
         return 0
     }
-    set ratio [expr {$measured / $expected}]
-    return [expr {$ratio >= 0.5 && $ratio <= 2.0}]
+    set ratio [expr {double($measured) / $expected}]
+    return [expr {$ratio >= 1.0 / $agreement && $ratio <= $agreement}]
+}
+
+# settling times, both positive, within the agreement factor either way
+proc second::agree_time {expected measured} {
+    variable agreement
+    if {$expected <= 0 || $measured <= 0} {
+        return 0
+    }
+    set ratio [expr {double($measured) / $expected}]
+    return [expr {$ratio >= 1.0 / $agreement && $ratio <= $agreement}]
 }
 
 # ------------------------------------------------------------------------------
@@ -450,7 +476,8 @@ proc second::case_rows {case model folder} {
 
     set modelled [expr {[sizing::settle_time $model $sizing::settle_band] * 1e9}]
     set measured [dict get $bench settle_a_ns]
-    lappend rows [row $label "settle (ns)" [format %.0f $modelled] [format %.0f $measured] 0 0]
+    lappend rows [row $label "settle (ns)" [format %.0f $modelled] [format %.0f $measured] \
+        [dict get $case judge_time] [agree_time $modelled $measured]]
 
     # A failed operating point leaves the 100 uA values in place, so the
     # final current is checked against half the input.
@@ -500,16 +527,20 @@ proc second::main {} {
         dict set sweep $name [dict get [sizing::settling_sweep [list $tt] $case_sizes] tt]
     }
     set bare_text [without_trim $text $expected_bare]
+    # Without the trim band the fall of IN, which the model leaves out, sets
+    # the settling time and the error up to about 20 ns, so that case is
+    # compared from 50 ns and its settling time is printed only.
     set cases {}
-    foreach {name label figures netlist loads from} [list \
-            designed "as designed" full $text $expected 300e-9 \
-            bare "trim band removed" bare $bare_text $expected_bare 50e-9] {
+    foreach {name label figures netlist loads from judge} [list \
+            designed "as designed" full $text $expected 20e-9 1 \
+            bare "trim band removed" bare $bare_text $expected_bare 50e-9 0] {
         lappend cases [dict create name $name label $label figures $figures scale 1 from $from \
-            netlist $netlist]
+            judge_time $judge netlist $netlist]
         set g [dict get $sweep $figures g]
+        set order [sizing::matrix_order $g]
         lappend cases [dict create name ${name}_weak label "$label, drives x $scale" figures $figures \
-            scale $scale from $from \
-            netlist [weakened $netlist $loads [list [lindex $g 0] [lindex $g 3]] $scale]]
+            scale $scale from $from judge_time $judge \
+            netlist [weakened $netlist $loads [list [lindex $g 0] [lindex $g [expr {$order + 1}]]] $scale]]
     }
 
     set jobs [dict create]
