@@ -1631,48 +1631,11 @@ proc sizing::matrix_identity {order} {
     return $m
 }
 
-# Gauss-Jordan with partial pivoting
+# through the complex inverse, with no imaginary parts
 proc sizing::matrix_inverse {m} {
-    set order [matrix_order $m]
-    set scale [tcl::mathfunc::max {*}[lmap entry $m {expr {abs($entry)}}]]
-    if {$scale == 0} {
-        error "settling model: a singular matrix"
-    }
-    set rows {}
-    set unit [matrix_identity $order]
-    for {set i 0} {$i < $order} {incr i} {
-        lappend rows [concat [lrange $m [expr {$i * $order}] [expr {$i * $order + $order - 1}]] \
-            [lrange $unit [expr {$i * $order}] [expr {$i * $order + $order - 1}]]]
-    }
-    for {set k 0} {$k < $order} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $order} {incr i} {
-            if {abs([lindex $rows $i $k]) > abs([lindex $rows $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {abs([lindex $rows $pivot $k]) <= 1e-13 * $scale} {
-            error "settling model: a singular matrix"
-        }
-        set swap [lindex $rows $k]
-        lset rows $k [lindex $rows $pivot]
-        lset rows $pivot $swap
-        set head [expr {double([lindex $rows $k $k])}]
-        lset rows $k [lmap entry [lindex $rows $k] {expr {$entry / $head}}]
-        for {set i 0} {$i < $order} {incr i} {
-            if {$i != $k} {
-                set factor [lindex $rows $i $k]
-                lset rows $i [lmap entry [lindex $rows $i] top [lindex $rows $k] {
-                    expr {$entry - $factor * $top}
-                }]
-            }
-        }
-    }
-    set inverse {}
-    foreach row $rows {
-        lappend inverse {*}[lrange $row $order end]
-    }
-    return $inverse
+    set inverse [complex_inverse [lmap entry $m {list [expr {double($entry)}] 0.0}] \
+        "settling model: a singular matrix"]
+    return [lmap entry $inverse {lindex $entry 0}]
 }
 
 proc sizing::matrix_product {m n} {
@@ -1955,9 +1918,11 @@ proc sizing::settling_figures {blocks nodes} {
         start $start nodes $nodes]
 }
 
-# complex square inverse, entries as {re im}, by Gauss-Jordan
-proc sizing::complex_inverse {m} {
+# Complex square inverse, entries as {re im}, by Gauss-Jordan with partial
+# pivoting. A pivot below 1e-13 of the largest entry counts as singular.
+proc sizing::complex_inverse {m {singular "settling: the drive runs do not separate the nodes"}} {
     set order [matrix_order $m]
+    set scale [tcl::mathfunc::max {*}[lmap entry $m {complex_abs $entry}]]
     set rows {}
     for {set i 0} {$i < $order} {incr i} {
         set row [lrange $m [expr {$i * $order}] [expr {$i * $order + $order - 1}]]
@@ -1973,8 +1938,8 @@ proc sizing::complex_inverse {m} {
                 set pivot $i
             }
         }
-        if {[complex_abs [lindex $rows $pivot $k]] == 0} {
-            error "settling: the drive runs do not separate the nodes"
+        if {[complex_abs [lindex $rows $pivot $k]] <= 1e-13 * $scale} {
+            error $singular
         }
         set swap [lindex $rows $k]
         lset rows $k [lindex $rows $pivot]
