@@ -63,17 +63,102 @@ proc spice_read::subckts {lines} {
     return $result
 }
 
+# Words of an element line, each quoted or braced value whole
+proc spice_read::words {line} {
+    regsub -all {\s*=\s*} $line = line
+    set words {}
+    set word ""
+    set quote ""
+    set depth 0
+    foreach char [split "$line " ""] {
+        if {$quote ne ""} {
+            append word $char
+            if {$char eq $quote} {
+                set quote ""
+            }
+        } elseif {$depth > 0} {
+            append word $char
+            if {$char eq "\{"} {
+                incr depth
+            } elseif {$char eq "\}"} {
+                incr depth -1
+            }
+        } elseif {$char in {' \"}} {
+            append word $char
+            set quote $char
+        } elseif {$char eq "\{"} {
+            append word $char
+            incr depth
+        } elseif {$char eq "\}"} {
+            error "[element_name $line]: unbalanced brace"
+        } elseif {[string is space $char]} {
+            if {$word ne ""} {
+                lappend words $word
+            }
+            set word ""
+        } else {
+            append word $char
+        }
+    }
+    if {$quote ne "" || $depth > 0} {
+        error "[element_name $line]: unbalanced quote or brace"
+    }
+    return $words
+}
+
+proc spice_read::element_name {line} {
+    lindex [regexp -inline {\S+} $line] 0
+}
+
+# A plain number in quotes or braces is read. An expression is refused,
+# because .param names are not evaluated here and a default must not stand
+# in for it.
 proc spice_read::parameter {line key default} {
-    if {![regexp -nocase "(?:^|\\s)$key\\s*=\\s*(\[^\\s'\]+)" $line - value]} {
+    set name [element_name $line]
+    set values {}
+    foreach word [words $line] {
+        if {[regexp {^([^=]+)=(.*)$} $word - found value] && [string equal -nocase $found $key]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] > 1} {
+        error "$name: $key given [llength $values] times"
+    }
+    if {![llength $values]} {
         if {$default eq ""} {
-            error "[lindex $line 0]: no $key"
+            error "$name: no $key"
         }
         return $default
     }
-    if {![string is double -strict $value] || $value <= 0} {
-        error "[lindex $line 0]: $key is '$value', not a positive number"
+    set value [lindex $values 0]
+    set number {^\+?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {[regexp {^'(.*)'$|^\{(.*)\}$} $value - quoted braced]} {
+        set plain [string trim "$quoted$braced"]
+        if {![regexp $number $plain]} {
+            error "$name: $key is the expression $value, not a plain number"
+        }
+        set value $plain
+    }
+
+    # leading zeros dropped, as Tcl reads 010 as octal
+    regsub {^(\+?)0+(?=[0-9])} $value {\1} value
+    if {![regexp $number $value] || !($value > 0 && $value < Inf)} {
+        error "$name: $key is '$value', not a positive number"
     }
     return $value
+}
+
+# Instance count. ngspice multiplies an instance by m alone, and the kit's
+# device models take mult for the mismatch area only, so a line whose mult
+# and m differ is refused.
+proc spice_read::multiplier {line} {
+    set m [parameter $line m 1.0]
+    set mult [parameter $line mult $m]
+    if {$mult != $m} {
+        error [format "%s: mult %g and m %g differ, and ngspice takes m as the device count and mult for the mismatch only" \
+            [element_name $line] $mult $m]
+    }
+    return $m
 }
 
 # One element line as a dictionary: kind (mos, call, path or cap), nodes,
@@ -97,7 +182,7 @@ proc spice_read::element {line subckts} {
             set model [lindex $nodes end]
             set nodes [lrange $nodes 0 end-1]
             dict set element model $model
-            dict set element m [parameter $line m 1.0]
+            dict set element m [multiplier $line]
             if {[dict exists $subckts $model] && $model ne ""} {
                 set pins [dict get $subckts $model pins]
                 if {[llength $nodes] != [llength $pins]} {
@@ -116,7 +201,7 @@ proc spice_read::element {line subckts} {
         }
         M {
             dict set element model [lindex $nodes 4]
-            dict set element m [parameter $line m 1.0]
+            dict set element m [multiplier $line]
             set kind mos
         }
         R - V - I - L {

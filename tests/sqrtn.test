@@ -399,4 +399,67 @@ test collect-split-negative {a deviation of -60 % fails as +60 % does} -body {
     verdict {sqrtn::collect $results $unit 3}
 } -result {error: run n32_s1: Ia/Ib - 1 is -60.0 %, the splitter does not split}
 
+# ------------------------------------------------------------------------------
+# Quoted values and multipliers
+# ------------------------------------------------------------------------------
+
+proc area_of {line} {
+    dict get [spice_read::element $line {}] area
+}
+
+test quoted-read {a plain number in quotes or braces is read for w, l, m and mult} -body {
+    list [area_of {XM1 D G S B sky130_fd_pr__nfet_01v8 w='1' l=0.5}] \
+        [area_of {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l={0.5}}] \
+        [area_of {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 m='2'}] \
+        [area_of {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult={ 2 } m={2}}]
+} -result {0.5 0.5 1.0 1.0}
+
+test quoted-expression {an expression for w, l, m or mult fails naming it} -body {
+    lmap line {
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w='2*wunit' l=0.5}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l={lunit}}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 m='count'}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult={count} m=2}
+    } {verdict {spice_read::element $line {}}}
+} -result {{error: XM1: w is the expression '2*wunit', not a plain number} {error: XM1: l is the expression {lunit}, not a plain number} {error: XM1: m is the expression 'count', not a plain number} {error: XM1: mult is the expression {count}, not a plain number}}
+
+test quoted-unit {quoted sizes and multipliers count as bare ones} -body {
+    unit_of quoted.spice
+} -result {w 9 l 4.5 a 32 b 32}
+
+test value-forms {hexadecimal, infinite, overflowing and repeated values fail} -body {
+    lmap line {
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=0x10 l=0.5}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=inf l=0.5}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1e400 l=0.5}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 m=2}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad='0.29 m=2}
+    } {verdict {spice_read::element $line {}}}
+} -result {{error: XM1: w is '0x10', not a positive number} {error: XM1: w is 'inf', not a positive number} {error: XM1: w is '1e400', not a positive number} {error: XM1: m given 2 times} {error: XM1: unbalanced quote or brace}}
+
+# Tcl would take 010 as octal 8.
+test value-leading-zero {m=010 is ten devices} -body {
+    area_of {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=010}
+} -result 5.0
+
+test mult-equal {mult equal to m, or m alone as Magic writes it, multiplies the area} -body {
+    list [area_of {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4}] \
+        [area_of {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4.0}] \
+        [area_of {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4}]
+} -result {2.0 2.0 2.0}
+
+test mult-differs {mult without m, or unequal to m either way, fails} -body {
+    lmap line {
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=2}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=2 m=4}
+        {XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4.001}
+        {M1 D G S B nmos w=1 l=0.5 mult=2}
+    } {verdict {spice_read::element $line {}}}
+} -result {{error: XM1: mult 4 and m 1 differ, and ngspice takes m as the device count and mult for the mismatch only} {error: XM1: mult 4 and m 2 differ, and ngspice takes m as the device count and mult for the mismatch only} {error: XM1: mult 2 and m 4 differ, and ngspice takes m as the device count and mult for the mismatch only} {error: XM1: mult 4 and m 4.001 differ, and ngspice takes m as the device count and mult for the mismatch only} {error: M1: mult 2 and m 1 differ, and ngspice takes m as the device count and mult for the mismatch only}}
+
+test mult-unit {units with mult=32 and no m fail instead of counting one each} -body {
+    verdict {unit_of mult_only.spice}
+} -result {error: XMA: mult 32 and m 1 differ, and ngspice takes m as the device count and mult for the mismatch only}
+
 cleanupTests
