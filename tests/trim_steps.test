@@ -122,6 +122,30 @@ test worst-empty {no transitions fail} -body {
     verdict {steps::worst {}}
 } -result {error: no transitions}
 
+test worst-nan {rows that are all NaN fail naming the first transition} -body {
+    verdict {steps::worst {{nan 0.01} {0.16 NaN}}}
+} -result {error: transition 0 to 1: 'nan 0.01' is not a mean and a sigma of at least 0}
+
+test worst-nan-order {a NaN row fails after a good row and before it} -body {
+    list [verdict {steps::worst {{0.16 0.01} {0.17 NaN}}}] \
+        [verdict {steps::worst {{0.17 NaN} {0.16 0.01}}}]
+} -result {{error: transition 1 to 2: '0.17 NaN' is not a mean and a sigma of at least 0} {error: transition 0 to 1: '0.17 NaN' is not a mean and a sigma of at least 0}}
+
+# An infinite row alone left no code at one end, and Tcl failed reading it.
+test worst-infinite {a lone row of infinite mean fails naming it, either sign} -body {
+    list [verdict {steps::worst {{-Inf 0}}}] [verdict {steps::worst {{Inf 0}}}]
+} -result {{error: transition 0 to 1: '-Inf 0' is not a mean and a sigma of at least 0} {error: transition 0 to 1: 'Inf 0' is not a mean and a sigma of at least 0}}
+
+test worst-garbled {text, a missing or extra value and an infinite mean fail} -body {
+    lmap row {{0.16 abc} {0.16} {0.16 0.01 0.02} {Inf 0.01}} {
+        verdict {steps::worst [list {0.15 0.01} $row]}
+    }
+} -result {{error: transition 1 to 2: '0.16 abc' is not a mean and a sigma of at least 0} {error: transition 1 to 2: '0.16' is not a mean and a sigma of at least 0} {error: transition 1 to 2: '0.16 0.01 0.02' is not a mean and a sigma of at least 0} {error: transition 1 to 2: 'Inf 0.01' is not a mean and a sigma of at least 0}}
+
+test worst-sigma-sign {a sigma of 0 is taken, one just below 0 fails} -body {
+    list [verdict {steps::worst {{0.16 0}}}] [verdict {steps::worst {{0.16 -1e-9}}}]
+} -result {pass {error: transition 0 to 1: '0.16 -1e-9' is not a mean and a sigma of at least 0}}
+
 # ------------------------------------------------------------------------------
 # Window
 # ------------------------------------------------------------------------------

@@ -72,6 +72,17 @@ proc steps::worst {rows} {
     set low Inf
     set code 0
     foreach row $rows {
+        set numbers [expr {[string is list $row] && [llength $row] == 2}]
+        if {$numbers} {
+            foreach value $row {
+                if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                    set numbers 0
+                }
+            }
+        }
+        if {!$numbers || [lindex $row 1] < 0} {
+            error "transition $code to [expr {$code + 1}]: '$row' is not a mean and a sigma of at least 0"
+        }
         lassign $row mean sigma
         if {$mean + 3 * $sigma > $high} {
             set high [expr {$mean + 3 * $sigma}]
