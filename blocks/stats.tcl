@@ -7,7 +7,8 @@ namespace eval stats {
     variable z975 1.959963985
 
     # The chi-square quantiles come from the Wilson-Hilferty cube, within
-    # 0.1 % of the tables from 30 degrees of freedom up; fewer are refused.
+    # 0.1 % of the tables from 26 degrees of freedom up and within 0.8 % down
+    # to 10. Fewer than 10 are refused.
     variable least_freedom 10
 
     namespace export mean_sigma sigma_interval chi_square sample_folders loglog_fit \

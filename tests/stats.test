@@ -45,6 +45,22 @@ test chi-tables {lower and upper quantiles against the tables within 0.1 %} -bod
     set misses
 } -result {}
 
+# The lower quantile is the one the cube misses most: by 0.75 % at 10 degrees
+# of freedom, 0.098 % at 26 and 0.107 % at 25.
+test chi-tables-few {within 0.8 % at 10, and within 0.1 % at 26 but not at 25} -body {
+    set within {}
+    foreach {k lower upper fraction} {
+        10 3.247  20.483 8e-3
+        10 3.247  20.483 7e-3
+        26 13.844 41.923 1e-3
+        25 13.120 40.646 1e-3
+    } {
+        lappend within [near [stats::chi_square lower $k] $lower $fraction] \
+            [near [stats::chi_square upper $k] $upper $fraction]
+    }
+    set within
+} -result {1 1 0 1 1 1 0 1}
+
 test chi-least {10 degrees of freedom are taken, 9 are refused} -body {
     list [string is double -strict [stats::chi_square lower 10]] \
         [verdict {stats::chi_square lower 9}]
