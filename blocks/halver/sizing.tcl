@@ -2043,10 +2043,10 @@ proc sizing::settling_report {corners sizes} {
     set header [list corner]
     foreach node $nodes {
         set label [string toupper $node]
-        lappend header "g $label (uS)" "C $label (pF)" "x $label (fF)" "$label start (mV)"
+        lappend header "g $label (uS)" "C $label (pF)" "x $label (fF)" "$label at 0 (mV)"
     }
     lappend header "slow (ns)" "fast (ns)" "IN low (V)" "error (%)" "settle (ns)"
-    table [format "Settling after the 100 to 200 uA step: conductance, capacitance, transfer capacitance to Ia and start of each node at 200 uA, the slowest and fastest time constants, the lowest IN, and each half's error at %.0f ns and time into the %.1f %% band, without the fall of IN" \
+    table [format "Settling after the 100 to 200 uA step: conductance, capacitance and transfer capacitance to Ia of each node at 200 uA and its deviation just after the edge, the slowest and fastest time constants, the lowest IN, and each half's error at %.0f ns and time into the %.1f %% band, without the fall of IN" \
         [expr {$settle_check * 1e9}] [expr {$settle_band * 100}]] $header $rows
     return $sweep
 }
