@@ -55,15 +55,11 @@ yet says so, and its row stays on ``signoff/pending``.
        models VG and VC as two coupled nodes whose recovery reaches each half through a
        transfer capacitance.
      - settle bench at the five corners (rows settle and settle_in_min); ``sizing.test``
-       (settle cases); ``make second``, a stage of ``make test``, runs
-       ``study/second/settle.tcl``. It compares the model with the settle bench at tt as
-       designed and with the trim band removed, each with both drives as drawn and at 0.1
-       times their conductance. Its last run agreed at every compared point (error of Ia at
-       500 ns 0.0116 % against 0.0132 % as designed, 0.0055 % against 0.0061 % with weakened
-       drives). The model leaves out the fall of IN and the trim band's own nodes, which set
-       the bench's 62 ns settle figure at tt; ``settle_second.test`` (the drive edit on a
-       small netlist, a netlist with a dummy or a trim cell missing, garbled netlists, the
-       factor-of-2 limits).
+       (settle and matrix cases); ``make second``, a stage of ``make test``, runs
+       ``study/second/settle.tcl``, which compares the model with the settle bench at tt
+       (section 9, finding N1); ``settle_second.test`` (the drive edit on a small netlist, a
+       netlist with a dummy or a trim cell missing, garbled netlists, the edges of the
+       agreement window).
    * - R5
      - The CI time budget did not close with 200 long Monte Carlo runs.
      - high
@@ -108,9 +104,9 @@ yet says so, and its row stays on ``signoff/pending``.
    * - R11
      - The square-root slope estimate was too noisy at 40 samples.
      - low
-     - 200 samples for each size in CI, 1,000 in ``make sqrtn``. The plan ("koumat
-       architecture", section 8.6) now sets 100 for CI, a standard error near 0.04, and CI
-       runs 100.
+     - The review asked for 200 samples for each size in CI. The plan ("koumat
+       architecture", section 8.6) sets 100, a standard error near 0.04, and CI runs 100;
+       ``make sqrtn`` runs 1,000.
      - The sqrtn bench of ``signoff/halver.toml`` at every corner (row sqrtn_slope, and the own
        row sqrtn_pelgrom); ``make sqrtn`` (``doc/sqrtn.rst``); tcltest ``stats.test``,
        ``sqrtn.test`` and ``sqrtn_report.test``. Section 8 gives the runs.
@@ -422,7 +418,8 @@ with IBIAS at 9 uA. The aim of 0.2 V at the lowest case is missed by about 95 mV
 millivolt of IN comes out of the cascode's room at the hot corners with IBIAS at 11 uA, where
 the compliance row has one 20 mV step left. An nfet mirror sink of the unit's density at IN,
 fed 200 uA, delivers 4.1 % (ss_hot, 11 uA) to 12.0 % (ff_hot, 9 uA) less than its reference
-(``sink_loss_pct``), 5.6 % at tt, so an upstream sink must be designed for this IN level.
+(``sink_loss_pct``), 5.55 % at tt (the dc bench of ``make second``), so an upstream sink must
+be designed for this IN level.
 
 The crossing grid (``make crossings``: process ss and ff, both resistor extremes, -40 and
 125 C, 1.62 and 1.98 V, IBIAS 9, 10 and 11 uA, the dc, rout, settle and trim benches on the
@@ -434,7 +431,9 @@ at 200 uA is also at its lowest, 0.097 V.
 
 The mc row's 40-seed figure moves with the netlist, because the fixed seeds give each device
 its draw in netlist order. It was 0.298 % at ff_cold with the 1.8 V MK, 0.205 % with an 18 um
-thick-oxide MK and is 0.239 % now.
+thick-oxide MK and 0.239 % with the 20 um MK in the sign-off run of the table above (at
+14ae7d1, before the trim cells were resized). With the 1.9/20 um trim cells it is 0.226 %
+(section 7.4, and the first step of ``make mc`` in section 8.2).
 A 200-sample run at ff_cold on the 1.8 V MK netlist gave 0.255 %
 (``signoff sim ... mc --corner ff_cold --samples 200``), close to the sizing script's expected
 0.250 %. The unit size sets this figure (finding V4).
@@ -896,8 +895,12 @@ Every unit is its own instance with ``mult=1``. The kit draws one threshold shif
 instance and divides it by the square root of ``mult``, so a half drawn as one instance of
 ``mult`` N/2 would give the square-root law by the model's own formula, and the study would
 assume what it measures. Each sample is its own ngspice run on one thread, in its own folder,
-with seed i x 100000 + k for the k-th sample of the i-th size, so the sizes draw apart and the
-CI samples are the first ones of ``make sqrtn``.
+with seed B + i x 100000 + k for the k-th sample of the i-th size. The block B is drawn from
+SIGNOFF_SEED and the corner's name (finding N2, section 9), so the sizes and the corners draw
+apart, and at tt the CI samples are the first ones of ``make sqrtn``. The kit's mismatch model
+gives each device an independent threshold shift with no gradient, so the study checks the
+square-root law of that model and of the unit count, not the cancellation of a gradient by the
+layout.
 
 The Pelgrom estimate beside each sigma is 2 (gm/Id) sigma(VT) / sqrt(N), with gm/Id from the
 study's own operating point at that corner, and sigma(VT) from the kit's threshold constant for
@@ -909,8 +912,9 @@ sqrtn_pelgrom holds the largest deviation at each corner to 25 %, which catches 
 and the factor of sqrt(2) between one device's and a pair's mismatch.
 
 ``make sqrtn`` ran the bench with 1,000 samples for each size at tt on the schematic netlist
-(``SQRTN_SAMPLES=1000 signoff sim signoff/halver.toml sqrtn --schematic --corner tt``, 2 min
-48 s with seven runs at once on eight cores); ``doc/sqrtn.rst`` holds its table.
+(``SQRTN_SAMPLES=1000 signoff sim signoff/halver.toml sqrtn --schematic --corner tt``, 4 min
+8 s with seven runs at once on eight cores, with the seeds of finding N2); ``doc/sqrtn.rst``
+holds its table.
 
 .. list-table::
    :header-rows: 1
@@ -922,37 +926,39 @@ and the factor of sqrt(2) between one device's and a pair's mismatch.
      - Pelgrom (%)
      - Deviation
    * - 8
-     - 0.5843
-     - 0.5597 to 0.6111
+     - 0.5852
+     - 0.5606 to 0.6120
      - 0.5785
-     - 1.0 %
-   * - 32
-     - 0.2862
-     - 0.2742 to 0.2993
-     - 0.2893
      - 1.1 %
+   * - 32
+     - 0.2912
+     - 0.2790 to 0.3045
+     - 0.2893
+     - 0.7 %
    * - 128
-     - 0.1443
-     - 0.1382 to 0.1509
+     - 0.1395
+     - 0.1336 to 0.1459
      - 0.1446
-     - 0.2 %
+     - 3.5 %
 
-The fitted slope is -0.5044 with a standard error of 0.0114, so the square-root law holds in
-the kit's models to within one standard error. At 64 units the fit gives 0.2037 % (0.1977 to
-0.2098 %), and the halver's own 500-sample schematic run at tt and 200 uA (``make mc``) gives
-0.2031 % (0.1912 to 0.2165 %), 0.3 % apart: whatever the cascodes and the trim cells add is
+The fitted slope is -0.5171 with a standard error of 0.0114, so the square-root law holds in
+the kit's models to within 1.5 standard errors. At 64 units the fit gives 0.2009 % (0.1950 to
+0.2070 %), and the halver's own 500-sample schematic run at tt and 200 uA (``make mc``) gives
+0.2031 % (0.1912 to 0.2165 %), 1.1 % apart: whatever the cascodes and the trim cells add is
 below what 500 samples resolve, about 6 % of the sigma.
 
-CI runs 100 samples for each size at each of the five corners. The five slopes agree to four
-digits, -0.4332 with a standard error of 0.0362 (the sign-off run of ``.ci/run`` on two cores
-at f97737d, on the extracted netlist), because the kit's mismatch is a threshold shift alone: the same seeds draw the
-same shifts at every corner, and each corner's gm/Id scales the three sigmas alike, which
-leaves the slope where it was. The first 100 seeds read 1.9 standard errors flatter than the
-1,000-sample slope, inside the row's -0.6 to -0.4 but 0.033 from its edge. This is the spread
-that finding R11 foresaw: at 200 samples the standard error would be 0.026. The row is a
-stretch row, printed and not gating; its 1,000-sample figure is the one to read. The largest
-Pelgrom deviation in CI is 9.9 % (ff_hot), where the 8-unit sigma reads 9.5 % under its
-estimate and the 128-unit sigma 9 % over it, each about 1.3 of its own standard errors.
+CI runs 100 samples for each size at each of the five corners, each corner its own draw. In
+the sign-off run at 6102c20 (``signoff run signoff/halver.toml -j 6``, on the extracted
+netlist) the slopes read -0.498 (tt), -0.495 (ss_cold), -0.571 (ss_hot), -0.465 (ff_cold) and
+-0.506 (ff_hot), each with a standard error of 0.036, so each lies within two standard errors
+of -0.5. The row sqrtn_slope is a stretch row, printed and not gating. The largest Pelgrom
+deviation is 18.4 % at ss_hot, where the 8-unit sigma reads 0.559 % against 0.472 %, 2.5 of
+its standard errors over. A second draw at ss_hot, the bench run by hand on the same netlist
+with SIGNOFF_SEED=7 and 400 samples for each size, gave deviations of 0.8, 4.1 and 4.2 % and a
+slope of -0.482 with a standard error of 0.018, so the 18.4 % is the spread of 100 samples.
+Each of the fifteen sigmas in a run has a standard error of about 7 %, so the row's largest
+deviation is expected at about 2 to 2.5 standard errors, 14 to 18 %, and the 25 % limit leaves
+about one standard error of room. The shared draw of the earlier seeds read 9.9 % at worst.
 
 8.2 Monte Carlo over 500 seeds
 ------------------------------
@@ -1021,3 +1027,115 @@ row mc_sigma (at most 0.3 %) reads 200 uA, where the worst corner's 500-sample s
 within 7 % of 0.3 % with its interval reaching 0.298 %: at the low end of the input range the
 halver keeps the mismatch limit by a thin margin, and lower mismatch is left to dynamic element
 matching ("koumat architecture", section 10.2).
+
+9 Measurement repairs
+=====================
+
+The review of the second bias, the trim under mismatch and the studies ("Design review of the
+architecture", section "Review of the second bias, the trim under mismatch and the studies")
+found four more cases, in the measurement code and in the layout checks. The table below gives
+each with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The settling comparison passed any ratio from 0.5 to 2, compared from 300 ns only and
+       never judged the settling time, while the trim band's tail node, which the model left
+       out, held Ia 1.04 % low at 20 ns.
+     - minor
+     - The tail node TT is a third node of the settling model. The study compares from 20 ns
+       as designed, within a factor of 1.5 either way, and judges the settling time.
+     - ``make second`` (``study/second/settle.tcl``, section 9.1); tcltest
+       ``settle_second.test`` (agree-edges, agree-factor-2, agree-time-edges,
+       agree-time-zero, case-rows-time, series-drive cases) and ``sizing.test`` (settle-2 and
+       matrix cases).
+   * - N2
+     - The square-root study drew the same samples at every corner.
+     - minor
+     - Each corner's seeds start at a block drawn from SIGNOFF_SEED and the corner's name.
+       signoff gives SIGNOFF_SEED only to rows with samples, and the sqrtn rows have none, so
+       ``signoff run --seed`` still does not change this study's draw.
+     - tcltest ``sqrtn.test`` (seed-corners, seed-range, seed-garbled, jobs-block,
+       jobs-stride); the sign-off run of section 9.2, whose five corners read five slopes.
+   * - N3
+     - Six of sixteen hand mutations of the newest measurement code survived every suite.
+     - medium
+     - One case each, and one that pins the tie rule of ``steps::worst``.
+     - ``stats.test`` (at-interval-hand), ``sqrtn.test`` (element-zero,
+       collect-split-negative), ``trim_mc.test`` (spread-down-spans, spread-spans-swapped),
+       ``mc_table.test`` (rows-ci-below), ``settle_second.test`` (series-drive-diagonal) and
+       ``trim_steps.test`` (worst-tie). Each case was run against its mutation and failed.
+   * - N4
+     - A body tap strip of halver_core deleted, with its 26 licon cuts left on field oxide,
+       passed the kit's KLayout deck, Magic's full rules, LVS, the own checks and the dc
+       figures.
+     - minor
+     - None in the flow. Magic's GDS reader drops a cut with nothing under it, so neither its
+       rules nor the centroid check see the cuts, and the ring check reads only the rings.
+     - ``escape.test``: tap-strip-deleted is a listed miss in ``tests/misses``, and
+       tap-strip-found and tap-strip-control pass.
+
+9.1 Settling model with the tail node
+-------------------------------------
+
+The sixteen 1.9/20 um trim cells carry 78 nA each and put 2.06 pF on the tail node TT, which
+MT1 and the cells hold with 62.5 uS at tt, so TT has a pole of its own at 33 ns. After the step
+TT starts 28.2 mV above its 200 uA level, less 19.3 mV that the VG dip couples onto it through
+the cells' gate capacitance. Its discharge flows through MT1 to the input and draws that current
+past both outputs. The sizing script's settling model now carries TT as a third node beside VG
+and VC, with its conductance and capacitance matrices and each half's conductance and transfer
+capacitance from the AC runs of the sizing deck. The model's settling time at the five corners
+is 79 to 117 ns (``tclsh blocks/halver/sizing.tcl``), against 6 ns for the bias nodes alone.
+
+``study/second/settle.tcl`` compares the model with the settle bench at tt on the schematic
+netlist. The table below gives its run in ``make second``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Model
+     - Bench
+   * - settling time into 0.1 %, as designed
+     - 92 ns
+     - 102 ns
+   * - settling time, drives at 0.1 times
+     - 87 ns
+     - 97 ns
+   * - error of Ia at 20 ns, as designed
+     - -0.936 %
+     - -1.040 %
+   * - error of Ia at 50 ns, as designed
+     - -0.387 %
+     - -0.470 %
+   * - error of Ia at 100 ns, as designed
+     - -0.075 %
+     - -0.106 %
+   * - error of Ia at 200 ns, as designed
+     - 0.0212 %
+     - 0.0194 %
+   * - error of Ia at 500 ns, as designed
+     - 0.0144 %
+     - 0.0151 %
+   * - error of Ia at 100 ns, drives at 0.1 times
+     - -0.064 %
+     - -0.089 %
+   * - error of Ia at 50 ns, trim band removed
+     - -0.0189 %
+     - -0.0230 %
+
+The bench lags the model by 1.11 times at 20 ns and 1.42 times at 100 ns. In the first tens of
+ns MT1's Vds nearly doubles and the cells' Vgs falls by about 24 mV, so both conduct less than
+their small-signal conductance says and TT discharges more slowly than the linear model. The
+agreement window is therefore a factor of 1.5 either way, which a model off by 2 fails with a
+third to spare. With the trim band removed the model is compared from 50 ns only, because the
+fall of IN itself, a few ns in time constant, sets the first 20 ns and that copy's 21 ns
+settling time.

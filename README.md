@@ -131,7 +131,7 @@ The core's dummy ring carries its gates on VG and the cascode's on VC, which hol
 nodes through the input step. `doc/design_review.rst` gives the reasons and the runs.
 
 The table below gives the worst corner of each halver row, from `signoff run
-signoff/halver.toml -j 6` (18 min on eight cores, SIGNOFF PASS) on the rc-extracted layout at
+signoff/halver.toml -j 6` at 6102c20 (19 min 31 s on eight cores, SIGNOFF PASS) on the rc-extracted layout at
 the five corners of `signoff/halver.limits.toml`. The rows marked IBIAS are the project's own,
 run with IBIAS at 9 and 11 uA. The rows marked mismatch are the project's own too, at mean plus
 or minus three sigma over 40 fixed seeds at each corner. They read the trim_mc bench, which
@@ -167,13 +167,13 @@ at least 5 MOhm, at 100 and 200 uA.
 | trim_step_min, mismatch | 0.138 % | ss_cold | at least 0.05 % |
 | trim_span_up, mismatch | 1.036 % | ss_hot | at least 0.9 % |
 | trim_span_down, mismatch | 1.173 % | ss_hot | at least 0.9 % |
-| sqrtn_slope (stretch, 100 seeds a size) | -0.433 | every corner | -0.6 to -0.4 |
-| sqrtn_pelgrom | 9.9 % | ff_hot | at most 25 % |
+| sqrtn_slope (stretch, 100 seeds a size) | -0.571 | ss_hot | -0.6 to -0.4 |
+| sqrtn_pelgrom | 18.4 % | ss_hot | at most 25 % |
 
 The same run gives the IN level at OUT = 0.7 V. At 200 uA it lies between 0.123 V (ff_cold)
 and 0.165 V (ss_hot), 0.106 V at ff_cold with IBIAS at 9 uA, and it rises by 30 to 40 mV at
 100 uA. An nfet mirror sink of the unit's density at IN delivers 4 to 12 % less than its
-200 uA reference (5.5 % at tt), so an upstream sink must be designed for this level.
+200 uA reference (5.55 % at tt), so an upstream sink must be designed for this level.
 
 The crossings of process, resistor corner, temperature and supply are run once outside CI by
 `make crossings`, at IBIAS 9, 10 and 11 uA, and `doc/crossings.rst` gives every figure. Its last
@@ -194,12 +194,22 @@ The square-root study (`study/sqrtn/sqrtn.tcl`, the sqrtn command bench of
 `signoff/halver.toml`) runs source-coupled splitters of 8, 32 and 128 halver units, each unit
 its own instance and each sample its own ngspice run with a fixed seed, and prints each sigma
 of Ia/Ib with its 95 % interval, the weighted log-log slope with its standard error, and the
-Pelgrom estimate from the unit's gm/Id and the kit's mismatch terms. CI runs 100 samples for
-each size at every corner. `make sqrtn` runs 1,000 at tt and writes `doc/sqrtn.rst`: its last
-run (`make sqrtn SQRTN_JOBS=7`, 2 min 48 s on eight cores) gave a slope of -0.504 with a
-standard error of 0.011, every sigma within 1.1 % of its Pelgrom estimate, and at 64 units
-0.2037 % from the fit against 0.2031 % from the halver's own 500-sample run. CI's 100 samples
-read -0.433, 1.9 standard errors flatter; the row is a stretch row.
+Pelgrom estimate from the unit's gm/Id and the kit's mismatch terms. The seeds of each corner
+start at a block drawn from `SIGNOFF_SEED` and the corner's name, so the five corners are five
+draws. signoff sets `SIGNOFF_SEED` only for rows with samples, and the sqrtn rows have none, so
+`signoff run --seed` does not change this study's draw. The kit's mismatch model gives each
+device an independent threshold shift with no gradient, so the study checks the square-root law
+of that model and of the unit count, not the layout's cancellation of a gradient.
+
+CI runs 100 samples for each size at every corner. In the sign-off run of the table above the
+slopes lay between -0.465 (ff_cold) and -0.571 (ss_hot), each with a standard error of 0.036,
+and the largest Pelgrom deviation was 18.4 % (ss_hot, the 8-unit sigma, 2.5 of its standard
+errors over). A second draw of 400 samples for each size at ss_hot (the bench run by hand on
+the same netlist with `SIGNOFF_SEED=7`) gave 0.8 % at 8 units. `make sqrtn` runs 1,000 samples
+at tt and writes `doc/sqrtn.rst`: its last run (`make sqrtn SQRTN_JOBS=7`, 4 min 8 s on eight
+cores) gave a slope of -0.517 with a standard error of 0.011, every sigma within 3.5 % of its
+Pelgrom estimate, and at 64 units 0.2009 % from the fit against 0.2031 % from the halver's own
+500-sample run. The slope row is a stretch row.
 
 `make mc` runs the mc bench over 500 fixed seeds at 200 and 100 uA, at tt on the schematic and
 the extracted netlist and on the extracted netlist at ff_cold, where CI's 40-sample sigma is
@@ -220,9 +230,13 @@ schematic netlist.
 | mirror sink loss from the sink's operating point | 4.65 % | 5.55 % |
 | V(IN) at OUT = 0.7 V, 200 uA, sizing deck | 0.1405 V | 0.1421 V |
 | NA - IN at OUT = 0.7 V, 200 uA, sizing deck | 0.2859 V | 0.2865 V |
-| error of Ia 300 ns after the step, as designed | 0.0191 % | 0.0238 % |
-| error of Ia 500 ns after the step, as designed | 0.0117 % | 0.0151 % |
-| error of Ia 500 ns after the step, VG and VC drives at 0.1 times | 0.0058 % | 0.0061 % |
+| settling time into 0.1 %, as designed | 92 ns | 102 ns |
+| settling time into 0.1 %, VG and VC drives at 0.1 times | 87 ns | 97 ns |
+| error of Ia 20 ns after the step, as designed | -0.936 % | -1.040 % |
+| error of Ia 50 ns after the step, as designed | -0.387 % | -0.470 % |
+| error of Ia 100 ns after the step, as designed | -0.075 % | -0.106 % |
+| error of Ia 500 ns after the step, as designed | 0.0144 % | 0.0151 % |
+| error of Ia 20 ns after the step, drives at 0.1 times | -0.837 % | -0.945 % |
 | error of Ia 50 ns after the step, trim band removed | -0.0189 % | -0.0230 % |
 | error of Ia 50 ns after the step, trim band removed, drives at 0.1 times | 0.0107 % | 0.0121 % |
 | lowest IN during the step, as designed | 0.116 V | 0.120 V |
@@ -237,24 +251,27 @@ at code c, with the cell current I1 from the sizing script's deck (78.1 nA at 20
 at 100 uA), since Ia + Ib stays at Iin. `study/second/trim.tcl` fails on a difference of more
 than 5 % or a change of sign.
 
-The settling model of the sizing script covers the recovery of VG and VC after the gate charge
-of the step is drawn from them. It leaves out two faster parts of the response, so the bench's
-settle figure is not compared with it:
+The settling model of the sizing script follows VG, VC and the trim band's tail node TT as
+three coupled nodes, with conductance and capacitance matrices from AC runs of the sizing deck.
+The gate charge of the step is drawn from VG and VC at once, and TT starts at its 100 uA level
+less what the VG dip couples onto it through the cells' gate capacitance. At tt, TT has 2.06 pF
+on 62.5 uS, so its own pole is 33 ns, and it starts 8.9 mV above its final level (28.2 mV from
+the operating points, less 19.3 mV coupled from the VG dip). The sixteen 1.9/20 um cells carry
+78 nA each, so this pole, and not the bias, sets the settling time.
 
-- the fall of IN itself, which holds Ia 0.13 % low 20 ns after the step and is over by 50 ns;
-- the trim band's own tail node, which the sixteen 1.9/20 um cells load and whose 78 nA cells
-  recover it slowly, so that it holds Ia 1.04 % low at 20 ns, 0.47 % at 50 ns and 0.11 % at
-  100 ns.
-
-At tt the bench settles in 102 ns as designed and in 21 ns with the trim band taken out, against
-6 ns for the bias recovery alone. The study therefore compares the error of Ia from 300 ns after
-the step on the halver as drawn, and from 50 ns on a copy with the trim band removed, with the
-drives as drawn and at 0.1 times their conductance. An error agrees when it lies within a factor
-of 2 of the model or within 0.001 % of it, and the lowest IN within 20 mV. The edit reads the
-netlist: every device whose channel reaches VG (the IBIAS net) or VC without passing a port or
-supply is the bias, every other device or trim cell with a gate on them is a load, and the
-loads' gate area on each net must match the sizing deck's within 0.1 %. The weakened drives are
-series resistors between each bias net and its loads.
+The study compares the model with the settle bench at tt on the halver as drawn from 20 ns
+after the step, and on a copy with the trim band removed from 50 ns, each with the drives as
+drawn and at 0.1 times their conductance. Without the trim band the bench reads -0.127 % at
+20 ns against -0.064 % from the model. The rest is the fall of IN itself, which the model leaves
+out and which also sets that copy's 21 ns settling time, so that settling time is printed and
+not judged. A settling time or an error agrees when it lies within
+a factor of 1.5 of the model either way, or within 0.001 % of it, and the lowest IN within
+20 mV. The model is linear, while MT1 and the cells leave their small-signal range in the first
+tens of ns, so the bench's tail lags the model, by up to 1.42 times at 100 ns. A model off by a
+factor of 2 fails. The edit reads the netlist: every device whose channel reaches VG (the IBIAS
+net) or VC without passing a port or supply is the bias, every other device or trim cell with
+a gate on them is a load, and the loads' gate area on each net must match the sizing deck's
+within 0.1 %. The weakened drives are series resistors between each bias net and its loads.
 
 A whole `.ci/run` took 41 min 26 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
 of f97737d, with an empty HOME), of which the sign-off run took 2,152 s: 1,863 s for the rows at
