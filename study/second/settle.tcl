@@ -428,28 +428,31 @@ proc second::bench_error {folder t} {
     error "settle.dat ends before [format %.0f [expr {$t * 1e9}]] ns after the edge"
 }
 
-# Within the agreement factor either way, or within a hundredth of the band
-# of each other, which covers the zero crossing of an error that changes sign.
-proc second::agree {expected measured} {
+# measured over expected within the agreement factor either way
+proc second::within_factor {expected measured} {
     variable agreement
+    set ratio [expr {double($measured) / $expected}]
+    return [expr {$ratio >= 1.0 / $agreement && $ratio <= $agreement}]
+}
+
+# Within the agreement factor, or within a hundredth of the band of each
+# other, which covers the zero crossing of an error that changes sign.
+proc second::agree {expected measured} {
     if {abs($measured - $expected) < 0.01 * $sizing::settle_band} {
         return 1
     }
     if {$expected == 0} {
         return 0
     }
-    set ratio [expr {double($measured) / $expected}]
-    return [expr {$ratio >= 1.0 / $agreement && $ratio <= $agreement}]
+    return [within_factor $expected $measured]
 }
 
-# settling times, both positive, within the agreement factor either way
+# settling times, both positive, within the agreement factor
 proc second::agree_time {expected measured} {
-    variable agreement
     if {$expected <= 0 || $measured <= 0} {
         return 0
     }
-    set ratio [expr {double($measured) / $expected}]
-    return [expr {$ratio >= 1.0 / $agreement && $ratio <= $agreement}]
+    return [within_factor $expected $measured]
 }
 
 # ------------------------------------------------------------------------------
