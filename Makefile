@@ -76,16 +76,25 @@ signoff: build/gds/halver.gds build/netlist/halver.spice
 # sizing deck against the dc bench, the settling model against the settle bench
 # as designed and with the trim band removed, each with its drives as drawn and
 # weakened, and the trim deviations at codes 0, 8 and 15 against a hand
-# calculation.
+# calculation. The rout, dc and trim runs at tt are the ones in SECOND_RUNS, the
+# spec folder of a sign-off run, when it is given (make test gives its own
+# run's), and are simulated here otherwise.
+SECOND_RUNS ?=
+SECOND_ROUT  = $(or $(SECOND_RUNS),build/second/rout/spec)/rout/tt
+SECOND_DC    = $(or $(SECOND_RUNS),build/second/dc/spec)/dc/tt
+SECOND_TRIM  = $(or $(SECOND_RUNS),build/second/trim/spec)/trim/tt
+
 second: build/gds/halver.gds build/netlist/halver.spice
+ifeq ($(SECOND_RUNS),)
 	signoff sim signoff/halver.toml rout --corner tt $(SIGNOFF_OPTION) --out build/second/rout
 	signoff sim signoff/halver.toml dc --corner tt $(SIGNOFF_OPTION) --out build/second/dc
-	tclsh study/second/swing.tcl build/second/rout/spec/rout/tt build/second/dc/spec/dc/tt
-	tclsh study/second/sink.tcl build/second/dc/spec/dc/tt
-	tclsh study/second/headroom.tcl build/second/dc/spec/dc/tt
-	tclsh study/second/settle.tcl
 	signoff sim signoff/halver.toml trim --corner tt $(SIGNOFF_OPTION) --out build/second/trim
-	tclsh study/second/trim.tcl build/second/trim/spec/trim/tt
+endif
+	tclsh study/second/swing.tcl $(SECOND_ROUT) $(SECOND_DC)
+	tclsh study/second/sink.tcl $(SECOND_DC)
+	tclsh study/second/headroom.tcl $(SECOND_DC)
+	tclsh study/second/settle.tcl
+	tclsh study/second/trim.tcl $(SECOND_TRIM)
 
 # ------------------------------------------------------------------------------
 # Crossings, run once outside CI

@@ -36,8 +36,8 @@ for config in signoff/halver.toml; do
     stage "$(basename "$config" .toml)" signoff run "$config" ${SIGNOFF_JOBS:+-j "$SIGNOFF_JOBS"} || status=1
 done
 
-# second methods at tt
-stage second make --no-print-directory second || status=1
+# second methods at tt, on the sign-off run's own tt runs
+stage second make --no-print-directory second SECOND_RUNS=build/signoff/halver/spec || status=1
 
 echo
 echo "signoff/pending:"
