@@ -1095,7 +1095,8 @@ capacitance from the AC runs of the sizing deck. The model's settling time at th
 is 79 to 117 ns (``tclsh blocks/halver/sizing.tcl``), against 6 ns for the bias nodes alone.
 
 ``study/second/settle.tcl`` compares the model with the settle bench at tt on the schematic
-netlist. The table below gives its run in ``make second``.
+netlist. The table below gives its run in ``make second SIGNOFF_JOBS=3`` at 6102c20; the
+two-core ``.ci/run`` at 327e505 printed the same table.
 
 .. list-table::
    :header-rows: 1

@@ -219,9 +219,11 @@ it. Its last run (`make mc MC_JOBS=6`, 17 min 40 s on eight cores) gave 0.233 % 
 no row applies. Section 8 of `doc/design_review.rst` gives both studies.
 
 `make second` compares the figures that signoff does not re-simulate with a second method at
-tt, and runs as a stage of `make test`, so a method that stops agreeing fails CI. The rows below
-are from its run at tt with IBIAS 10 uA, with the 1.9/20 um trim cells (`make second` on two
-cores, 5 min 29 s). The first four and the trim rows use the extracted netlist, the settling rows the
+tt, and runs as a stage of `make test`, so a method that stops agreeing fails CI. Run alone it
+simulates the rout, dc and trim benches at tt itself; `make test` passes `SECOND_RUNS`, and it
+reads the tt runs of the sign-off run just made. The rows below are from its run at tt with
+IBIAS 10 uA, with the 1.9/20 um trim cells (`make second SIGNOFF_JOBS=3` at 6102c20, 3 min 25 s
+on eight cores). The first four and the trim rows use the extracted netlist, the settling rows the
 schematic netlist.
 
 | Comparison | Model or prediction | Bench |
@@ -273,13 +275,18 @@ net) or VC without passing a port or supply is the bias, every other device or t
 a gate on them is a load, and the loads' gate area on each net must match the sizing deck's
 within 0.1 %. The weakened drives are series resistors between each bias net and its loads.
 
-A whole `.ci/run` took 41 min 26 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
-of f97737d, with an empty HOME), of which the sign-off run took 2,152 s: 1,863 s for the rows at
-the five corners, with the 200 runs of the trim_mc bench for the mismatch rows and the 1,515
-runs of the sqrtn bench, and 288 s for the seven planted faults. `make second` took 300 s. The
-sqrtn rows of the table above are from that run, and the other rows gave the same figures in it
-to the digits the table shows. The dc bench takes about 70 s a run on the extracted netlist,
-most of it in the 204 points of the compliance sweeps.
+A whole `.ci/run` took 56 min 45 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
+of 327e505, with an empty HOME, on an idle machine of 2.0 GHz Xeon cores). The sign-off run took
+3,294 s of it: 2,879 s for the rows at the five corners, with the 200 runs of the trim_mc bench
+for the mismatch rows and the 1,515 runs of the sqrtn bench, and 412 s for the seven planted
+faults. The tcltest suites took 68 s and `make second` 27 s, since in `make test` it reads the
+sign-off run's own tt runs of the rout, dc and trim benches. Every row gave the figures of the
+table above in that run, to the digits the table shows. The halver's sign-off is past its share
+of 25 minutes of the two-core budget ("koumat architecture", section 7.2), and the cuts that
+bring it there are not made yet. The same `.ci/run` at a9ea815, where `make second` still
+simulated its own tt runs, took 63 min 34 s (3,269 s for the sign-off and 474 s for
+`make second`). The dc bench takes about 75 s a run on the extracted netlist, most of it in the
+204 points of the compliance sweeps.
 
 ## 5 Own layout checks and planted faults
 
