@@ -63,44 +63,12 @@ proc spice_read::subckts {lines} {
     return $result
 }
 
-# Words of an element line, each quoted or braced value whole
+# Words of an element line, each quoted or braced value whole. A quote or
+# brace that no word takes up is left over, so the line is refused.
 proc spice_read::words {line} {
     regsub -all {\s*=\s*} $line = line
-    set words {}
-    set word ""
-    set quote ""
-    set depth 0
-    foreach char [split "$line " ""] {
-        if {$quote ne ""} {
-            append word $char
-            if {$char eq $quote} {
-                set quote ""
-            }
-        } elseif {$depth > 0} {
-            append word $char
-            if {$char eq "\{"} {
-                incr depth
-            } elseif {$char eq "\}"} {
-                incr depth -1
-            }
-        } elseif {$char in {' \"}} {
-            append word $char
-            set quote $char
-        } elseif {$char eq "\{"} {
-            append word $char
-            incr depth
-        } elseif {$char eq "\}"} {
-            error "[element_name $line]: unbalanced brace"
-        } elseif {[string is space $char]} {
-            if {$word ne ""} {
-                lappend words $word
-            }
-            set word ""
-        } else {
-            append word $char
-        }
-    }
-    if {$quote ne "" || $depth > 0} {
+    set words [regexp -all -inline {(?:[^\s'{}]+|'[^']*'|\{[^{}]*\})+} $line]
+    if {[string length [regsub -all {\s} [join $words ""] ""]] != [string length [regsub -all {\s} $line ""]]} {
         error "[element_name $line]: unbalanced quote or brace"
     }
     return $words

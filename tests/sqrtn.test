@@ -462,4 +462,9 @@ test mult-unit {units with mult=32 and no m fail instead of counting one each} -
     verdict {unit_of mult_only.spice}
 } -result {error: XMA: mult 32 and m 1 differ, and ngspice takes m as the device count and mult for the mismatch only}
 
+test words-brace {a stray or nested brace is refused} -body {
+    list [verdict {spice_read::words "XM1 D G S B n w=1\} l=1"}] \
+        [verdict {spice_read::words "XM1 D G S B n w=\{a\{b\}\} l=1"}]
+} -result {{error: XM1: unbalanced quote or brace} {error: XM1: unbalanced quote or brace}}
+
 cleanupTests
