@@ -49,6 +49,15 @@ xsinkout sinkdrain sinkgate 0 0 sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf
 .control
 set numdgt = 12
 
+* signoff reads the netlist in ngspice's HSPICE compatibility mode, which the
+* kit's models need, and in that mode ngspice solves every point of a dc
+* sweep from nothing. ngspice takes the mode each time it reads a file, so
+* the mode is dropped here, after the netlist is read, by reading a script
+* that does nothing: each point of a sweep then starts from the one before.
+unset ngbehavior
+echo *ng_script > continue.cmd
+source continue.cmd
+
 * Tolerances are tightened because 0.1 % of a half is only 100 nA, and a
 * 20 mV compliance step over 70 MOhm moves only 0.3 nA. dc.tcl reads them
 * back for its resolution guard.

@@ -30,6 +30,15 @@ vtrim3 trim3 0      {vdd}
 .control
 set numdgt = 12
 
+* signoff reads the netlist in ngspice's HSPICE compatibility mode, which the
+* kit's models need, and in that mode ngspice solves every point of a dc
+* sweep from nothing. ngspice takes the mode each time it reads a file, so
+* the mode is dropped here, after the netlist is read, by reading a script
+* that does nothing: the second point of each slope then starts from the first.
+unset ngbehavior
+echo *ng_script > continue.cmd
+source continue.cmd
+
 * A 20 mV step over 40 MOhm moves only 0.5 nA, so the tolerances are set
 * far below the resolution guard of rout.tcl, which reads them back.
 let reltol = 1e-9

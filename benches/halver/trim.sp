@@ -13,51 +13,59 @@ vdd  vdd  0  {vdd}
 vss  vss  0  0
 
 * input, outputs and bias
-iin    in    0      200u
+vinput in    sink   0
+iin    sink  0      200u
 voa    outa  0      1.1
 vob    outb  0      1.1
 ibias  vdd   ibias  {ibias}
 
-* trim bits, set in the control section
-vtrim0 trim0 0      0
-vtrim1 trim1 0      0
-vtrim2 trim2 0      0
-vtrim3 trim3 0      0
+* trim bits from the code, swept in the control section
+* Bit k of code c is floor(c / 2^k) mod 2, and a set bit is at the supply.
+vcode  code  0  0
+btrim0 trim0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
+btrim1 trim1 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 2) - 2 * floor(floor(v(code) + 0.5) / 4))
+btrim2 trim2 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 4) - 2 * floor(floor(v(code) + 0.5) / 8))
+btrim3 trim3 0 v = {vdd} * floor(floor(v(code) + 0.5) / 8)
 
-* Tolerances are tightened because 0.1 % of a half is only 100 nA. KLU
-* solves the 33 operating points about ten times faster than Sparse.
+* Tolerances are tightened because 0.1 % of a half is only 100 nA.
 .options reltol=1e-7 abstol=1e-15 klu
 
 .control
-* supply level of a set bit
-op
-let supply = v(vdd)
-set high = "$&supply"
+* signoff reads the netlist in ngspice's HSPICE compatibility mode, which the
+* kit's models need, and in that mode ngspice solves every point of a dc
+* sweep from nothing. ngspice takes the mode each time it reads a file, so
+* the mode is dropped here, after the netlist is read, by reading a script
+* that does nothing: each code then starts from the one before.
+unset ngbehavior
+echo *ng_script > continue.cmd
+source continue.cmd
+
+dc vcode 0 15 1 iin 200u 100u -100u
+let ia_ua = -i(voa) * 1e6
+let ib_ua = -i(vob) * 1e6
+let ratio_dev = ia_ua / ib_ua - 1
 
 * every code at each input current, into trim.txt
-* The deviation is printed by ngspice itself, because Ia and Ib to six
-* digits would leave it only two.
+* Each row is labelled with the input current and the code that were
+* applied, read back from the sense source and the trim pins. The deviation
+* is printed by ngspice itself, because Ia and Ib to six digits would leave
+* it only two.
+let input_ua = floor(i(vinput) * 1e6 + 0.5)
+let bit3 = floor(v(trim3) / v(vdd) + 0.5)
+let bit2 = floor(v(trim2) / v(vdd) + 0.5)
+let bit1 = floor(v(trim1) / v(vdd) + 0.5)
+let bit0 = floor(v(trim0) / v(vdd) + 0.5)
+let trim_code = 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0
 echo iin_ua code ia_ua ib_ua ratio_dev > trim.txt
-foreach input 200 100
-  alter iin dc = $input * 1e-6
-  foreach bit3 0 1
-    alter vtrim3 dc = $bit3 * $high
-    foreach bit2 0 1
-      alter vtrim2 dc = $bit2 * $high
-      foreach bit1 0 1
-        alter vtrim1 dc = $bit1 * $high
-        foreach bit0 0 1
-          alter vtrim0 dc = $bit0 * $high
-          op
-          let code = 8 * $bit3 + 4 * $bit2 + 2 * $bit1 + $bit0
-          let ia_ua = -i(voa) * 1e6
-          let ib_ua = -i(vob) * 1e6
-          let ratio_dev = ia_ua / ib_ua - 1
-          echo $input $&code $&ia_ua $&ib_ua $&ratio_dev >> trim.txt
-        end
-      end
-    end
-  end
+let point = 0
+repeat 32
+  let current = input_ua[point]
+  let setting = trim_code[point]
+  let a = ia_ua[point]
+  let b = ib_ua[point]
+  let r = ratio_dev[point]
+  echo $&current $&setting $&a $&b $&r >> trim.txt
+  let point = point + 1
 end
 .endc
 
