@@ -88,7 +88,7 @@ proc band_changes {name column} {
 test table-columns {the header names the columns, the note line is skipped} -body {
     set table [figures::table [file join $cases coarse settle.dat]]
     list [dict keys $table] [llength [dict get $table time]]
-} -result {{time isink ia ib v(in)} 34}
+} -result {{time isink ia ib v(in)} 15}
 
 test values-extra {comments and names not asked for are read and left alone} -body {
     figures::values [file join $cases monotone settle_final.txt]
@@ -146,6 +146,21 @@ test never {an output that never enters settles at the stop time} -body {
     list [near [dict get $figures settle_a_ns] 2999.5] [near [dict get $figures settle_ns] 2999.5]
 } -result {ok ok}
 
+# Half A enters the band at 722 ns, then leaves it from 2000.5 to 2050.5 ns
+# (1900 to 1950 ns after t50). Only tail samples, 20 ns apart, fall there,
+# and the last one outside is at 2041 ns.
+test late-exit-tail {an exit seen only in the tail settles at that tail sample} -body {
+    set late [figure late_exit settle_ns]
+    list [near $late [expr {2041 - 100.5}]] [expr {$late > 1000}]
+} -result {ok 1}
+
+# A tail sample at 741 ns holds ia at 90 uA and v(in) at 0.1 V.
+test tail-inside {tail samples inside the span of settle.dat are not used} -body {
+    set figures [figures_of [file join $cases tail_inside]]
+    list [near [dict get $figures settle_ns] [expr {701 - 100.5}]] \
+        [expr {[dict get $figures in_min_v] == [figure coarse in_min_v]}]
+} -result {ok 1}
+
 test entry-999-1001 {entries 999 and 1001 ns after t50 fall either side of 1000 ns} -body {
     set early [figure entry_999 settle_ns]
     set late [figure entry_1001 settle_ns]
@@ -179,6 +194,10 @@ test in-min-first {the lowest v(in) in the first row is found} -body {
 
 test in-min-last {the lowest v(in) in the last row is found} -body {
     near [figure in_min_last in_min_v] 0.2
+} -result ok
+
+test in-min-tail {the lowest v(in) in the last row of the tail is found} -body {
+    near [figure in_min_tail in_min_v] 0.15
 } -result ok
 
 # command line
@@ -303,5 +322,38 @@ test no-step {a half never outside the band fails} -body {
 test output-leads {a half settled before the input edge fails} -body {
     failure leads
 } -match glob -result {1 {} 1 {error: settle.dat column ia: last sample outside the band is at 0 s, before the edge*}}
+
+# tail refusals
+test missing-tail {a missing settle_tail.dat fails} -body {
+    failure no_tail
+} -match glob -result {1 {} 1 {error: */settle_tail.dat not found}}
+
+test empty-tail {an empty settle_tail.dat fails} -body {
+    failure tail_empty
+} -match glob -result {1 {} 1 {error: */settle_tail.dat is empty}}
+
+test garbled-tail {a garbled number in the tail fails with its line and column} -body {
+    failure tail_garbled
+} -match glob -result {1 {} 1 {error: */settle_tail.dat line 12, column ia: '1.0e-0x4' is not a number}}
+
+test tail-without-ia {a tail without ia fails} -body {
+    failure tail_no_ia
+} -result {1 {} 1 {error: settle_tail.dat header: missing ia}}
+
+test tail-time-back {time going back in the tail fails} -body {
+    failure tail_back
+} -result {1 {} 1 {error: settle_tail.dat data row 10: time 1.81e-07 s does not follow 2.01e-07 s}}
+
+test tail-short {a tail that ends before settle.dat fails} -body {
+    failure tail_short
+} -result {1 {} 1 {error: settle_tail.dat: last time 1.101e-06 s does not reach past the end of settle.dat at 1.2e-06 s}}
+
+test tail-same-end {a tail that ends with settle.dat fails} -body {
+    failure tail_end
+} -result {1 {} 1 {error: settle_tail.dat: last time 1.2e-06 s does not reach past the end of settle.dat at 1.2e-06 s}}
+
+test tail-gap {a tail that starts after the end of settle.dat fails} -body {
+    failure tail_gap
+} -result {1 {} 1 {error: settle_tail.dat: first time 1.301e-06 s is after the end of settle.dat at 1.2e-06 s}}
 
 cleanupTests

@@ -42,13 +42,23 @@ print ia_final ib_final > settle_final.txt
 alter istep dc = 0
 
 * step response; the figures come from settle.tcl
-tran 1n 3.1u
+* The 1 ns steps are needed only up to the 1000 ns limit, which ends at
+* 1.1005 us for the edge at 100.5 ns. A second run from 0 with steps of up to
+* 20 ns covers the rest to 3.1 us, only to catch a late exit from the band.
+tran 1n 1.11u
 let isink = i(vsink)
 let ia = -i(voa)
 let ib = -i(vob)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat isink ia ib v(in)
+
+* coarse tail
+tran 1n 3.1u 0 20n
+let isink = i(vsink)
+let ia = -i(voa)
+let ib = -i(vob)
+wrdata settle_tail.dat isink ia ib v(in)
 .endc
 
 .end

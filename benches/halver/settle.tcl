@@ -5,16 +5,16 @@ source [file join [file dirname [file normalize [info script]]] figures.tcl]
 namespace eval settle {}
 
 # sample times
-proc settle::check_time {time} {
+proc settle::check_time {time {file settle.dat}} {
     if {[llength $time] < 2} {
-        error "settle.dat: too few data rows ([llength $time]), at least 2 needed"
+        error "$file: too few data rows ([llength $time]), at least 2 needed"
     }
     set previous [lindex $time 0]
     set row 1
     foreach now [lrange $time 1 end] {
         incr row
         if {$now <= $previous} {
-            error "settle.dat data row $row: time [format %.6g $now] s does not follow [format %.6g $previous] s"
+            error "$file data row $row: time [format %.6g $now] s does not follow [format %.6g $previous] s"
         }
         set previous $now
     }
@@ -57,13 +57,38 @@ proc settle::last_exit {time current final t50 name} {
     error "settle.dat column $name: never outside the band of [format %.6g $band] A around [format %.6g $final] A, the step is missing"
 }
 
+# tail rows after the end of settle.dat
+# The tail must start by the end of settle.dat, so that no stretch of the
+# run goes unchecked, and must reach past it.
+proc settle::tail_rows {tail end} {
+    set columns {time ia ib v(in)}
+    figures::require $tail $columns "settle_tail.dat header"
+    set time [dict get $tail time]
+    settle::check_time $time settle_tail.dat
+    if {[lindex $time 0] > $end} {
+        error "settle_tail.dat: first time [format %.6g [lindex $time 0]] s is after the end of settle.dat at [format %.6g $end] s"
+    }
+    if {[lindex $time end] <= $end} {
+        error "settle_tail.dat: last time [format %.6g [lindex $time end]] s does not reach past the end of settle.dat at [format %.6g $end] s"
+    }
+
+    set first [expr {[lsearch -real -sorted -bisect $time $end] + 1}]
+    set rows [dict create]
+    foreach name $columns {
+        dict set rows $name [lrange [dict get $tail $name] $first end]
+    }
+    return $rows
+}
+
 # all figures
-proc settle::figures {table finals} {
+proc settle::figures {table tail finals} {
     figures::require $table {time isink ia ib v(in)} "settle.dat header"
     figures::require $finals {ia_final ib_final} settle_final.txt
     set time [dict get $table time]
     settle::check_time $time
     set t50 [settle::edge $time [dict get $table isink]]
+    set rest [settle::tail_rows $tail [lindex $time end]]
+    lappend time {*}[dict get $rest time]
 
     set figures [dict create]
     foreach half {a b} {
@@ -71,19 +96,25 @@ proc settle::figures {table finals} {
         if {$final == 0} {
             error "settle_final.txt: i${half}_final is zero"
         }
-        set current [dict get $table i$half]
+        set current [concat [dict get $table i$half] [dict get $rest i$half]]
         dict set figures settle_${half}_ns [settle::last_exit $time $current $final $t50 i$half]
     }
     dict set figures settle_ns [expr {max([dict get $figures settle_a_ns], [dict get $figures settle_b_ns])}]
-    dict set figures in_min_v [tcl::mathfunc::min {*}[dict get $table v(in)]]
+    dict set figures in_min_v [tcl::mathfunc::min {*}[dict get $table v(in)] {*}[dict get $rest v(in)]]
     return $figures
+}
+
+# figures of a run folder
+proc settle::run_figures {folder} {
+    set table [figures::table [file join $folder settle.dat]]
+    set finals [figures::values [file join $folder settle_final.txt]]
+    set tail [figures::table [file join $folder settle_tail.dat]]
+    return [settle::figures $table $tail $finals]
 }
 
 # folder to stdout
 proc settle::run {folder} {
-    set table [figures::table [file join $folder settle.dat]]
-    set finals [figures::values [file join $folder settle_final.txt]]
-    figures::print [settle::figures $table $finals]
+    figures::print [settle::run_figures $folder]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

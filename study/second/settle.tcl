@@ -473,8 +473,7 @@ proc second::case_rows {case model folder} {
     variable in_tolerance
     variable final_tolerance
     set label [dict get $case label]
-    set bench [settle::figures [figures::table [file join $folder settle.dat]] \
-        [figures::values [file join $folder settle_final.txt]]]
+    set bench [settle::run_figures $folder]
     set rows {}
 
     set modelled [expr {[sizing::settle_time $model $sizing::settle_band] * 1e9}]

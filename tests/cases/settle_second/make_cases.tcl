@@ -21,6 +21,17 @@ set rows {
     {300e-9   200e-6 100.2e-6 100.2e-6 0.12}
     {700e-9   200e-6 100e-6   100e-6   0.12}
 }
+
+# The tail runs from 0 past the end of settle.dat, settled from 500 ns on.
+set tail [list "time isink ia ib v(in)"]
+foreach row {
+    {0        100e-6 50e-6    50e-6    0.17}
+    {500e-9   200e-6 100e-6   100e-6   0.12}
+    {1000e-9  200e-6 100e-6   100e-6   0.12}
+} {
+    lappend tail [join [lmap value $row {format %.9e $value}]]
+}
+
 foreach name {step short final_low} last {end end-1 end} final {1.0e-04 1.0e-04 0.5e-04} {
     file mkdir [file join $here $name]
     set lines [list "time isink ia ib v(in)"]
@@ -28,5 +39,6 @@ foreach name {step short final_low} last {end end-1 end} final {1.0e-04 1.0e-04 
         lappend lines [join [lmap value $row {format %.9e $value}]]
     }
     write [file join $here $name settle.dat] $lines
+    write [file join $here $name settle_tail.dat] $tail
     write [file join $here $name settle_final.txt] [list "ia_final = $final" "ib_final = $final"]
 }
