@@ -168,6 +168,73 @@ test seed-garbled {a garbled SIGNOFF_SEED or an empty corner fails} -body {
 } -result {{error: SIGNOFF_SEED is '12x', not a whole number} {error: no corner for the seed block}}
 
 # ------------------------------------------------------------------------------
+# The unit device's models
+# ------------------------------------------------------------------------------
+
+proc models_of {name} {
+    sqrtn::device_models [case_text [file join models $name models_fet.spice]]
+}
+
+test models-kept {the lines outside subcircuits and the unit's subcircuit are kept} -body {
+    split [string trimright [models_of plain] \n] \n
+} -result {{* FET models cut down for the unit-model tests} {.param global_one = 1} {* between the subcircuits} {.subckt sky130_fd_pr__nfet_01v8 d g s b} {+ mult=1} {Msky130_fd_pr__nfet_01v8 d g s b nshort_model l = {l} w = {w}} {.model nshort_model.1 nmos} {+ lmin = 1e-6} {.ends sky130_fd_pr__nfet_01v8} {.param global_two = 2}}
+
+test models-refused {a missing, doubled, open, stray or nested subcircuit fails} -body {
+    lmap name {none twice open stray nested} {verdict {models_of $name}}
+} -result {{error: models_fet.spice has 0 subcircuits sky130_fd_pr__nfet_01v8, 1 expected} {error: models_fet.spice has 2 subcircuits sky130_fd_pr__nfet_01v8, 1 expected} {error: models_fet.spice: subcircuit other_fet has no .ends} {error: models_fet.spice line 4: .ends outside a subcircuit} {error: models_fet.spice line 3: subcircuit sky130_fd_pr__nfet_01v8 starts inside other_fet}}
+
+test models-kit {the kit's FET file gives the unit's subcircuit in a fifth of its size} -body {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice]
+    set whole [ngspice::read_text $path]
+    set kept [sqrtn::device_models $whole]
+    list [regexp -all -line -nocase {^\.subckt\s+sky130_fd_pr__nfet_01v8\s} $kept] \
+        [regexp -all -line -nocase {^\.subckt} $kept] [expr {5 * [string length $kept] < [string length $whole]}]
+} -result {1 1 1}
+
+test reduced-header {the FET file's include, quoted or bare, is replaced} -body {
+    set reduced [sqrtn::header_reduced [kit_header kit kit] /run/unit_models.spice]
+    lsearch -all -inline [split $reduced \n] {.include*}
+} -match glob -result {{.include "*/kit/models_global.spice"} {.include "/run/unit_models.spice"}}
+
+test reduced-refused {a header without the FET file, or with it twice, fails} -body {
+    list [verdict {sqrtn::header_reduced $header /run/unit_models.spice}] \
+        [verdict {sqrtn::header_reduced "[kit_header kit kit]\n[kit_header kit kit]" /run/unit_models.spice}]
+} -result {{error: header includes models_fet.spice 0 times, once expected} {error: header includes models_fet.spice 2 times, once expected}}
+
+test jobs-full {sample 1 of each size runs again on the whole header, with its seed} -body {
+    set full "$header\n* whole FET file"
+    set jobs [sqrtn::jobs $header $unit $sizes 2 800000 $full]
+    set seed {^\.option seed}
+    list [lsearch -all -inline [dict keys $jobs] *_full] \
+        [lsearch -all -inline -regexp [split [dict get $jobs n32_full] \n] $seed] \
+        [lsearch -all -inline -regexp [split [dict get $jobs n32_s1] \n] $seed] \
+        [lsearch [split [dict get $jobs n32_full] \n] {* whole FET file}] \
+        [lsearch [split [dict get $jobs n32_s1] \n] {* whole FET file}]
+} -match glob -result {{n8_full n32_full n128_full} {{.option seed=1000001}} {{.option seed=1000001}} [0-9]* -1}
+
+proc model_results {reduced full} {
+    set results [dict create]
+    foreach count $sqrtn::counts {
+        dict set results n${count}_s1 [dict create split [dict create ratio_dev_pct $reduced]]
+        dict set results n${count}_full [dict create split [dict create ratio_dev_pct $full]]
+    }
+    return $results
+}
+
+test check-models-equal {the same figure on both files passes} -body {
+    verdict {sqrtn::check_models [model_results -0.167836 -0.167836]}
+} -result pass
+
+test check-models-differ {a figure that differs in the last digit fails, either way round} -body {
+    list [verdict {sqrtn::check_models [model_results -0.167836 -0.167837]}] \
+        [verdict {sqrtn::check_models [model_results -0.167837 -0.167836]}]
+} -result {{error: 8 units: sample 1 gives -0.167836 % on the unit's models and -0.167837 % on the whole FET file} {error: 8 units: sample 1 gives -0.167837 % on the unit's models and -0.167836 % on the whole FET file}}
+
+test check-models-missing {a missing run on the whole file fails} -body {
+    verdict {sqrtn::check_models [dict remove [model_results 0.1 0.1] n128_full]}
+} -result {error: run n128_full gave no result}
+
+# ------------------------------------------------------------------------------
 # Kit mismatch terms
 # ------------------------------------------------------------------------------
 

@@ -226,8 +226,9 @@ proc sqrtn::seed_block {seed corner} {
     return [expr {([zlib crc32 "$seed/$corner"] % $seed_blocks) * $seed_block_size}]
 }
 
-# Run names: n<count>_nominal, and n<count>_s<k> with its seed
-proc sqrtn::jobs {header_text unit sizes samples block} {
+# Run names: n<count>_nominal, and n<count>_s<k> with its seed. Given the
+# corner's whole header as well, n<count>_full repeats sample 1 on it.
+proc sqrtn::jobs {header_text unit sizes samples block {full_text ""}} {
     variable counts
     variable seed_stride
     if {$samples >= $seed_stride} {
@@ -243,8 +244,96 @@ proc sqrtn::jobs {header_text unit sizes samples block} {
             set seed [expr {$block + $index * $seed_stride + $k}]
             dict set jobs n${count}_s$k [deck [header_with $header_text 1 $seed] $count $unit $sizes 0]
         }
+        if {$full_text ne ""} {
+            set seed [expr {$block + $index * $seed_stride + 1}]
+            dict set jobs n${count}_full [deck [header_with $full_text 1 $seed] $count $unit $sizes 0]
+        }
     }
     return $jobs
+}
+
+# ------------------------------------------------------------------------------
+# The unit device's models
+# ------------------------------------------------------------------------------
+# The kit's FET file holds every FET of the kit, and reading it takes most of
+# a small deck's run. The decks therefore include a file of the statements
+# outside any subcircuit and the unit device's own subcircuit, written once
+# for the corner. Sample 1 of each size runs on the whole file too, and both
+# runs must print the same figure, so the draw is the one of the whole file.
+
+# Lines of the FET file that the unit device needs
+proc sqrtn::device_models {text} {
+    variable nfet
+    set kept {}
+    set inside ""
+    set blocks 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {$inside ne ""} {
+                error "models_fet.spice line $number: subcircuit [lindex $words 1] starts inside $inside"
+            }
+            set inside [lindex $words 1]
+            if {[string equal -nocase $inside $nfet]} {
+                incr blocks
+            }
+        }
+        if {$inside eq "" || [string equal -nocase $inside $nfet]} {
+            lappend kept $line
+        }
+        if {$first eq ".ends"} {
+            if {$inside eq ""} {
+                error "models_fet.spice line $number: .ends outside a subcircuit"
+            }
+            set inside ""
+        }
+    }
+    if {$inside ne ""} {
+        error "models_fet.spice: subcircuit $inside has no .ends"
+    }
+    if {$blocks != 1} {
+        error "models_fet.spice has $blocks subcircuits $nfet, 1 expected"
+    }
+    return "[join $kept \n]\n"
+}
+
+# The header with the FET file replaced by the unit device's models
+proc sqrtn::header_reduced {header_text path} {
+    set lines {}
+    set replaced 0
+    foreach line [split $header_text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line - included] &&
+                [file tail $included] eq "models_fet.spice"} {
+            set line ".include \"$path\""
+            incr replaced
+        }
+        lappend lines $line
+    }
+    if {$replaced != 1} {
+        error "header includes models_fet.spice $replaced times, once expected"
+    }
+    return [join $lines \n]
+}
+
+# Sample 1 of each size on the unit's models and on the whole file
+proc sqrtn::check_models {results} {
+    variable counts
+    foreach count $counts {
+        set values {}
+        foreach name [list n${count}_s1 n${count}_full] {
+            if {![dict exists $results $name]} {
+                error "run $name gave no result"
+            }
+            lappend values [value [dict get $results $name] split ratio_dev_pct]
+        }
+        lassign $values reduced full
+        if {$reduced != $full} {
+            error "$count units: sample 1 gives $reduced % on the unit's models and $full % on the whole FET file"
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -532,7 +621,12 @@ proc sqrtn::bench {} {
     }
     set block [seed_block $::env(SIGNOFF_SEED) [environment SIGNOFF_CORNER]]
 
-    set results [ngspice::run_batch [file join $folder runs] [jobs $header_text $unit $sizes $samples $block]]
+    set models [file join [file normalize $folder] unit_models.spice]
+    write_text $models [device_models [read_text [header_file $header_text models_fet.spice]]]
+    set reduced [header_reduced $header_text $models]
+    set results [ngspice::run_batch [file join $folder runs] \
+        [jobs $reduced $unit $sizes $samples $block $header_text]]
+    check_models $results
     set measured [collect $results $unit $samples]
     set summary [summary $measured $kit $unit]
     write_table [file join $folder sqrtn.txt] [dict get $summary rows]

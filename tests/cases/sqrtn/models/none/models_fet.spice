@@ -1,0 +1,3 @@
+* no subcircuit of the unit device
+.subckt other_fet d g s b
+.ends
