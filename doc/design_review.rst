@@ -183,8 +183,8 @@ Settle bench run time
 The plan budgets 6 s of simulation for each bench run. The settle bench's 3.1 us transient on
 the rc-extracted netlist (about 7,600 resistors of wiring) took 67 s at ff_cold with ngspice's
 KLU solver, and had not finished after 6 minutes with the default Sparse solver, so the deck
-sets ``klu``. The five corners add about 6 core minutes to a sign-off run, which the two-core
-time in the README includes.
+sets ``klu``. Section 10 splits the transient into a run in 1 ns steps up to the limit and a
+coarse tail, about 55 s a run in all.
 
 Trim section
 ------------
@@ -813,10 +813,11 @@ at three sigma. The locked span rows stay on the nominal netlist, where code 8 i
 ------------
 
 ``signoff/halver.toml`` holds four rows of the project's own, with the locked rows' limits, 40
-fixed seeds at each of the five corners and a three-sigma statistic. They read the trim_mc
-bench (``benches/halver/trim_mc.sp``), which runs codes 0, 3, 4, 7, 8, 11, 12 and 15 at 100
-and 200 uA, and its script, which takes the largest and smallest of the three widest
-transitions and the spans from code 8. ``signoff run signoff/halver.toml -j 6`` (18 min 4 s on
+fixed seeds at each of the five corners and a three-sigma statistic. They were first read from
+a trim_mc bench of their own, which ran codes 0, 3, 4, 7, 8, 11, 12 and 15 at 100 and 200 uA,
+and its script ``benches/halver/trim_mc.tcl``, which takes the largest and smallest of the three
+widest transitions and the spans from code 8. The mc bench now runs these codes itself (section
+10). ``signoff run signoff/halver.toml -j 6`` (18 min 4 s on
 eight cores, SIGNOFF PASS, faults 7 of 7) gave the figures below.
 
 .. list-table::
@@ -1140,3 +1141,165 @@ agreement window is therefore a factor of 1.5 either way, which a model off by 2
 third to spare. With the trim band removed the model is compared from 50 ns only, because the
 fall of IN itself, a few ns in time constant, sets the first 20 ns and that copy's 21 ns
 settling time.
+
+10 Sign-off run time
+====================
+
+A two-core ``.ci/run`` at 327e505 spent 3,294 s in the halver's sign-off, against its share of
+25 minutes ("koumat architecture", section 7.2), and 5,548 core seconds in its benches at
+a9ea815: trim_mc 2,129, dc 1,119, sqrtn 824, mc 606, settle 525, rout 259 and trim 86. This
+section gives what was measured and what was kept. The README gives the run after the cuts.
+
+10.1 Operating points in the HSPICE mode
+----------------------------------------
+
+signoff reads every netlist in ngspice's HSPICE compatibility mode, which the kit's models
+need: without it the same mc sample reads 0.1594 % in place of 0.1331 %. In that mode
+ngspice-45 solves each point of a dc sweep with a full operating point from the devices'
+junction start values, not from the point before. A diode fed by a current source and swept
+over 11 points takes 110 Newton iterations in the mode and 30 without it. An ``op`` after
+``alter`` starts from the same junction values in either mode, so the solution of the code
+before is not reused there either.
+
+ngspice takes the mode from its settings each time it reads a file. The dc, mc, trim and rout
+decks therefore unset it in their control section, after the netlist is read, and read a
+one-line script that does nothing. The trim codes are driven by behavioural sources on the trim
+pins from one swept index, so that all codes at both input currents form one nested dc sweep,
+and each row of trim.txt is labelled with the code and input current read back from the pins
+and a sense source in the input. ``tests/bench_decks.test`` runs the mc and trim decks on a
+linear stand-in of the halver, in the same mode, and checks every row, the mid-code figure at
+200 and 100 uA and the refusal of another input current.
+
+The sixteen trim points of the mc deck at tt, sample 1, took 563 iterations as seventeen
+``op`` after ``alter`` (one for the supply level, 7.1 s), 678 as a dc sweep in the HSPICE mode
+and 187 as a dc sweep that continues from the point before (1.7 s). An order of the codes that
+flips fewer bits between neighbours took 330. The compliance sweeps of the dc bench were dc
+sweeps already. At tt their 204 points took 34 to 61 iterations each and now take about 4, the
+whole deck 10,159 iterations and now 1,302, and a run fell from about 75 s to 16 s. The
+rout bench's 12 two-point slopes save less, because each of its 12 ``.ac`` runs solves its own
+operating point: 1,278 iterations became 1,073 (analysis 18.7 s to 14.9 s at tt).
+
+10.2 One deck for mc and the trim rows under mismatch
+------------------------------------------------------
+
+The mc and trim_mc benches drew the same mismatch for the same sample and corner, and reading
+the rc-extracted netlist takes about 2.8 s of a 4.5 s mc run. The mc deck now sweeps codes 0,
+3, 4, 7, 8, 11, 12 and 15 at its input current and then at the other of 200 and 100 uA,
+prints ratio_dev_pct at code 8 and its input current, and writes the trim.txt that
+``benches/halver/trim_mc.tcl`` reads. The four rows under mismatch read the mc bench, and 200
+runs are saved. ``make mc`` runs the same deck with the input at 100 uA, where the sweep starts
+at 100 uA.
+
+10.3 Settle steps and the square-root study
+-------------------------------------------
+
+The settle transient took 1 ns steps over all of its 3.1 us, because the time step limit
+defaults to the print step. The first run now ends at 1.11 us, past the 1000 ns limit after the
+edge at 100.5 ns, and takes exactly the samples of the old run up to there, so the settling
+time and the lowest IN are unchanged. A second run from 0 with steps of up to 20 ns covers the
+rest to 3.1 us, and ``benches/halver/settle.tcl`` reads its samples after the first run's end
+only for a late exit from the band. That tail must start by the first run's end and reach past
+it. In the run of section 10.4 the tail stayed within 1.3e-4 of each final current after the
+first run's end at every corner (ss_hot the closest), against a band of 1e-3. A run fell from
+83 to 108 s to 55 to 60 s.
+
+Most of a square-root deck's run is ngspice reading the kit's FET file (2 MB, every FET of the
+kit). The study writes a file of the lines outside any subcircuit and the nfet_01v8 subcircuit
+once a corner, and its decks include that in place of the whole file. Sample 1 of each size
+runs on the whole file too, and the two must print the same figure, which holds only if the
+draw is the same. At tt the bench took 136 s against 179 s before (``signoff sim
+signoff/halver.toml sqrtn --corner tt -j 1``, run back to back), with the same sqrtn.txt.
+Several samples of one size in one ngspice process were slower: eight 8-unit decks sourced in
+one process took 4.8 s, against 3.4 s for eight processes, because ngspice reads the model
+files again for each deck.
+
+10.4 Figures before and after
+-----------------------------
+
+The table below gives every row of report.json from the sign-off run at 6102c20 (``signoff run
+signoff/halver.toml -j 6``) and from the sign-off run of the two-core ``.ci/run`` at 5fe521c,
+each at its worst corner. rout_agree, a difference of two nearly equal resistances, moved by
+0.17 % of itself; every other figure agrees to at least six digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - 6102c20
+     - 5fe521c
+   * - ratio_err
+     - 3.553361e-05 %
+     - 3.553361e-05 %
+   * - mc_sigma
+     - 0.2262021 %
+     - 0.2262021 %
+   * - swing_err
+     - 0.06134696 %
+     - 0.06134696 %
+   * - rout_dc
+     - 14.87564 MOhm
+     - 14.87563 MOhm
+   * - rout_ac
+     - 14.89762 MOhm
+     - 14.89762 MOhm
+   * - rout_agree
+     - 0.1759782 %
+     - 0.1762764 %
+   * - settle
+     - 137.3253 ns
+     - 137.3253 ns
+   * - settle_in_min
+     - 0.1053784 V
+     - 0.1053784 V
+   * - ibias_room
+     - 0.7432725 V
+     - 0.7432725 V
+   * - trim_step_max
+     - 0.17049 %
+     - 0.17049 %
+   * - trim_step_min
+     - 0.1478 %
+     - 0.1478 %
+   * - trim_span_up
+     - 1.0517 %
+     - 1.0517 %
+   * - trim_span_down
+     - 1.18856 %
+     - 1.18856 %
+   * - area
+     - 18922.48 um2
+     - 18922.48 um2
+   * - sqrtn_slope
+     - -0.5709665
+     - -0.5709665
+   * - ratio_err_ibias
+     - 4.26402e-05 %
+     - 4.26402e-05 %
+   * - swing_err_ibias
+     - 0.06412788 %
+     - 0.06412788 %
+   * - rout_dc_ibias
+     - 13.15735 MOhm
+     - 13.15735 MOhm
+   * - compliance
+     - 0.6 V
+     - 0.6 V
+   * - compliance_ibias
+     - 0.64 V
+     - 0.64 V
+   * - trim_step_max_mc
+     - 0.1942948 %
+     - 0.1942948 %
+   * - trim_step_min_mc
+     - 0.1375018 %
+     - 0.137502 %
+   * - trim_span_up_mc
+     - 1.036245 %
+     - 1.036245 %
+   * - trim_span_down_mc
+     - 1.172936 %
+     - 1.172936 %
+   * - sqrtn_pelgrom
+     - 18.37573 %
+     - 18.37573 %

@@ -130,13 +130,13 @@ over the corners.
 The core's dummy ring carries its gates on VG and the cascode's on VC, which holds both bias
 nodes through the input step. `doc/design_review.rst` gives the reasons and the runs.
 
-The table below gives the worst corner of each halver row, from `signoff run
-signoff/halver.toml -j 6` at 6102c20 (19 min 31 s on eight cores, SIGNOFF PASS) on the rc-extracted layout at
-the five corners of `signoff/halver.limits.toml`. The rows marked IBIAS are the project's own,
+The table below gives the worst corner of each halver row, from the sign-off run of a
+two-core `.ci/run` at 5fe521c (section 6, SIGNOFF PASS) on the rc-extracted layout at the five
+corners of `signoff/halver.limits.toml`. The rows marked IBIAS are the project's own,
 run with IBIAS at 9 and 11 uA. The rows marked mismatch are the project's own too, at mean plus
-or minus three sigma over 40 fixed seeds at each corner. They read the trim_mc bench, which
-runs the codes of the three transitions that switch the most cells (3 to 4, 7 to 8 and 11 to
-12) and codes 0, 8 and 15 at both input currents, and take each span from code 8, so that a
+or minus three sigma over 40 fixed seeds at each corner. They read the mc bench, whose runs
+also sweep the codes of the three transitions that switch the most cells (3 to 4, 7 to 8 and
+11 to 12) and codes 0, 8 and 15 at both input currents, and take each span from code 8, so that a
 part's own ratio error, which the trim exists to cancel, does not count against its range. The
 rout bench takes the least over both halves, the three output ranges and input currents of 100
 and 200 uA, and the trim bench the worst of all 16 codes at both input currents. Compliance is the lowest output voltage above which each half's DC-slope Rout stays
@@ -216,7 +216,9 @@ the extracted netlist and on the extracted netlist at ff_cold, where CI's 40-sam
 worst, and writes `doc/mc.rst` with each sigma's 95 % interval and the 40-sample figure beside
 it. Its last run (`make mc MC_JOBS=6`, 17 min 40 s on eight cores) gave 0.233 % at ff_cold and
 200 uA (0.219 to 0.248 %), with CI's 0.226 % inside, and 0.280 % at ff_cold and 100 uA, where
-no row applies. Section 8 of `doc/design_review.rst` gives both studies.
+no row applies. Section 8 of `doc/design_review.rst` gives both studies. That run was made before
+the mc bench took in the trim codes of the mismatch rows (section 6), so a run of `make mc` now
+takes longer.
 
 `make second` compares the figures that signoff does not re-simulate with a second method at
 tt, and runs as a stage of `make test`, so a method that stops agreeing fails CI. Run alone it
@@ -275,19 +277,6 @@ net) or VC without passing a port or supply is the bias, every other device or t
 a gate on them is a load, and the loads' gate area on each net must match the sizing deck's
 within 0.1 %. The weakened drives are series resistors between each bias net and its loads.
 
-A whole `.ci/run` took 56 min 45 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
-of 327e505, with an empty HOME, on an idle machine of 2.0 GHz Xeon cores). The sign-off run took
-3,294 s of it: 2,879 s for the rows at the five corners, with the 200 runs of the trim_mc bench
-for the mismatch rows and the 1,515 runs of the sqrtn bench, and 412 s for the seven planted
-faults. The tcltest suites took 68 s and `make second` 27 s, since in `make test` it reads the
-sign-off run's own tt runs of the rout, dc and trim benches. Every row gave the figures of the
-table above in that run, to the digits the table shows. The halver's sign-off is past its share
-of 25 minutes of the two-core budget ("koumat architecture", section 7.2), and the cuts that
-bring it there are not made yet. The same `.ci/run` at a9ea815, where `make second` still
-simulated its own tt runs, took 63 min 34 s (3,269 s for the sign-off and 474 s for
-`make second`). The dc bench takes about 75 s a run on the extracted netlist, most of it in the
-204 points of the compliance sweeps.
-
 ## 5 Own layout checks and planted faults
 
 Two checks of the project read the built GDS and run as stages of `make test`.
@@ -313,3 +302,47 @@ check only when every entry fails the check named below.
 | centroid_one_side | `koumat::unitarray` draws every A unit on the left of its row, pattern unchanged | `make centroid-check` |
 | guard_ring_deleted | the halver's p+ guard ring removed whole | lvs, and `make ring-check` as a second entry |
 | guard_ring_taps_deleted | that ring's tap diffusion and contacts removed, its metal left | `make ring-check` |
+
+## 6 CI time
+
+A whole `.ci/run` took 26 min 5 s on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
+of 5fe521c, with an empty HOME, on an idle machine of 2.0 GHz Xeon cores). The table below
+gives each stage of that run against its share of the two-core budget ("koumat architecture",
+section 7.2).
+
+| Stage | Two-core time | Share |
+|---|---|---|
+| tcltest suites, layouts, own layout checks, `make second` | 1 min 31 s | 7 min |
+| `signoff run signoff/halver.toml` | 24 min 30 s | 25 min |
+| `signoff run signoff/koumat.toml` | not built yet | 3 min |
+| `signoff run signoff/fuseread.toml` | not built yet | 7 min |
+| `signoff run signoff/demref.toml` | not built yet | 10 min |
+
+The halver's sign-off spent 1,295 s on the rows at the five corners and 172 s on the seven
+planted faults, and keeps 30 s of its share. The table below gives the summed run times of its
+benches in that run, read from the run folders, with 2,468 core seconds in all (5,548 at
+a9ea815, before the cuts below).
+
+| Bench | Runs | Core seconds | Share |
+|---|---|---|---|
+| mc (mc_sigma and the four trim rows under mismatch) | 200 | 1,060 | 43 % |
+| sqrtn | 5 (1,530 ngspice runs) | 637 | 26 % |
+| settle | 5 | 270 | 11 % |
+| dc | 15 | 239 | 10 % |
+| rout | 15 | 228 | 9 % |
+| trim | 5 | 35 | 1 % |
+
+Every figure of report.json in that run equals the one of the sign-off run at 6102c20 to at least
+six digits, except rout_agree, which moved from 0.17598 % to 0.17628 % (its limit is 5 %).
+Four cuts made the difference, each described in section 10 of `doc/design_review.rst`:
+
+- signoff reads every netlist in ngspice's HSPICE compatibility mode, which the kit's models
+  need, and in that mode ngspice solves each point of a dc sweep from nothing. The dc, mc,
+  trim and rout decks drop the mode after the netlist is read, so each point starts from the one
+  before. A dc run fell from about 75 s to 16 s.
+- The mc deck also sweeps the trim codes of the mismatch rows, since both drew the same
+  mismatch for the same sample, so the 200 runs of the trim_mc bench are gone.
+- The settle transient runs in 1 ns steps to 1.11 us, past the 1000 ns limit, and a second run
+  with steps of up to 20 ns covers the rest to 3.1 us, only to catch a late exit from the band.
+- The square-root study's decks include only the unit device's subcircuit of the kit's FET
+  file. Sample 1 of each size also runs on the whole file and must print the same figure.
