@@ -49,11 +49,9 @@ xsinkout sinkdrain sinkgate 0 0 sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf
 .control
 set numdgt = 12
 
-* signoff reads the netlist in ngspice's HSPICE compatibility mode, which the
-* kit's models need, and in that mode ngspice solves every point of a dc
-* sweep from nothing. ngspice takes the mode each time it reads a file, so
-* the mode is dropped here, after the netlist is read, by reading a script
-* that does nothing: each point of a sweep then starts from the one before.
+* signoff reads the netlist in ngspice's HSPICE mode, which the kit's models
+* need and in which every point of a dc sweep starts from nothing. ngspice
+* takes the mode whenever it reads a file, so an empty script drops it here.
 unset ngbehavior
 echo *ng_script > continue.cmd
 source continue.cmd

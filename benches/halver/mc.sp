@@ -38,11 +38,9 @@ btrim3 trim3 0 v = {vdd} * floor(floor(v(index) + 0.5) / 4)
 .options reltol=1e-7 abstol=1e-15 klu
 
 .control
-* signoff reads the netlist in ngspice's HSPICE compatibility mode, which the
-* kit's models need, and in that mode ngspice solves every point of a dc
-* sweep from nothing. ngspice takes the mode each time it reads a file, so
-* the mode is dropped here, after the netlist is read, by reading a script
-* that does nothing: each point of the sweep then starts from the one before.
+* signoff reads the netlist in ngspice's HSPICE mode, which the kit's models
+* need and in which every point of a dc sweep starts from nothing. ngspice
+* takes the mode whenever it reads a file, so an empty script drops it here.
 unset ngbehavior
 echo *ng_script > continue.cmd
 source continue.cmd

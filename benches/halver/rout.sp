@@ -30,11 +30,9 @@ vtrim3 trim3 0      {vdd}
 .control
 set numdgt = 12
 
-* signoff reads the netlist in ngspice's HSPICE compatibility mode, which the
-* kit's models need, and in that mode ngspice solves every point of a dc
-* sweep from nothing. ngspice takes the mode each time it reads a file, so
-* the mode is dropped here, after the netlist is read, by reading a script
-* that does nothing: the second point of each slope then starts from the first.
+* signoff reads the netlist in ngspice's HSPICE mode, which the kit's models
+* need and in which every point of a dc sweep starts from nothing. ngspice
+* takes the mode whenever it reads a file, so an empty script drops it here.
 unset ngbehavior
 echo *ng_script > continue.cmd
 source continue.cmd
