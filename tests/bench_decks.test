@@ -164,6 +164,56 @@ test trim-values {every row of the trim deck matches the stand-in} -body {
     expr {[decks::worst_difference [file join $decks::scratch trim]] < 1e-5}
 } -result 1
 
+# ------------------------------------------------------------------------------
+# Sweeps that continue from the point before
+# ------------------------------------------------------------------------------
+
+# The lines from "unset ngbehavior" to "source continue.cmd" of a deck
+proc decks::mode_lines {bench} {
+    variable root
+    set lines [split [read_text [file join $root benches halver $bench]] \n]
+    set first [lsearch -exact $lines {unset ngbehavior}]
+    set last [lsearch -exact $lines {source continue.cmd}]
+    if {$first < 0 || $last < $first} {
+        error "$bench does not drop the HSPICE mode"
+    }
+    return [lrange $lines $first $last]
+}
+
+# Newton iterations of a diode swept over 11 points in the HSPICE mode, with
+# the control lines given ahead of the sweep
+proc decks::diode_iterations {name lines} {
+    variable scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder run.sp] [join [list "diode sweep" \
+        "iin 0 d 200u" "d1 d 0 dm" ".model dm d is=1e-14" "r1 d 0 1e6" \
+        ".control" {*}$lines "dc iin 200u 190u -1u" "rusage totiter" ".endc" ".end"] \n]
+    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\n"
+    set here [pwd]
+    cd $folder
+    try {
+        set output [exec ngspice -b run.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    if {![regexp -line {^Total iterations = (\d+)} $output -> iterations]} {
+        error "no iteration count in $folder"
+    }
+    return $iterations
+}
+
+test mode-lines {the dc, mc, rout and trim decks drop the mode with the same lines} -body {
+    lsort -unique [lmap bench {dc.sp mc.sp rout.sp trim.sp} {decks::mode_lines $bench}]
+} -result {{{unset ngbehavior} {echo *ng_script > continue.cmd} {source continue.cmd}}}
+
+test mode-continues {after the lines a sweep in the HSPICE mode takes under half the iterations} -body {
+    set cold [decks::diode_iterations cold {}]
+    set warm [decks::diode_iterations warm [decks::mode_lines mc.sp]]
+    list [expr {$cold >= 80}] [expr {2 * $warm < $cold}]
+} -result {1 1}
+
 test missing-parameter {an override of a parameter the deck lacks fails} -body {
     decks::run nothing trim.sp {iin 100u}
 } -returnCodes error -match glob -result {trim.sp has no .param iin line}
