@@ -10,23 +10,30 @@ namespace eval decks {
     variable standin [file join $root tests cases bench_decks standin.spice]
 }
 source [file join $decks::root benches halver trim.tcl]
-
-proc decks::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+source [file join $decks::root blocks ngspice.tcl]
+namespace eval decks {
+    namespace import ::ngspice::read_text ::ngspice::write_text
 }
 
-proc decks::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+# ngspice in a folder, in the HSPICE mode as under signoff; returns its output
+proc decks::ngspice_in {folder} {
+    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\n"
+    set here [pwd]
+    cd $folder
+    try {
+        set code [catch {exec ngspice -b run.sp 2>@1} output]
+    } finally {
+        cd $here
+    }
+    write_text [file join $folder run.log] $output
+    if {$code} {
+        error "ngspice failed in $folder: $output"
+    }
+    return $output
 }
 
 # deck run
-# The bench deck follows the stand-in, as signoff puts the cells ahead of it,
-# and ngspice reads it in HSPICE compatibility mode, as under signoff.
+# The bench deck follows the stand-in, as signoff puts the cells ahead of it.
 # Returns the run folder.
 proc decks::run {name bench {parameters {}}} {
     variable root
@@ -44,17 +51,7 @@ proc decks::run {name bench {parameters {}}} {
         }
     }
     write_text [file join $folder run.sp] "[lindex $lines 0]\n[read_text $standin]\n$body"
-    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\n"
-    set here [pwd]
-    cd $folder
-    try {
-        set code [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    } finally {
-        cd $here
-    }
-    if {$code} {
-        error "ngspice failed in $folder: $message"
-    }
+    ngspice_in $folder
     return $folder
 }
 
@@ -190,14 +187,7 @@ proc decks::diode_iterations {name lines} {
     write_text [file join $folder run.sp] [join [list "diode sweep" \
         "iin 0 d 200u" "d1 d 0 dm" ".model dm d is=1e-14" "r1 d 0 1e6" \
         ".control" {*}$lines "dc iin 200u 190u -1u" "rusage totiter" ".endc" ".end"] \n]
-    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\n"
-    set here [pwd]
-    cd $folder
-    try {
-        set output [exec ngspice -b run.sp 2>@1]
-    } finally {
-        cd $here
-    }
+    set output [ngspice_in $folder]
     if {![regexp -line {^Total iterations = (\d+)} $output -> iterations]} {
         error "no iteration count in $folder"
     }

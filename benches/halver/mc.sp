@@ -2,10 +2,6 @@ halver mc bench
 * ------------------------------------------------------------------------------
 * mc.sp   Ratio error and widest trim steps of one mismatch sample
 * ------------------------------------------------------------------------------
-* One run is one Monte Carlo sample. It prints the signed ratio error at mid
-* code and the input current iin (ratio_dev_pct, for mc_sigma), and writes
-* trim.txt, the ratio at codes 0, 3, 4, 7, 8, 11, 12 and 15 at 200 and 100 uA,
-* which trim_mc.tcl reads for the mismatch rows of the trim steps and spans.
 
 .param vdd = 1.8
 .param iin = 200u

@@ -305,8 +305,7 @@ proc sqrtn::header_reduced {header_text path} {
     set lines {}
     set replaced 0
     foreach line [split $header_text \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line - included] &&
-                [file tail $included] eq "models_fet.spice"} {
+        if {[file tail [included $line]] eq "models_fet.spice"} {
             set line ".include \"$path\""
             incr replaced
         }
@@ -387,10 +386,19 @@ proc sqrtn::collect {results unit samples} {
 # The kit's mismatch terms
 # ------------------------------------------------------------------------------
 
+# The file that an .include line names, or nothing for another line
+proc sqrtn::included {line} {
+    if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line - path]} {
+        return $path
+    }
+    return ""
+}
+
 # Model files named in the header
 proc sqrtn::header_file {header_text name} {
     foreach line [split $header_text \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line - path] && [file tail $path] eq $name} {
+        set path [included $line]
+        if {$path ne "" && [file tail $path] eq $name} {
             return $path
         }
     }
