@@ -57,7 +57,7 @@ centroid-check: build/gds/halver.gds
 	mkdir -p build/magic/centroid
 	cd build/magic/centroid && KOUMAT_GDS=$(ROOT)/build/gds/halver.gds KOUMAT_CELLS="halver_core halver_cas" \
 	    $(MAGIC) $(ROOT)/blocks/check_centroid.tcl < /dev/null > check.log 2>&1; \
-	    status=$$?; grep -E '^(PASS|FAIL|error|centroid_check)|^  (group|[A-Za-z_/]+ +[0-9]+ )' check.log; exit $$status
+	    status=$$?; grep -E '^(PASS|FAIL|error|centroid_check)|^  (class |  )' check.log; exit $$status
 
 ring-check: build/gds/halver.gds build/gds/halver.rings
 	$(PYTHON_EXE) koumat/ring_check.py build/gds/halver.gds build/gds/halver.rings

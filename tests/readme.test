@@ -45,8 +45,9 @@ proc session_output {} {
 test session-runs {the session runs in Magic with TCLLIBPATH at the clone} -body {
     set output [session_output]
     list [regexp -all {SESSION-ERROR[^\n]*} $output] [regexp -inline {SESSION-CELLS: [^\n]*} $output] \
-        [regexp -all -line {^  D_[AB] +32 +27\.8750 +25\.3500$} $output]
-} -result {0 {{SESSION-CELLS: halver_cas halver_core}} 2}
+        [regexp -all -line {^  class nfet_01v8 4/4: .* judged$} $output] \
+        [regexp -all -line {^    D_[AB] +32 +29\.8750 +27\.3500$} $output]
+} -result {0 {{SESSION-CELLS: halver_cas halver_core}} 1 2}
 
 test session-quiet {drawing prints no box report} -body {
     regexp -all {Root cell box} [session_output]
