@@ -130,6 +130,16 @@ def texts_by_depth(layout, top, pair):
     return tiers
 
 
+# true when one polygon of the strap has a hole that holds the whole inner box
+def encircles(strap, inner):
+    for polygon in strap.each():
+        for index in range(polygon.holes()):
+            hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+            if (inner - hole).is_empty():
+                return True
+    return False
+
+
 def inner_point(polygon):
     piece = polygon.decompose_trapezoids()[0]
     points = list(piece.each_point())
@@ -254,6 +264,21 @@ def check_ring(chip, ring, trans, problems):
     runs = frame - contacts.sized(reach, reach, 2)
     for run in runs.each_merged():
         problems.append((1, f"{label}: missing contact run {box_text(layout, run.bbox())}"))
+
+    # li and metal 1 straps
+    half = band // 2
+    middle = db.Edges(db.Box(x0 + half, y0 + half, x1 - half, y1 - half)).transformed(trans)
+    for layer in ("li", "met1"):
+        strap = own(layout, cell, LAYERS[layer], trans) & frame
+        if encircles(strap, inner):
+            continue
+        breaks = [box_text(layout, edge.bbox())
+                  for edge in middle.outside_part(strap).merged().each()]
+        where = ""
+        if breaks:
+            more = ", ..." if len(breaks) > SHOWN else ""
+            where = f" at {', '.join(breaks[:SHOWN])}{more}"
+        problems.append((1, f"{label}: {layer} strap open{where}"))
 
     # net
     found = [chip.net_names(ring["type"], inner_point(piece)) for piece in tap.each_merged()]

@@ -109,6 +109,24 @@ test contact-run {a side with taps but no contacts fails naming the run} -body {
     list $status [regexp {tap gap} $output] [regexp {bare_ring: missing contact run} $output]
 } -result {1 0 1}
 
+test met1-strap {a side without metal 1 fails naming the met1 strap} -body {
+    set base [ring_case unstrapped {area 27.45 -1.0 28.02 15.0 ; erase metal1}]
+    lassign [run $base.gds $base.rings] status output
+    list $status [regexp {tap gap|contact run|li strap} $output] \
+        [regexp {unstrapped_ring: met1 strap open at \(27.735 -1.000\)-\(27.735 15.000\)} $output] \
+        [lindex [split $output \n] end]
+} -result {1 0 1 {ring check: FAIL (1 problem)}}
+
+# Magic erases the tap contacts under the cut along with the li and keeps the
+# tap diffusion. The cut therefore lies between the contacts on either side.
+test li-strap {an li strap cut across one side fails naming the li strap} -body {
+    set base [ring_case cut {area 27.45 7.0 28.02 7.5 ; erase locali}]
+    lassign [run $base.gds $base.rings] status output
+    list $status [regexp {tap gap|contact run|met1 strap} $output] \
+        [regexp {cut_ring: li strap open at \(27.735 7.000\)-\(27.735 7.500\)} $output] \
+        [lindex [split $output \n] end]
+} -result {1 0 1 {ring check: FAIL (1 problem)}}
+
 test spacing-under {cuts 0.985 um apart pass} -body {
     verdict [bottom_cuts under 0.66]
 } -result {0 {ring check: PASS}}
