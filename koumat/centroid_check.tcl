@@ -236,7 +236,8 @@ proc koumat::centroid::pitch {values} {
 # devices is the class's common net, and a device on it is grouped by its
 # other terminal. Other devices are grouped by both nets. Of two nets on
 # equally many devices, a supply or bulk net is the common one, so that a
-# diode-connected device is grouped by its drain.
+# diode-connected device is grouped by its drain; two other nets leave the
+# class without one.
 proc koumat::centroid::groups_of {active} {
     set counts [dict create]
     set rails {VDD VSS}
@@ -246,16 +247,18 @@ proc koumat::centroid::groups_of {active} {
         }
         lappend rails [dict get $d bulk]
     }
-    set common ""
-    set best {}
-    foreach net [lsort [dict keys $counts]] {
+    set ranked {}
+    foreach net [dict keys $counts] {
         set n [dict get $counts $net]
-        set rank [list $n [expr {$net in $rails || [string toupper [tail $net]] in {VDD VSS}}]]
-        if {2 * $n > [llength $active] && ($common eq "" || [lindex $rank 0] > [lindex $best 0]
-                || ([lindex $rank 0] == [lindex $best 0] && [lindex $rank 1] > [lindex $best 1]))} {
-            set common $net
-            set best $rank
+        if {2 * $n > [llength $active]} {
+            lappend ranked [list $net [expr {2 * $n + ($net in $rails || [string toupper [tail $net]] in {VDD VSS})}]]
         }
+    }
+    set ranked [lsort -integer -decreasing -index 1 $ranked]
+    set common ""
+    if {[llength $ranked] == 1 || ([llength $ranked] > 1
+            && [lindex $ranked 0 1] > [lindex $ranked 1 1])} {
+        set common [lindex $ranked 0 0]
     }
     set named {}
     foreach d $active {

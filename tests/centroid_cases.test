@@ -111,8 +111,8 @@ test comparator-nets-missing {a named net that the comparator lacks is named} -b
 # ------------------------------------------------------------------------------
 test shorted-drains {a 4 by 4 array with A and B drains shorted has nothing to compare (F2)} -body {
     lassign [judged shorted] code report messages
-    list $code [dict get $report {nfet_01v8 2/2} status] $messages
-} -result {1 {one group, unmatched} {{centroid_check shorted: nothing to compare, no device class holds two or more groups}}}
+    list $code [dict get $report {nfet_01v8 2/2} status] [groups $report {nfet_01v8 2/2}] $messages
+} -result {1 {one group, unmatched} {D/S 16 13.5000 13.5000} {{centroid_check shorted: nothing to compare, no device class holds two or more groups}}}
 
 test counts-a-larger {9 A and 7 B painted by hand fail on counts} -body {
     lassign [judged count_a] code report messages

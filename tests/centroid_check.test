@@ -542,4 +542,24 @@ test common-rail-tie {of two nets on every device, the supply is the common one 
     set result
 } -result {VSS A1 VSS Z1}
 
+test common-none {two signal nets on every device leave no common net, so the group is named by both} -body {
+    catch {koumat::centroid::evaluate [grid {{A A A A} {A A A A} {A A A A} {A A A A}} 5.0] t} message options
+    set report [lindex [dict get $options -errorcode] 2]
+    list [dict get $report {nfet_01v8 2/2} common] [dict keys [dict get $report {nfet_01v8 2/2} groups]]
+} -result {{} D_A/S}
+
+test common-count-first {a net on more devices is the common one before a supply on fewer} -body {
+    # Three devices share P and two of them VSS: P is on all three.
+    set devices {}
+    foreach {x left right} {0 P VSS 5 P VSS 10 P Q} {
+        set d [device_at $x 0 $right]
+        dict set d gate G
+        dict set d left $left
+        lappend devices $d
+    }
+    catch {koumat::centroid::evaluate $devices t} message options
+    set report [lindex [dict get $options -errorcode] 2]
+    list [dict get $report {nfet_01v8 2/2} common] [dict keys [dict get $report {nfet_01v8 2/2} groups]]
+} -result {P {Q VSS}}
+
 cleanupTests

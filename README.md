@@ -62,7 +62,7 @@ The primitives are listed below.
 | `koumat::unitarray NAME -device D -w W -l L -pattern P [-rows R] [-dummies K] [-dummygate tie\|gate]` | Units grouped by letter, K rings of dummy units, a body tap between columns |
 | `koumat::cascode NAME -device D -match CORE [-w W] [-l L] [-dummygate tie\|gate]` | Cascode array on the grid and pattern of CORE, placed above it |
 | `koumat::guardring NAME -type p\|n -net NET [-space S] [-cells LIST]` | The cells drawn since the last ring, inside a closed tap ring |
-| `koumat::centroid_check CELL` | Nothing; prints and returns each group's unit count and centroid, read from the drawn cell |
+| `koumat::centroid_check CELL [-nets NETS]` | Nothing; prints and returns each device class with its groups' unit counts and centroids, read from the drawn cell |
 
 The primitives `koumat::pnparray`, `koumat::resarray` and `koumat::mim` are not built yet, and a
 call to one of them gives `invalid command name`.
@@ -81,16 +81,42 @@ guard ring reaches on metal 1. With `-dummygate gate` the dummy gates join `G` i
 dummy ring becomes a capacitor from the gate net to the tie net in no extra area; this form
 draws one dummy ring only. Supported devices are `nfet_01v8` and `pfet_01v8`.
 
-`koumat::centroid_check` reads the layout, never the pattern. It extracts the cell with Magic
-(a cell with instances is flattened into a scratch copy first), places each transistor at the
-lower-left corner of its gate, and takes a transistor with source and drain on the tie net as a
-dummy, whatever its gate. The other units are grouped by the net of their drain, after the net
-that every unit shares (the source `S` of a unit array) is set aside, so a cascode array's
-groups are named by both nets (`D_A/S_A`). It prints each group's count and centroid in um and
-returns them as a dict. It raises an error when the counts differ, when two centroids differ by
-more than 1 % of the unit pitch in x or in y (the pitch being the most frequent step between
-unit places), or when an active unit has no unit, active or dummy, beside it on any of its four
-sides. The counting and the centroids are the code of the pattern check in `unitarray`.
+`koumat::centroid_check` reads the layout, never the pattern, so it serves cells drawn by hand
+or by another generator as well as the library's own. It extracts the cell with Magic (a cell
+with instances is flattened into a scratch copy first) and reads every MOS device of sky130A,
+the 1.8 V, low-, mid- and high-threshold, 5 V and special devices, nfet and pfet. Resistors,
+capacitors, diodes and bipolar devices are counted and set aside. Each transistor is placed at
+the centre of its gate, whose rectangle is probed in the extracted cell, so turned devices and
+devices of other sizes are placed alike.
+
+The transistors are sorted into classes of equal device type, W and L, and only units of one
+class are compared. A transistor is a dummy, whatever its size, when both of its diffusions are
+on one net, or when it is off: an nfet with its gate on its bulk net or on VSS, a pfet with its
+gate on its bulk net or on VDD. Magic names the two diffusions by position, not by role, so
+within a class the net that more than half of the active units share is taken as the common net,
+and each unit's other diffusion names its group. A supply or bulk net wins a tie, and a tie of
+two other nets leaves the class without a common net. Units that do not touch the common net,
+such as cascodes, are grouped by both nets (`D_A/S_A`).
+
+A class with two or more groups is judged. A class with one group is reported as unmatched, a
+class of dummies alone as such, and neither is judged. The pitch of a class is the most frequent
+step between its unit centres, and a class in one row or column takes the other direction's
+pitch. `-nets` names the nets whose groups are compared, so that one matched set in a larger
+cell (a comparator's input pair, one mirror of a bias cell) is judged alone. The check fails on
+the rules below.
+
+| Rule | Fails when |
+|---|---|
+| Something to compare | no class holds two or more groups, so a cell whose drains are shorted into one group never passes |
+| Counts | a group of a judged class has another unit count than the first group |
+| Centroids | a group's centroid lies more than 1 % of the class pitch from the first group's, in x or in y |
+| Neighbours | a unit of a judged class has no transistor, active or dummy, of any class beside one of its four sides: overlapping it across that side, with its near edge within one pitch of the unit's gate |
+| Named nets | a net given to `-nets` carries no group |
+
+The check prints a table of every class and returns it as a dict from class (`nfet_01v8 4/4`)
+to its status, pitch, unit counts and groups. Every failed rule is one line of the error, naming
+the class, the groups and the figure (count, centroid in x or y, or the unit and the side that
+lacks a neighbour), and the error code carries the same dict.
 
 ## 4 Blocks
 
@@ -283,10 +309,12 @@ Two checks of the project read the built GDS and run as stages of `make test`.
 
 | Make target | What it reads | Fails on |
 |---|---|---|
-| `make centroid-check` | `build/gds/halver.gds`, cells `halver_core` and `halver_cas`, through `koumat::centroid_check` | unequal counts, centroids more than 1 % of the unit pitch apart, an active unit without a neighbour |
-| `make ring-check` | `build/gds/halver.gds` and `build/gds/halver.rings`, the list of rings that `koumat::guardring` drew, through `koumat/ring_check.py` | a gap in a ring's tap loop, a run of more than 1.0 um without a tap contact, a tap whose net is not the ring's, a device of the ring's type on the ring band or outside every ring of its type |
+| `make centroid-check` | `build/gds/halver.gds`, cells `halver_core` and `halver_cas`, through `koumat::centroid_check` | no class with two groups, unequal counts, centroids more than 1 % of the unit pitch apart, an active unit without a neighbour |
+| `make ring-check` | `build/gds/halver.gds` and `build/gds/halver.rings`, the list of rings that `koumat::guardring` drew, through `koumat/ring_check.py` | a gap in a ring's tap loop, a run of more than 1.0 um without a tap contact, an li or metal 1 strap that does not close around the ring, a tap whose net is not the ring's, a device of the ring's type on the ring band or outside every ring of its type |
 
-The ring check traces the tap's net through the contacts, local interconnect and metal 1 to
+The li and metal 1 straps of a ring, read from the ring cell's own shapes, must each close a loop
+inside the ring band around the inner box; an open strap is reported with the stretches of the
+band's middle line where it is missing. The ring check traces the tap's net through the contacts, local interconnect and metal 1 to
 metal 4, and names it by the labels nearest the top cell, since a label inside a subcell names
 that cell's pin. Ring metal shorted to a net that is labelled only inside a subcell therefore
 passes; the case is listed in `tests/misses`, and LVS sees such a short.
