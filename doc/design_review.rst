@@ -1303,3 +1303,108 @@ each at its worst corner. rout_agree, a difference of two nearly equal resistanc
    * - sqrtn_pelgrom
      - 18.37573 %
      - 18.37573 %
+
+11 Centroid check on cells drawn by hand
+========================================
+
+The review of the signed-off halver ("Design review of the architecture", section "Review of the
+signed-off halver") ran ``koumat::centroid_check`` on four public layouts and found that it gave
+the right reason on none of them, and that a cell with one group passed. The check now sorts
+the transistors into classes of device type, W and L, takes source and drain by position, treats
+shorted and off devices as dummies, reads every MOS device of the kit, places each device at
+the centre of its gate, and fails when no class holds two groups. The four layouts stay outside
+the project. The table below gives each finding with what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F2
+     - A 4 by 4 array whose A and B drains are shorted printed one group of 16 and passed.
+     - medium
+     - The check fails when no class holds two or more groups, and a class with one group is
+       reported as unmatched.
+     - tcltest ``centroid_cases.test`` (shorted-drains, on a hand-painted cell) and
+       ``centroid_check.test`` (shorted-drains, no-active, nets-one).
+   * - C1
+     - On four public layouts the check failed two common-centroid cells and failed two
+       side-by-side cells on unit count or on "no transistors", never on the centroid.
+     - medium
+     - Classes by device type, W and L; groups by the diffusion that is not the class's common
+       net; shorted and off devices as dummies; every MOS device of sky130A; gate centres probed
+       in the extracted cell; ``-nets`` to judge one matched set in a larger cell.
+     - tcltest ``centroid_cases.test`` (the cases of the next table) and ``centroid_check.test``
+       (kit-transistors, dummy, pfet, terminals, classes, neighbours and nets cases).
+   * - R1
+     - A ring with the metal 1 of one side removed passed the ring check, because the tap still
+       joins the four sides. The case was named when the ring check was first built.
+     - minor
+     - The li and metal 1 straps of the ring cell must each close a loop around the inner box.
+     - tcltest ``ring_check.test`` (met1-strap, li-strap). Both cases passed the check before the
+       change.
+
+The hand-painted cases are Magic Tcl scripts in ``tests/cases/centroid_check`` that paint each
+transistor as diffusion, poly and gate layers with labels, never through ``koumat::unitarray``.
+The table below gives each case of the review's table and the limits, with the verdict that
+``centroid_cases.test`` requires and got. The units are 2 um wide; the x pitch is 6 um for the
+4 um long units and 5 um otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Cell
+     - What it holds
+     - Verdict
+   * - pair_cc
+     - 2 + 2 nfet units of 2/4 um in common centroid, four 2/0.5 um diode-connected dummies on
+       the drain nets at the row ends
+     - Fails on the neighbour rule alone: each unit lacks a neighbour above or below. The
+       2/4 um class has DA and DB at the same centroid, and the short devices are dummies.
+   * - pair_cc_ringed
+     - pair_cc with rows of short dummies above and below
+     - Passes.
+   * - pair_row
+     - one row A B B A of 2/2 um units with a dummy at each end
+     - Fails, naming each unit and the sides (below and above) without a neighbour.
+   * - mirror_cc
+     - 4 by 4 pfet units of 2/4 um in common centroid, eight 2/0.5 um off dummies (gate on VDD)
+       on the drain nets at the row ends
+     - Fails on the neighbour rule alone, above the top row and below the bottom row. DA and DB
+       have 8 units each at the same centroid.
+   * - mirror_cc_ringed
+     - mirror_cc with rows of long dummies above and below
+     - Passes.
+   * - mirror_side
+     - a 1:1 pfet mirror of 2/4 um units side by side, short diode devices beside them
+     - Fails on the centroid in x (6 um apart) of groups G and OUT. The short devices are one
+       group (NB) and unmatched.
+   * - comparator
+     - a latched comparator core of nfet_g5v0d10v5 and pfet_g5v0d10v5 devices, each pair side
+       by side
+     - Fails on the centroid in x of the input pair (X and Y, 5 um apart) and of the other
+       pairs. With ``-nets {X Y}`` only the classes with groups on X and Y are judged.
+   * - shorted
+     - a 4 by 4 array of 2/2 um units with every drain on one net
+     - Fails: nothing to compare.
+   * - count_a, count_b
+     - 9 A and 7 B, and 7 A and 9 B
+     - Fails on the counts, naming both groups.
+   * - limit_x_inside, limit_y_inside
+     - one A unit moved 0.39 um, which moves A's centroid 0.975 % of the pitch
+     - Passes.
+   * - limit_x_past, limit_y_past, limit_b_x_past, limit_b_y_past
+     - one A unit moved 0.41 um, or one B unit moved 0.41 um the other way (1.025 %)
+     - Fails on the centroid in the axis moved.
+   * - limit_turned
+     - the square with every device turned
+     - Passes, at the same centroids as the square drawn straight.
+
+The neighbour rule is kept as it was documented, so a pair with dummies only at its row ends
+fails it even when its centroids match. A designer who keeps such a pair reads the class table,
+which shows equal counts and centroids, and the error, which names only missing neighbours.
