@@ -1404,7 +1404,20 @@ The table below gives each case of the review's table and the limits, with the v
    * - limit_turned
      - the square with every device turned
      - Passes, at the same centroids as the square drawn straight.
+   * - kit_pair
+     - four two-finger 2/1 um cells of the kit's nfet_01v8 generator in A B B A, placed as
+       instances and wired by labels, inside a ring of generator dummies
+     - Passes, DA and DB with 4 fingers each at the same centroid.
+   * - kit_pair_split
+     - the same cells in A A B B
+     - Fails on the centroid in x (7 um apart).
 
 The neighbour rule is kept as it was documented, so a pair with dummies only at its row ends
 fails it even when its centroids match. A designer who keeps such a pair reads the class table,
 which shows equal counts and centroids, and the error, which names only missing neighbours.
+
+The unit of the check is one finger, so the pitch of a class of multi-finger cells is the finger
+pitch (1.29 um for the kit_pair cells), and the outer finger of a cell finds its neighbour only
+when the next cell's gate lies within that pitch. The kit_pair cells therefore sit at 3.5 um,
+below the 3.58 um at which their outer fingers lose their neighbours. Cells placed further
+apart fail the neighbour rule, as a pair with dummies only at its row ends does.

@@ -9,7 +9,7 @@ package require koumat
 set cases [file join $here cases centroid_check]
 
 source [file join $cases paint.tcl]
-foreach script {pair mirror comparator shorted counts limits} {
+foreach script {pair mirror comparator shorted counts limits kit} {
     source [file join $cases $script.tcl]
 }
 
@@ -158,5 +158,19 @@ test limit-turned {the square with every device turned passes at the same centro
     lassign [judged limit_turned] code report messages
     list $code [groups $report {nfet_01v8 2/2}]
 } -result {0 {DA 8 13.5000 13.5000 DB 8 13.5000 13.5000}}
+
+# ------------------------------------------------------------------------------
+# Cells of the kit's generator
+# ------------------------------------------------------------------------------
+test kit-pair {two-finger cells of the kit's generator in A B B A, wired by labels, pass} -body {
+    lassign [judged kit_pair] code report messages
+    list $code [dict keys $report] [dict get $report {nfet_01v8 2/1} dummies] \
+        [groups $report {nfet_01v8 2/1}]
+} -result {0 {{nfet_01v8 2/1}} 28 {DA 4 13.7500 9.0000 DB 4 13.7500 9.0000}}
+
+test kit-pair-split {the same cells in A A B B fail on the centroid in x} -body {
+    lassign [judged kit_pair_split] code report messages
+    list $code $messages
+} -result {1 {{centroid_check kit_pair_split: class nfet_01v8 2/1: centroid of group DB (17.2500, 9.0000) differs from group DA (10.2500, 9.0000) by 7.0000 um in x, more than 0.0129 (1 % of the x pitch 1.29 um)}}}
 
 cleanupTests

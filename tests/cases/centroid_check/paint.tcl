@@ -38,11 +38,14 @@ proc paint::text {name layer x0 y0 x1 y1} {
     label $name c $layer
 }
 
+# The cell is created in memory first, so that a file of the same name in
+# the working folder is never read.
 proc paint::cell {name} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         load paint_scratch -silent
         cellname delete $name
     }
+    cellname create $name
     load $name -silent
     box values 0 0 0 0
     select clear
