@@ -562,4 +562,12 @@ test common-count-first {a net on more devices is the common one before a supply
     list [dict get $report {nfet_01v8 2/2} common] [dict keys [dict get $report {nfet_01v8 2/2} groups]]
 } -result {P {Q VSS}}
 
+test pitch-most-frequent {the pitch is the most frequent step, in either order} -body {
+    list [koumat::centroid::pitch {0 6 11 16}] [koumat::centroid::pitch {0 5 11 17}]
+} -result {5.000 6.000}
+
+test pitch-tie {of two steps found equally often the smaller is the pitch, in either order} -body {
+    list [koumat::centroid::pitch {0 5 11}] [koumat::centroid::pitch {0 6 11}] [koumat::centroid::pitch {3 3}]
+} -result {5.000 5.000 {}}
+
 cleanupTests
