@@ -9,7 +9,7 @@ package require koumat
 set cases [file join $here cases centroid_check]
 
 source [file join $cases paint.tcl]
-foreach script {pair mirror comparator shorted counts limits kit} {
+foreach script {pair mirror comparator shorted counts limits kit bent} {
     source [file join $cases $script.tcl]
 }
 
@@ -172,5 +172,10 @@ test kit-pair-split {the same cells in A A B B fail on the centroid in x} -body 
     lassign [judged kit_pair_split] code report messages
     list $code $messages
 } -result {1 {{centroid_check kit_pair_split: class nfet_01v8 2/1: centroid of group DB (17.2500, 9.0000) differs from group DA (10.2500, 9.0000) by 7.0000 um in x, more than 0.0129 (1 % of the x pitch 1.29 um)}}}
+
+test bent-gate {a gate bent into an L cannot be placed and fails naming the device} -body {
+    catch {koumat::centroid_check bent} message
+    set message
+} -result {centroid_check: the gate of sky130_fd_pr__nfet_01v8 at (0.000, 0.000) is not one W by L rectangle, so it cannot be placed}
 
 cleanupTests

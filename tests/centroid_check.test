@@ -450,13 +450,13 @@ test class-turned {one unit turned on its place moves its group's centroid} -bod
 # ------------------------------------------------------------------------------
 # Two rows of 2/4 units A B and B A, 5 um pitch, with 2/0.5 dummies at the
 # row ends and above and below each column, 1 um from the units' gates
-proc long_pair {{drop {}}} {
+proc long_pair {{drop {}} {left0 -1.5}} {
     set devices {}
     foreach {x y drain} {0 0 D_A 5 0 D_B 0 5 D_B 5 5 D_A} {
         set d [device_at $x $y $drain sky130_fd_pr__nfet_01v8 2 4]
         lappend devices $d
     }
-    foreach {name x y} {left0 -1.5 0 right0 10 0 left1 -1.5 5 right1 10 5 below0 1.75 -3 below1 6.75 -3 above0 1.75 8 above1 6.75 8} {
+    foreach {name x y} [list left0 $left0 0 right0 10 0 left1 -1.5 5 right1 10 5 below0 1.75 -3 below1 6.75 -3 above0 1.75 8 above1 6.75 8] {
         if {$name ni $drop} {
             lappend devices [device_at $x $y VSS sky130_fd_pr__nfet_01v8 2 0.5]
         }
@@ -569,5 +569,38 @@ test pitch-most-frequent {the pitch is the most frequent step, in either order} 
 test pitch-tie {of two steps found equally often the smaller is the pitch, in either order} -body {
     list [koumat::centroid::pitch {0 5 11}] [koumat::centroid::pitch {0 6 11}] [koumat::centroid::pitch {3 3}]
 } -result {5.000 5.000 {}}
+
+test neighbours-window-inside {a dummy 4.9 um left of the unit's gate, within the 5 um pitch, is its neighbour} -body {
+    lindex [evaluated [long_pair {} -5.4]] 0
+} -result 0
+
+test neighbours-window-past {a dummy 5.1 um left of the unit's gate, past the 5 um pitch, is not} -body {
+    evaluated [long_pair {} -5.6]
+} -result {1 {t: class nfet_01v8 2/4: unit of group D_A at (2.000, 1.000) has no neighbour on the left}}
+
+test common-half {a net on exactly half of the units is not the common net} -body {
+    # A is on two of four units, so every unit is grouped by both nets.
+    set devices {}
+    foreach {x left right} {0 A X 5 A Y 10 B Z 15 C W} {
+        set d [device_at $x 0 $right]
+        dict set d left $left
+        lappend devices $d
+    }
+    catch {koumat::centroid::evaluate $devices t} message options
+    set report [lindex [dict get $options -errorcode] 2]
+    list [dict get $report {nfet_01v8 2/2} common] [dict keys [dict get $report {nfet_01v8 2/2} groups]]
+} -result {{} {A/X A/Y B/Z C/W}}
+
+test nets-flattened {-nets finds groups by the last part of a flattened net name} -body {
+    set devices [lmap d [grid $square 5.0] {
+        foreach key {left right} {
+            if {[dict get $d $key] ne "VSS"} {
+                dict set d $key core_0.[dict get $d $key]
+            }
+        }
+        set d
+    }]
+    dict keys [dict get [koumat::centroid::evaluate $devices t {D_A D_B}] {nfet_01v8 2/2} groups]
+} -result {core_0.D_A core_0.D_B}
 
 cleanupTests
