@@ -1421,3 +1421,11 @@ pitch (1.29 um for the kit_pair cells), and the outer finger of a cell finds its
 when the next cell's gate lies within that pitch. The kit_pair cells therefore sit at 3.5 um,
 below the 3.58 um at which their outer fingers lose their neighbours. Cells placed further
 apart fail the neighbour rule, as a pair with dummies only at its row ends does.
+
+Fourteen hand mutations of ``koumat/centroid_check.tcl`` were run against
+``centroid_check.test``, ``centroid_cases.test`` and ``readme.test``, each on a copy of the
+tree. Four survived at first: the neighbour window doubled, a net on exactly half of the units
+taken as the common net, ``-nets`` matched on whole flattened names only, and the gate
+rectangle check removed. The cases neighbours-window-inside and neighbours-window-past,
+common-half, nets-flattened and bent-gate were added, and each of the four mutations now fails
+one of them.
