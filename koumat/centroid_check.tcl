@@ -402,10 +402,13 @@ proc koumat::centroid::evaluate {devices what {nets {}}} {
         dict set report $class [dict create status $status common $common \
             pitch [list $pitch_x $pitch_y] active [llength $active] \
             dummies [expr {[llength $members] - [llength $active]}] groups $summary]
-        if {$status ne "judged" || $pitch_x eq ""} {
+        if {$status ne "judged"} {
             continue
         }
         incr judged
+        if {$pitch_x eq ""} {
+            continue
+        }
 
         # counts and centroids against the first group
         set first [lindex [dict keys $summary] 0]

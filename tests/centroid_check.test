@@ -603,4 +603,8 @@ test nets-flattened {-nets finds groups by the last part of a flattened net name
     dict keys [dict get [koumat::centroid::evaluate $devices t {D_A D_B}] {nfet_01v8 2/2} groups]
 } -result {core_0.D_A core_0.D_B}
 
+test one-place {two groups with every unit in one place fail for that reason alone} -body {
+    evaluated [list [device_at 0 0 D_A] [device_at 0 0 D_B]]
+} -result {1 {t: class nfet_01v8 2/2: every unit lies in one place, no pitch}}
+
 cleanupTests
