@@ -176,6 +176,9 @@ while the outputs took 300 to 360 ns to settle, because VC recovers through the 
 resistor under its replica. With them, the rc-extracted layout settles within 127 ns at the
 worst corner and IN stays above 0.11 V. The dummies keep their lithographic role, since only
 the gate net changes, and LVS now counts them as devices on both sides.
+With this capacitance on VG, V(IN) keeps recovering after the outputs have settled while the bias
+section restores VG, so a sink whose current follows V(IN) settles more slowly than the settle
+bench's ideal sink (section 4 of the README).
 
 Settle bench run time
 ---------------------

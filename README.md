@@ -175,7 +175,7 @@ at least 5 MOhm, at 100 and 200 uA.
 | rout_dc | 14.9 MOhm | ss_hot | at least 5 MOhm |
 | rout_ac | 14.9 MOhm | ss_hot | at least 5 MOhm |
 | rout_agree | 0.18 % | ss_hot | at most 5 % |
-| settle | 137 ns | ff_hot | at most 1000 ns |
+| settle, ideal sink at IN | 137 ns | ff_hot | at most 1000 ns |
 | settle_in_min | 0.105 V | ff_cold | at least 0.05 V |
 | ibias_room | 0.74 V | ss_cold | at least 0.3 V |
 | mc_sigma (40 seeds) | 0.226 % | ff_cold | at most 0.3 % |
@@ -200,6 +200,11 @@ The same run gives the IN level at OUT = 0.7 V. At 200 uA it lies between 0.123 
 and 0.165 V (ss_hot), 0.106 V at ff_cold with IBIAS at 9 uA, and it rises by 30 to 40 mV at
 100 uA. An nfet mirror sink of the unit's density at IN delivers 4 to 12 % less than its
 200 uA reference (5.55 % at tt), so an upstream sink must be designed for this level.
+The settle row is met with an ideal current sink at IN. V(IN) keeps recovering after the outputs
+have settled, so a sink whose current moves with V(IN) settles more slowly. With an nfet mirror
+sink of the unit's density at IN the outputs fail the 1000 ns row, and with one four times wider
+they still fail it at 125 C with both outputs at 0.7 V and IBIAS at 9 uA. These sink runs were
+made on the rc-extracted halver at code 8, outside the project's benches.
 
 The crossings of process, resistor corner, temperature and supply are run once outside CI by
 `make crossings`, at IBIAS 9, 10 and 11 uA, and `doc/crossings.rst` gives every figure. Its last
